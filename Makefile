@@ -1,0 +1,36 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+CONFIGS := primitives integrator
+TEST_CELLS = $(shell $(PYTHON) layout/primitives.py --list)
+
+.PHONY: all views gds signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
+
+all: views signoff
+
+views: gds
+
+gds:
+	$(PYTHON) layout/primitives.py --out build/gds
+
+# a run passes here only when its last line is SIGNOFF PASS or SIGNOFF OPEN
+signoff: $(addprefix signoff-,$(CONFIGS))
+
+$(addprefix signoff-,$(CONFIGS)): signoff-%: views
+	mkdir -p build/verdicts
+	signoff run signoff/$*.toml | tee build/verdicts/$*.txt
+	tail -n 1 build/verdicts/$*.txt | grep -qE '^SIGNOFF (PASS|OPEN)\b'
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+test: pytest
+	$(MAKE) all
+
+clean:
+	rm -rf build .pytest_cache

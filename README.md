@@ -1,0 +1,39 @@
+# jointcells
+
+jointcells is a Python library of layout primitives for the open IHP SG13G2 kit, and the analog blocks built from it for the loop filter of a low-noise continuous-time delta-sigma modulator. The primitives draw with `klayout.db` and the kit's `SG13_dev` PCells. The first release holds the fully differential OTA and the active-RC first integrator; the next adds the 16-cell complex feedback DAC.
+
+Every view is built from source by `make`. Sizes, netlists, layouts and benches are the project's; sign-off is not.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off command: DRC, LVS, extraction, the specification over corners and mismatch, planted faults |
+| ngspice, KLayout, Magic, Netgen | called by the benches and by `signoff` |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layers, rules, PCells and models |
+| Python 3.11 | the library, the layout generators and the tests |
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and is not a sign-off.
+
+## Set-up and test
+
+On a fresh machine with the tools above, from the clone:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
+make test
+```
+
+`make test` runs pytest, writes every layout to `build/gds/`, and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the views and signs them off without pytest, and `make clean` removes `build/`. CI runs `.ci/run`, which does the same in a fresh virtual environment and prints `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `jointcells/` | the primitives library and the guard-ring check |
+| `layout/` | layout generators; `primitives.py` writes the primitive test cells |
+| `cells/` | schematic netlists, hand-written for the test cells |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted-fault patches) |
+| `doc/` | the library manual, the design review and the datasheets |
