@@ -16,29 +16,40 @@ def _ring(outer, inner):
     return db.Region(outer) - db.Region(inner)
 
 
+def _spread(start, end, size, space, grid):
+    """Cuts between two edges with equal gaps of at least space (plus a grid step for rounding)."""
+    count = (end - start - space - grid) // (size + space + grid)
+    if count < 1:
+        return []
+    gap = (end - start - count * size) / (count + 1)
+    offsets = [start + int((gap * (index + 1) + size * index) // grid) * grid for index in range(count)]
+    return offsets
+
+
 def _contacts(cell, outer, inner):
-    """One row of contacts along each side; the vertical sides stop short of the horizontal ones."""
+    """A contact row along the top and bottom, and columns between them spread to close the gaps."""
     kit = load_kit()
+    grid = kit.grid_nm
     size = kit.rule_nm("Cnt.a")
     space = kit.rule_nm("Cnt.b")
     enclosure = max(kit.rule_nm("Cnt.c"), kit.rule_nm("M1.c1"))
-    strips = [
-        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        db.Box(outer.left, inner.top, outer.right, outer.top),
-        db.Box(outer.left, inner.bottom + space, inner.left, inner.top - space),
-        db.Box(inner.right, inner.bottom + space, outer.right, inner.top - space),
-    ]
     count = 0
-    for strip in strips:
-        xs = cut_array(strip.width(), size, space, enclosure)
-        ys = cut_array(strip.height(), size, space, enclosure)
-        if not xs or not ys:
-            raise RouteError(f"guard ring side {strip} has no room for a contact")
-        for x in xs:
-            for y in ys:
-                box(cell, "Cont", db.Box(strip.left + x, strip.bottom + y,
-                                         strip.left + x + size, strip.bottom + y + size))
-                count += 1
+    row_offsets = cut_array(inner.bottom - outer.bottom, size, space, enclosure)
+    across = cut_array(outer.width(), size, space, enclosure)
+    side = cut_array(inner.left - outer.left, size, space, enclosure)
+    if not row_offsets or not across or not side:
+        raise RouteError(f"guard ring {outer} has no room for a contact row")
+    bottom_rows = [outer.bottom + offset for offset in row_offsets]
+    top_rows = [outer.top - offset - size for offset in row_offsets]
+    for y in bottom_rows + top_rows:
+        for x in across:
+            box(cell, "Cont", db.Box(outer.left + x, y, outer.left + x + size, y + size))
+            count += 1
+    ys = _spread(bottom_rows[-1] + size, top_rows[-1], size, space, grid)
+    for x in [outer.left + offset for offset in side] + [inner.right + offset for offset in side]:
+        for y in ys:
+            box(cell, "Cont", db.Box(x, y, x + size, y + size))
+            count += 1
     return count
 
 

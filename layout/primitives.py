@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from jointcells import gds, pcell  # noqa: E402
+from jointcells.pdk import KIT_NAME, KitError, load_kit  # noqa: E402
 
 FAMILIES = ["guard_ring", "npn_pair", "mirror_array", "resistor_array", "capacitor_array"]
 
@@ -37,9 +38,14 @@ def build(name, draw, out_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--kit", default=KIT_NAME)
     parser.add_argument("--list", action="store_true", help="print the test cell names and stop")
     parser.add_argument("cells", nargs="*", help="only these test cells")
     args = parser.parse_args(argv)
+    try:
+        load_kit(args.kit)
+    except KitError as error:
+        raise SystemExit(f"primitives: {error}")
     cells = test_cells()
     if args.list:
         print("\n".join(cells))

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the OTA and the first integrator was reviewed twice before any block was built. The first review worked each case by hand from the kit's model cards and the process specification, and the plan was fixed after it. The second review read the fixed plan and the specification. Neither ran a simulation. Each finding below names the case that fails, the fix taken into the design, and the test or sign-off run that will show the fix holds. A run marked *planned* has not landed yet, and the finding stays open in ``signoff/pending`` through the row it names.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The kit's mismatch model draws a 10 % area error for every npn13G2 instance, whatever its emitter count. With two units per side (ABBA) the pair alone gives 3 x 25.85 mV x 0.1 x sqrt(2/2) = 7.9 mV of 3 sigma offset against 3 mV.
+     - high
+     - 32 separate Nx = 1 instances per side in one 8 x 8 common-centroid array, never written with ``m``. Offset budget 1.94 mV for the pair and 2.2 mV for the MOS devices. The sizing is accepted only after 60 samples at two seeds.
+     - ``npn_pair`` test cell ``tc_npn_pair_max`` (8 x 8, 32 instances per side) in ``signoff/primitives.toml``. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
+   * - 2
+     - The OTA rows do not carry the integrator row. At 100 kHz an OTA of 55 dB and 165 MHz gives a complex error of 17.8 %, and the 5.1 kOhm next-stage load lowers the second stage's gain, which ``ota_ac`` never sees.
+     - high
+     - Error budget with every term. At the hot corners the loaded gain must be at least 66 dB and the unity-gain frequency at least 170 MHz. The sizing study simulates ``integ_ac`` itself, and the wiring capacitance across the feedback capacitor is taken off its drawn fixed part.
+     - Planned: the post script of ``integ_ac`` tested against the hand value 17.8 % (A0 = 562, 165 MHz), and ``integ_ac`` at all seven corners on the extracted netlist.
+   * - 3
+     - Halving the emitter area cannot fail the noise row. At a fixed tail current gm and shot noise stay the same, and only the base and emitter resistance double. With 32 instances per side they are under 10 Ohm, so noise rises by about 1 % (5.40 to 5.44 nV/sqrt(Hz) at ss 125 C).
+     - high
+     - The ``[[fault]]`` entry on ``spec:input_noise`` stays, and its miss is listed with this calculation. A second entry with the same patch fails ``spec:offset``, where 3 sigma rises by sqrt(2).
+     - Planned: the hand calculation compared with the noise of the patched schematic at ss 125 C, and ``signoff run`` with both entries.
+   * - 4
+     - A deleted guard ring passes DRC and LVS. The npn13G2 PCell draws its own Activ and pSD ring, which with the neighbouring rings meets LU.b, and LVS takes taps as wires while the substrate is still tied by the other rings.
+     - high
+     - The project's own check, ``jointcells.checks.guard_rings``, demands a closed, contacted ring on its tie net round every npn13G2 and MOS device. It is run as a ``command`` fault entry with ``says``, and ``lvs`` as a second entry where the deleted ring is a well's only tie.
+     - Tests of the check in ``tests/test_guard_rings.py`` (a gap, an uncontacted ring, a device outside every ring, the npn13G2's own ring alone, a missing and a garbled file). Planned: the fault entry in ``signoff run`` on the OTA layout.
+   * - 5
+     - The npn13G2 VCE passes 1.4 V when an output clips. The switched-off npn's folding source drives its collector to VDD, so VCE = 1.5 - 1.0 + 0.83 = 1.33 V at ss -40 C, and a dip of the virtual grounds of 70 mV or more passes BVCEO. At 1.65 V it is 1.48 V with no dip.
+     - high
+     - A clamp on each folding node near VCM + 0.3 V. ``integ_step`` records the lowest virtual-ground common mode and the tail's VDS.
+     - Planned: ``integ_step`` at all seven corners and at 1.65 V on the extracted netlist.
+   * - 6
+     - The input common-mode window at -40 C was 20 mV, not 50 mV. The plan added 0.83 + 0.15 V to 0.95 V, but the sum is 0.98 V, so a 50 mV step of ``VCM`` or the DAC's common-mode current takes the tail out of saturation.
+     - medium
+     - 2.2 uA per instance (VBE about 0.79 V at ss -40 C) and a tail of at most 0.08 V saturation voltage, so the pair works down to 0.87 V. ``ota_cmstep`` steps ``VCM`` both ways, and the DAC returns its common-mode current within 1.3 uA.
+     - Planned: ``ota_op`` at ss -40 C with ``VCM`` at 0.95 V shows the tail saturated, and the downward step of ``ota_cmstep``.
+   * - 7
+     - The phase-margin corner was never sized. With a constant ``IBIAS`` the pair's gm is 1.7 times higher at -40 C than at 125 C, and with bcs capacitors the unity-gain frequency rises about 2.1 times from ss 125 C to ff -40 C while the non-dominant poles rise less. 60.5 deg at ss 125 C becomes 52 to 55 deg at ff -40 C.
+     - medium
+     - Every sizing trial simulates all seven corners, with a guard of 60.5 deg at each.
+     - Planned: ``sizing/ota.json`` with the phase margin at every corner, and ``ota_ac`` at ff -40 C on the extracted netlist.
+   * - 8
+     - CI passed when no verdict was printed. It failed only on the text SIGNOFF FAIL or ERROR, so a failing pytest that stopped ``make test`` before sign-off, or a killed run, both passed.
+     - medium
+     - ``.ci/run`` runs under ``set -euo pipefail``, fails on any non-zero exit, and fails whenever a run's last line is not SIGNOFF PASS or SIGNOFF OPEN.
+     - ``.ci/run`` and the ``signoff-%`` rule of the ``Makefile``. A failing test case run through ``.ci/run`` in a scratch clone is recorded in the closing note of the primitives issue.
+   * - 9
+     - The flicker target misses the stretch row. With the folding sources at half the pair's white noise the OTA's corner is about 0.29 times theirs, so a corner of theirs below 1 MHz allows 290 kHz against 50 kHz.
+     - low
+     - The folding sources' own flicker corner is held below 150 kHz.
+     - Planned: the ``flicker_corner`` stretch row at all corners.
+
+Two details were left to the designers: the exact clamp device, with whether the output pull-down is also limited for symmetric clipping, and the split of the offset budget among the MOS devices.
+
+Second review
+-------------
+
+The second review read the fixed plan and the specification. Its cases concern the OTA and the integrator, which are not built yet, so none could be simulated on the block. Each is taken into the plan below and stands in ``signoff/pending`` on the row it bears on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 10
+     - In overload the conducting npn must carry the whole 140 uA tail, but its folding source gives only 100 uA. Its cascode turns off, it saturates, and its base supplies the missing 40 uA through 15.625 kOhm, pulling the virtual ground down by about 0.63 V to the input pair's lower limit. On release the tail collapses. The VCE row still passes, because ``vg_cm_min_v`` is only recorded.
+     - high
+     - The amplifier must limit without loading its virtual ground: either each folding source carries more than the tail current, with the noise budgeted again, or a low-side clamp on each folding node supplies the difference. ``integ_step`` gets a pass limit on ``vg_cm_min_v``.
+     - Planned: ``integ_step`` at all seven corners with the new limit, as a row of ``signoff/integrator.toml``.
+   * - 11
+     - The offset budget holds at 27 C only. The pair's offset is proportional to VT, which is 34.3 mV at 125 C, so the pair gives 3 x 34.3 mV x 0.1 x sqrt(2/32) = 2.57 mV, and with 2.2 mV from the MOS devices the total is 3.4 mV against 3 mV. The sizing study's 60-sample check names no corner.
+     - high
+     - Budget the offset at 125 C: the MOS devices are held to 1.5 mV there, or the pair gets at least 51 instances per side. The two-seed acceptance check runs at both hot corners.
+     - Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
+   * - 12
+     - At 1.65 V the clamp turns the first stage off. The folding node sits about 0.25 V below VDD, which at 1.65 V is above the clamp level of VCM + 0.3 V, so the clamp takes the cascodes' current and the OTA has no gain before the overload step. The row at 1.65 V reads only VCE, which the clamp keeps low, so it passes on a dead amplifier. A ``VCM`` 50 mV low removes the whole margin at 1.5 V too.
+     - high
+     - The PMOS cascode bias is derived from ``VCM``, so that the folding node stays well below the clamp at either supply. ``integ_step`` fails when the clamp conducts significantly at the operating point.
+     - Planned: ``integ_step`` at 1.5 V and 1.65 V with a limit on the clamp current at the operating point.

@@ -1,0 +1,206 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jointcells.checks.guard_rings import CheckError, check, contact_gap_limit_um, judge, main
+from jointcells.pdk import load_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import guard_ring_cases as cases  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("guard_rings")
+
+    def built(name):
+        path = directory / f"{name}.gds"
+        return path if path.exists() else cases.write(name, directory)
+
+    built.directory = directory
+    return built
+
+
+def only(findings):
+    assert len(findings) == 1, findings
+    return findings[0]
+
+
+def gap_place(finding):
+    found = re.search(r"gap of ([\d.]+) um near \(([-\d.]+), ([-\d.]+)\) um", finding)
+    assert found, finding
+    return float(found.group(1)), float(found.group(2))
+
+
+# limit
+
+def test_contact_gap_limit_is_two_array_spaces_and_one_missing_contact_exceeds_it():
+    kit = load_kit()
+    limit = contact_gap_limit_um(kit)
+    assert limit == pytest.approx(0.40)
+    assert kit.rule_um("Cnt.a") + 2 * kit.rule_um("Cnt.b") > limit
+
+
+# rings that pass
+
+@pytest.mark.parametrize("name, devices, rings", [
+    ("ptap_nmos_npn", 2, 1),
+    ("ntap_pmos", 1, 1),
+    ("label_through_via", 1, 1),
+    ("gap_at_limit", 1, 1),
+    ("rppd_outside", 1, 1),
+])
+def test_good_ring_passes(build, name, devices, rings):
+    report = judge(build(name))
+    assert report.findings == []
+    assert (report.devices, report.rings) == (devices, rings)
+
+
+@pytest.mark.parametrize("name", ["nested_good_inside", "nested_good_outside"])
+def test_good_ring_passes_whether_inside_or_outside_a_faulty_one(build, name):
+    report = judge(build(name))
+    assert report.findings == []
+    assert report.rings == 1
+
+
+def test_library_guard_ring_passes(build):
+    assert check(build("lead_rings")) == []
+
+
+# rings that fail
+
+def test_ring_with_a_break_in_activ_and_metal1_fails(build):
+    finding = only(check(build("activ_break")))
+    assert "no guard ring encloses nmos" in finding
+    assert "is open" in finding
+
+
+def test_ring_without_contacts_fails(build):
+    finding = only(check(build("no_contacts")))
+    assert "no guard ring encloses nmos" in finding
+    assert "no contacts" in finding
+
+
+def test_device_outside_every_ring_fails(build):
+    finding = only(check(build("outside")))
+    assert finding == "no guard ring encloses nmos at (6.405, 0.5) um"
+
+
+def test_npn_with_only_its_pcell_ring_fails(build):
+    finding = only(check(build("npn_own_ring")))
+    assert "no guard ring encloses npn13G2" in finding
+
+
+def test_pmos_in_a_ptap_ring_fails(build):
+    finding = only(check(build("pmos_in_ptap")))
+    assert "no guard ring encloses pmos" in finding
+    assert "needs an ntap ring" in finding
+
+
+def test_ntap_ring_in_another_nwell_fails(build):
+    finding = only(check(build("ntap_other_well")))
+    assert "no guard ring encloses pmos" in finding
+    assert "another NWell" in finding
+
+
+def test_contact_gap_just_past_the_limit_fails(build):
+    size, _ = gap_place(only(check(build("gap_past_limit"))))
+    assert size == pytest.approx(0.405)
+
+
+def test_one_missing_contact_fails(build):
+    size, _ = gap_place(only(check(build("missing_contact"))))
+    assert size == pytest.approx(0.52)
+
+
+def test_largest_contact_gap_is_reported_in_either_order(build):
+    small_first = gap_place(only(check(build("gaps_small_first"))))
+    large_first = gap_place(only(check(build("gaps_large_first"))))
+    assert small_first[0] == pytest.approx(0.6)
+    assert large_first[0] == pytest.approx(0.6)
+    assert small_first[1] > large_first[1]
+
+
+def test_open_metal1_over_a_closed_ring_fails(build):
+    finding = only(check(build("metal_break")))
+    assert "Metal1 does not close" in finding
+    assert "gap" not in finding
+
+
+def test_ring_without_a_label_fails(build):
+    assert "no label" in only(check(build("unlabelled")))
+
+
+def test_one_finding_for_a_faulty_ring_round_several_devices(build):
+    assert "and 2 more devices" in only(check(build("shared_gap")))
+
+
+def test_hv_devices_are_named_and_judged(build):
+    report = judge(build("hv_mix"))
+    assert report.devices == 2
+    assert "no guard ring encloses pmosHV" in only(report.findings)
+
+
+def test_gate_that_is_neither_nmos_nor_pmos_fails(build):
+    assert "neither an NMOS" in only(check(build("odd_gate")))
+
+
+# inputs that cannot be judged
+
+@pytest.mark.parametrize("make, says", [
+    (lambda directory: directory / "absent.gds", "no such file"),
+    (cases.write_garbled, "not a readable layout"),
+    (cases.write_truncated, "not a readable layout"),
+    (cases.write_no_cells, "no top cell"),
+    (cases.write_two_tops, "name one with --cell"),
+    (lambda directory: cases.write("rppd_only", directory), "nothing to judge"),
+    (lambda directory: cases.write("empty", directory), "nothing to judge"),
+])
+def test_input_that_cannot_be_judged_raises(build, make, says):
+    with pytest.raises(CheckError, match=says):
+        check(make(build.directory))
+
+
+def test_cell_picks_one_of_several_tops(build):
+    path = cases.write_two_tops(build.directory)
+    assert check(path, cell="second") == []
+    with pytest.raises(CheckError, match="no cell third"):
+        check(path, cell="third")
+
+
+# command line
+
+def test_command_line_pass_fail_and_error_lines(build, capsys):
+    assert main([str(build("ntap_pmos"))]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "guard rings: PASS (1 devices in 1 rings)"
+
+    assert main([str(build("outside"))]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["no guard ring encloses nmos at (6.405, 0.5) um", "guard rings: FAIL (1 findings)"]
+
+    assert main([str(cases.write_garbled(build.directory))]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "guard rings: FAIL (cannot check)"
+
+
+def test_module_runs_from_the_shell(build):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "jointcells.checks.guard_rings"]
+    passed = subprocess.run(command + [str(build("ptap_nmos_npn"))], capture_output=True, text=True,
+                            env=environment)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout.splitlines()[-1] == "guard rings: PASS (2 devices in 1 rings)"
+
+    missing = subprocess.run(command + [str(build.directory / "absent.gds")], capture_output=True, text=True,
+                             env=environment)
+    assert missing.returncode != 0
+    assert "no such file" in missing.stdout
+
+    picked = subprocess.run(command + [str(cases.write_two_tops(build.directory)), "--cell", "first"],
+                            capture_output=True, text=True, env=environment)
+    assert picked.returncode == 0, picked.stdout + picked.stderr
