@@ -1,6 +1,8 @@
 """Front end to the kit's SG13_dev PCell library, run headless through klayout.db."""
 
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -43,10 +45,18 @@ def library():
     for path in (python_dir, python_dir / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
+    # the kit writes preprocessed modules under fixed names in the temp folder, which races between
+    # processes, so each import gets a folder of its own
+    shared_temp = tempfile.tempdir
+    private_temp = tempfile.mkdtemp(prefix="jointcells-pcell-")
+    tempfile.tempdir = private_temp
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers the library
     except Exception as error:
         raise PCellError(f"the kit's PCell library could not be loaded from {python_dir}: {error}") from error
+    finally:
+        tempfile.tempdir = shared_temp
+        shutil.rmtree(private_temp, ignore_errors=True)
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise PCellError(f"library {LIBRARY} was not registered by the kit's PCell package")

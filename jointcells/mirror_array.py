@@ -1,0 +1,320 @@
+"""Matched MOS arrays: current mirrors and pairs in one row of common-centroid fingers."""
+
+import json
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from jointcells import pcell
+from jointcells.guard_ring import guard_ring
+from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts
+from jointcells.pdk import load_kit
+from jointcells.route import Block, box, cuts, pin, via_stack
+
+FLAVOURS = ("lv", "hv")
+POLARITIES = ("n", "p")
+GATES = ("common", "separate")
+
+DEVICES = {
+    ("lv", "n"): "nmos",
+    ("lv", "p"): "pmos",
+    ("hv", "n"): "nmosHV",
+    ("hv", "p"): "pmosHV",
+}
+MODELS = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "nmosHV": "sg13_hv_nmos",
+    "pmosHV": "sg13_hv_pmos",
+}
+
+# device letters in the order they are taken; D is the dummy
+LETTERS = "ABCEFGHIJK"
+
+# patterns the library offers and the test cells use
+PATTERNS = (
+    "DABBAD",
+    "DABBBBAD",
+    "DABBAABBAD",
+    "DABDBAD",
+    "DABCCBAD",
+    "DABCDCBAD",
+)
+
+TRACK_NM = 300
+
+
+class MirrorError(ValueError):
+    """Parameters a mirror array cannot be drawn with."""
+
+
+@dataclass(frozen=True)
+class MirrorSpec:
+    """Checked and snapped parameters of one array."""
+    flavour: str
+    polarity: str
+    device: str
+    finger_nm: int
+    length_nm: int
+    fingers: int
+    dummy_fingers: int
+    pattern: str
+    devices: str
+    gates: str
+    ring: bool
+
+    @property
+    def model(self):
+        return MODELS[self.device]
+
+    def units(self):
+        """Fingers of each pattern letter, left to right."""
+        return [(letter, self.dummy_fingers if letter == DUMMY else self.fingers) for letter in self.pattern]
+
+    def total_fingers(self):
+        return sum(count for _, count in self.units())
+
+    def device_fingers(self):
+        """Fingers of each device, summed over its units."""
+        counts = unit_counts([self.pattern], self.devices)
+        return {letter: counts[letter] * self.fingers for letter in self.devices}
+
+    def default_name(self):
+        name = (f"mirror_array_{self.flavour}{self.polarity}_w{self.finger_nm}_l{self.length_nm}"
+                f"_f{self.fingers}_{self.pattern}_{self.gates}")
+        if self.dummy_fingers != 1:
+            name += f"_d{self.dummy_fingers}"
+        if not self.ring:
+            name += "_noring"
+        return name
+
+
+def kit_minimum_um(device):
+    """Least drawn width and length the kit allows for a MOS PCell, in um."""
+    kit = load_kit()
+    tech = kit.klayout_dir / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    params = json.loads(tech.read_text())["techParams"]
+    values = []
+    for key in (f"{device}_minW", f"{device}_minL"):
+        text = str(params.get(key, "")).strip()
+        if not text.endswith("u"):
+            raise MirrorError(f"{tech} gives no {key} in um ({text!r})")
+        values.append(float(text[:-1]))
+    return tuple(values)
+
+
+def pattern_devices(pattern):
+    """Device letters a pattern row uses, as the first of A, B, C, E ... (D is the dummy)."""
+    if not isinstance(pattern, str) or not pattern:
+        raise PatternError(f"pattern {pattern!r} is not a row of letters")
+    if "/" in pattern:
+        raise PatternError(f"pattern {pattern!r} has more than one row; a mirror array is one row")
+    count = len(set(pattern) - {DUMMY})
+    if count < 1:
+        raise PatternError(f"pattern {pattern!r} has no device, only dummies")
+    if count > len(LETTERS):
+        raise PatternError(f"pattern {pattern!r} has {count} devices; at most {len(LETTERS)} are drawn")
+    return LETTERS[:count]
+
+
+def check(flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common",
+          dummy_fingers=1, ring=True):
+    """Refuse parameters that cannot give a legal, matched array; returns them snapped."""
+    kit = load_kit()
+    if flavour not in FLAVOURS:
+        raise MirrorError(f"flavour {flavour!r} is not one of {', '.join(FLAVOURS)}")
+    if polarity not in POLARITIES:
+        raise MirrorError(f"polarity {polarity!r} is not one of {', '.join(POLARITIES)}")
+    if gates not in GATES:
+        raise MirrorError(f"gates {gates!r} is not one of {', '.join(GATES)}")
+    device = DEVICES[(flavour, polarity)]
+
+    devices = pattern_devices(pattern)
+    common_centroid(pattern, devices)
+    if pattern[0] != DUMMY or pattern[-1] != DUMMY:
+        raise PatternError(f"pattern {pattern!r} needs a dummy ({DUMMY}) at each end")
+
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise MirrorError(f"fingers = {fingers!r}: give an even count of at least 2 per pattern letter, "
+                          f"so that every unit starts and ends on a source its neighbours share")
+    if isinstance(dummy_fingers, bool) or not isinstance(dummy_fingers, int) or dummy_fingers < 1:
+        raise MirrorError(f"dummy_fingers = {dummy_fingers!r} is not a finger count")
+
+    for label, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MirrorError(f"{label} = {value!r}: give it in um as a number")
+    # snap as the PCell front end will, so that the checks below see the drawn finger
+    try:
+        _, snapped = pcell.snapped_parameters(device, {"w": float(w), "l": float(l), "ng": 1})
+    except pcell.PCellError as error:
+        raise MirrorError(str(error)) from error
+    finger_nm, length_nm = snapped["w"], snapped["l"]
+    min_w, min_l = kit_minimum_um(device)
+    if finger_nm < kit.snap(min_w):
+        raise MirrorError(f"{device} finger width {w} um is under the kit minimum of {min_w} um")
+    if length_nm < kit.snap(min_l):
+        raise MirrorError(f"{device} length {l} um is under the kit minimum of {min_l} um")
+    contacted = kit.rule_nm("Cnt.a") + 2 * kit.rule_nm("Cnt.c")
+    if finger_nm < contacted:
+        raise MirrorError(f"{device} finger width {w} um (snapped to {finger_nm} nm) is under {contacted} nm, "
+                          f"where the PCell narrows the channel below its contacts; a matched array needs "
+                          f"straight fingers")
+    return MirrorSpec(flavour=flavour, polarity=polarity, device=device, finger_nm=finger_nm,
+                      length_nm=length_nm, fingers=fingers, dummy_fingers=dummy_fingers, pattern=pattern,
+                      devices=devices, gates=gates, ring=bool(ring))
+
+
+def _boxes(layout, cell, layer):
+    return sorted((polygon.bbox() for polygon in pcell.layer_region(layout, cell, layer).merged().each()),
+                  key=lambda shape: (shape.left, shape.bottom))
+
+
+def _nets(spec):
+    """Net of every finger's gate and of every rail, and which fingers are end or inner dummies."""
+    gate_nets, rail_nets, kinds = [], [], []
+    units = spec.units()
+    lead = next(index for index, (letter, _) in enumerate(units) if letter != DUMMY)
+    tail = max(index for index, (letter, _) in enumerate(units) if letter != DUMMY)
+    for index, (letter, count) in enumerate(units):
+        for finger in range(count):
+            if letter == DUMMY:
+                gate_nets.append("S")
+                kinds.append("end" if index < lead or index > tail else "inner")
+            else:
+                gate_nets.append("G" if spec.gates == "common" else "G" + letter)
+                kinds.append("device")
+            if not rail_nets:
+                rail_nets.append("S")
+            if letter == DUMMY:
+                rail_nets.append("S")
+            else:
+                rail_nets.append("D" + letter if finger % 2 == 0 else "S")
+    return gate_nets, rail_nets, kinds
+
+
+def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD",
+                 gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None):
+    """One row of MOS fingers in a common-centroid pattern, gate contacts drawn, in its own guard ring.
+
+    w and l are per finger in um; fingers counts the fingers of every pattern letter, and each dummy
+    letter gets dummy_fingers. Sources, drains and gates end on Metal2 tracks above and below the row.
+    With ring false no ring and no B pin are drawn, and the caller's ring must tie the bulk.
+    """
+    spec = check(flavour, polarity, w, l, fingers, pattern, gates, dummy_fingers, ring)
+    cell_name = name or spec.default_name()
+    if layout.has_cell(cell_name):
+        raise MirrorError(f"cell {cell_name} already exists in this layout; place it again instead")
+    kit = load_kit()
+    total = spec.total_fingers()
+    gate_nets, rail_nets, kinds = _nets(spec)
+
+    # the fingers
+    device = pcell.place(layout, spec.device, w=spec.finger_nm * total / 1000, l=spec.length_nm / 1000, ng=total)
+    rails = _boxes(layout, device, "Metal1")
+    polys = _boxes(layout, device, "GatPoly")
+    if len(rails) != total + 1 or len(polys) != total:
+        raise MirrorError(f"{spec.device} with {total} fingers came back with {len(rails)} rails and "
+                          f"{len(polys)} gates")
+    metal_space = kit.rule_nm("M1.b")
+    track_space = kit.rule_nm("Mn.b")
+    pad_least = kit.rule_nm("Cnt.a") + 2 * max(kit.rule_nm("Cnt.d"), kit.rule_nm("M1.c1"))
+    via_least = kit.rule_nm("V1.a") + 2 * max(kit.rule_nm("V1.c1"), kit.rule_nm("Mn.c1"))
+    track = max(TRACK_NM, via_least)
+    pitch = track + track_space
+    extension = track
+    overlap = 2 * kit.grid_nm
+    rail_pitch = rails[1].left - rails[0].left
+    if rail_pitch - extension < metal_space:
+        raise MirrorError(f"rail pitch {rail_pitch} nm leaves no room for Metal1 of {extension} nm to the vias")
+
+    top = layout.create_cell(cell_name)
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    block = Block(top)
+
+    rails_top = max(rail.top for rail in rails)
+    rails_bottom = min(rail.bottom for rail in rails)
+    left = rails[0].center().x - extension // 2
+    right = rails[-1].center().x + extension // 2
+
+    top_nets = ["S"] + ["D" + letter for letter in spec.devices]
+    bottom_nets = sorted(set(net for net, kind in zip(gate_nets, kinds) if kind == "device"))
+    if "inner" in kinds:
+        bottom_nets.append("S")
+    top_rows = {net: (rails_top + row * pitch, rails_top + row * pitch + track)
+                for row, net in enumerate(top_nets)}
+    pad_top = min(rails_bottom - metal_space, min(poly.bottom for poly in polys))
+    bottom_rows = {net: (pad_top - row * pitch - track, pad_top - row * pitch)
+                   for row, net in enumerate(bottom_nets)}
+    pad_bottom = pad_top - track
+
+    # gate contacts
+    pads = []
+    for poly, net, kind in zip(polys, gate_nets, kinds):
+        width = max(pad_least, poly.width())
+        width += (width - poly.width()) % (2 * kit.grid_nm)
+        pad = db.Box(poly.left - (width - poly.width()) // 2, pad_bottom,
+                     poly.right + (width - poly.width()) // 2, pad_top)
+        via_stack(top, "GatPoly", "Metal1", pad)
+        if poly.bottom > pad_top:
+            box(top, "GatPoly", db.Box(poly.left, pad_top - overlap, poly.right, poly.bottom + overlap))
+        pads.append(pad)
+        if kind == "end":
+            continue
+        row_bottom, row_top = bottom_rows[net]
+        if row_bottom < pad_bottom:
+            box(top, "Metal1", db.Box(pad.left, row_bottom, pad.right, pad.top))
+        cuts(top, "Metal1", db.Box(pad.left, row_bottom, pad.right, row_top))
+
+    # sources and drains up to their tracks
+    for rail, net in zip(rails, rail_nets):
+        centre = rail.center().x
+        row_bottom, row_top = top_rows[net]
+        box(top, "Metal1", db.Box(centre - extension // 2, rail.top - overlap, centre + extension // 2, row_top))
+        cuts(top, "Metal1", db.Box(centre - extension // 2, row_bottom, centre + extension // 2, row_top))
+
+    # end dummies: gates to the outer rails, which also carry the lower source track
+    lowest = min(bottom for bottom, _ in bottom_rows.values()) if "inner" in kinds else pad_bottom
+    first = kinds.index("device")
+    last = total - 1 - kinds[::-1].index("device")
+    for outer, ends in ((rails[0], range(first)), (rails[-1], range(last + 1, total))):
+        centre = outer.center().x
+        box(top, "Metal1", db.Box(centre - extension // 2, lowest, centre + extension // 2, outer.bottom + overlap))
+        run = db.Box(centre - extension // 2, pad_bottom, centre + extension // 2, pad_top)
+        for index in ends:
+            run += pads[index]
+        box(top, "Metal1", run)
+        if "inner" in kinds:
+            row_bottom, row_top = bottom_rows["S"]
+            cuts(top, "Metal1", db.Box(centre - extension // 2, row_bottom, centre + extension // 2, row_top))
+
+    # tracks and pins
+    for net, (row_bottom, row_top) in top_rows.items():
+        pin(top, net, "Metal2", db.Box(left, row_bottom, right, row_top), block)
+    for net, (row_bottom, row_top) in bottom_rows.items():
+        track_box = db.Box(left, row_bottom, right, row_top)
+        if net == "S":
+            box(top, "Metal2", track_box)
+        else:
+            pin(top, net, "Metal2", track_box, block)
+
+    # well and ring
+    if spec.polarity == "p":
+        grow = kit.rule_nm("NW.c1" if spec.flavour == "hv" else "NW.c")
+        well = top.bbox().enlarged(grow, grow)
+        box(top, "NWell", _on_grid(well, kit.grid_nm))
+    block.ring = None
+    if spec.ring:
+        tie = guard_ring(layout, top.bbox(), kind="ptap" if spec.polarity == "n" else "ntap",
+                         width_um=ring_width_um, parent=top, net="B")
+        for pins in tie.pins.values():
+            for made in pins:
+                block.add(made)
+        block.ring = tie
+    block.spec = spec
+    block.device = device
+    return block
+
+
+def _on_grid(rectangle, grid):
+    return db.Box(rectangle.left - rectangle.left % grid, rectangle.bottom - rectangle.bottom % grid,
+                  rectangle.right + (-rectangle.right) % grid, rectangle.top + (-rectangle.top) % grid)

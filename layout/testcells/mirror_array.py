@@ -1,0 +1,26 @@
+"""Mirror-array test cells, from the smallest legal row to the OTA's largest array."""
+
+from jointcells.mirror_array import mirror_array
+
+POINTS = {
+    # smallest legal row: minimum lv finger, two fingers a letter, one dummy finger at each end
+    "tc_mirror_array_min": dict(flavour="lv", polarity="n", w=0.3, l=0.13, fingers=2, pattern="DABBAD"),
+    # bias mirror of ratio 1:2, the cell the prim_mirror bench measures
+    "tc_mirror_array_typ": dict(flavour="lv", polarity="p", w=1.0, l=1.0, fingers=2, pattern="DABBBBAD"),
+    # PMOS second-stage load, 350 uA a side at 2 um length
+    "tc_mirror_array_max": dict(flavour="lv", polarity="p", w=5.0, l=2.0, fingers=4, pattern="DABBAABBAD"),
+    # thick-oxide pair with a gate each
+    "tc_mirror_array_hvn": dict(flavour="hv", polarity="n", w=1.0, l=0.45, fingers=2, pattern="DABBAD",
+                                gates="separate"),
+    # thick-oxide three-way mirror with a dummy in the middle, minimum hv finger
+    "tc_mirror_array_hvp": dict(flavour="hv", polarity="p", w=0.3, l=0.4, fingers=2, pattern="DABCDCBAD"),
+}
+
+
+def _draw(point):
+    def draw(layout, name):
+        return mirror_array(layout, name=name, **POINTS[point])
+    return draw
+
+
+CELLS = {name: _draw(name) for name in POINTS}

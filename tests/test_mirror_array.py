@@ -1,0 +1,288 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from jointcells import gds, pcell
+from jointcells.mirror_array import PATTERNS, MirrorError, mirror_array
+from jointcells.pattern import PatternError
+from jointcells.pdk import load_kit
+from layout.testcells import mirror_array as testcells
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def layer(layout, name):
+    return layout.layer(*load_kit().layer(name))
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
+
+
+def build(tmp_path, name, **parameters):
+    layout = pcell.new_layout()
+    block = mirror_array(layout, name=name, **parameters)
+    path = gds.write(layout, block.cell, tmp_path / f"{name}.gds")
+    return block, path
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def expected_pins(point):
+    devices = sorted(set(point["pattern"]) - {"D"})
+    gates = ["G"] if point.get("gates", "common") == "common" else ["G" + letter for letter in devices]
+    return {"D" + letter for letter in devices} | set(gates) | {"S", "B"}
+
+
+@pytest.fixture(scope="module")
+def test_cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror")
+    return {name: build(folder, name, **point)[1] for name, point in testcells.POINTS.items()}
+
+
+def gate_centroids(layout, cell):
+    """Mean gate position of every device, by the drain net its fingers reach, from an extraction."""
+    cell.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    activ = l2n.make_polygon_layer(layer(layout, "Activ"), "activ")
+    poly = l2n.make_polygon_layer(layer(layout, "GatPoly"), "poly")
+    contact = l2n.make_polygon_layer(layer(layout, "Cont"), "contact")
+    metal1 = l2n.make_polygon_layer(layer(layout, "Metal1"), "metal1")
+    via1 = l2n.make_polygon_layer(layer(layout, "Via1"), "via1")
+    metal2 = l2n.make_polygon_layer(layer(layout, "Metal2"), "metal2")
+    label2 = l2n.make_text_layer(layer(layout, "Metal2.text"), "label2")
+    gate = activ & poly
+    diffusion = activ - poly
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": poly})
+    for shapes in (diffusion, poly, metal1, metal2):
+        l2n.connect(shapes)
+    for lower, upper in ((diffusion, contact), (poly, contact), (contact, metal1), (metal1, via1),
+                         (via1, metal2), (metal2, label2)):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    gates = db.Region(cell.begin_shapes_rec(layer(layout, "GatPoly"))) & db.Region(
+        cell.begin_shapes_rec(layer(layout, "Activ")))
+    sums = {}
+    for device in next(l2n.netlist().each_circuit_top_down()).each_device():
+        names = {device.net_for_terminal(terminal).name for terminal in ("S", "D")}
+        drains = sorted(name for name in names if name and name.startswith("D"))
+        if not drains:
+            continue
+        where = device.trans.disp / layout.dbu
+        hit = [polygon.bbox() for polygon in gates.each()
+               if polygon.bbox().contains(db.Point(round(where.x), round(where.y)))]
+        assert len(hit) == 1, f"device at {where} sits on {len(hit)} gates"
+        centre = hit[0].center()
+        total = sums.setdefault(drains[0], [0, 0, 0])
+        total[0] += centre.x
+        total[1] += centre.y
+        total[2] += 1
+    return {net: (Fraction(x, count), Fraction(y, count)) for net, (x, y, count) in sums.items()}
+
+
+# drawn shapes and pins
+
+def test_every_shape_and_label_is_on_the_grid(test_cells):
+    for path in test_cells.values():
+        layout, top = read(path)
+        for index in layout.layer_indexes():
+            for item in top.begin_shapes_rec(index).each():
+                shape = item.shape()
+                if shape.is_text():
+                    points = [shape.text.transformed(item.trans()).trans.disp]
+                else:
+                    points = list(shape.polygon.transformed(item.trans()).each_point_hull())
+                for point in points:
+                    assert point.x % 5 == 0 and point.y % 5 == 0, f"{path.name} {layout.get_info(index)} {point}"
+
+
+def test_every_pin_is_labelled_on_metal_inside_its_metal(test_cells):
+    for name, path in test_cells.items():
+        layout, top = read(path)
+        found = set()
+        for metal in METALS:
+            drawn = region(layout, top, metal)
+            pins = db.Region(top.shapes(layer(layout, metal + ".pin")))
+            assert (pins - drawn).is_empty(), f"{name}: {metal} pin outside {metal}"
+            for text in top.shapes(layer(layout, metal + ".text")).each():
+                where = text.text.trans.disp
+                assert pins.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1))).count(), \
+                    f"{name}: label {text.text.string} is not on a {metal} pin"
+                found.add(text.text.string)
+        assert found == expected_pins(testcells.POINTS[name]), name
+
+
+def test_pins_of_the_block_match_the_pattern():
+    layout = pcell.new_layout()
+    block = mirror_array(layout, pattern="DABCCBAD", gates="separate")
+    assert set(block.nets) == {"DA", "DB", "DC", "GA", "GB", "GC", "S", "B"}
+    assert all(pin.layer in METALS for pins in block.pins.values() for pin in pins)
+
+
+# matching
+
+@pytest.mark.parametrize("pattern", PATTERNS)
+def test_gate_centroids_coincide(pattern, tmp_path):
+    _, path = build(tmp_path, "centroid", pattern=pattern, w=0.6, l=0.15)
+    layout, top = read(path)
+    centres = gate_centroids(layout, top)
+    devices = sorted(set(pattern) - {"D"})
+    assert sorted(centres) == ["D" + letter for letter in devices]
+    first = centres["DA"]
+    for net, centre in centres.items():
+        assert abs(centre[0] - first[0]) <= 5 and abs(centre[1] - first[1]) <= 5, f"{pattern}: {net} {centre}"
+
+
+def test_centroid_measure_sees_an_offset_pattern(tmp_path, monkeypatch):
+    # draw a pattern the primitive refuses, with its check switched off, to see that the measure notices
+    monkeypatch.setattr("jointcells.mirror_array.common_centroid", lambda pattern, devices: None)
+    _, path = build(tmp_path, "offset", pattern="DAABBD", w=0.6, l=0.15)
+    layout, top = read(path)
+    centres = gate_centroids(layout, top)
+    gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
+    polys = sorted(polygon.bbox().left for polygon in gates.each())
+    pitch = polys[1] - polys[0]
+    assert centres["DB"][0] - centres["DA"][0] == 4 * pitch
+    assert centres["DB"][1] == centres["DA"][1]
+
+
+def test_symmetric_pattern_gives_a_mirror_symmetric_array(tmp_path):
+    block, path = build(tmp_path, "symmetric", pattern="DABCDCBAD", gates="separate", w=1.0, l=0.2)
+    layout, top = read(path)
+    inner = db.Region(block.ring.inner)
+    activ = region(layout, top, "Activ") & inner
+    mirror = db.Trans(db.Trans.M90, db.Vector(activ.bbox().left + activ.bbox().right, 0))
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
+        inside = region(layout, top, name) & inner
+        assert (inside ^ inside.transformed(mirror)).is_empty(), name
+
+
+# refusals
+
+@pytest.mark.parametrize("pattern, words", [
+    ("DAABBD", "not common-centroid"),
+    ("DABBAAD", "not common-centroid"),
+    ("DAXXAD", "unknown letters"),
+    ("ABBA", "dummy"),
+    ("DABBAD/DABBAD", "one row"),
+    ("DDDD", "no device"),
+    ("", "not a row"),
+    (None, "not a row"),
+])
+def test_bad_pattern_is_refused_before_anything_is_drawn(pattern, words, tmp_path):
+    layout = pcell.new_layout()
+    with pytest.raises(PatternError, match=words):
+        mirror_array(layout, pattern=pattern)
+        gds.write(layout, layout.top_cell(), tmp_path / "bad.gds")
+    assert layout.cells() == 0
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("parameters, words", [
+    (dict(w=0.14), "kit minimum"),
+    (dict(flavour="hv", w=0.29, l=0.45), "kit minimum"),
+    (dict(w=0.29), "contacts"),
+    (dict(w=0.284), "contacts"),
+    (dict(l=0.125), "kit minimum"),
+    (dict(flavour="hv", polarity="n", l=0.44), "kit minimum"),
+    (dict(flavour="hv", polarity="p", l=0.395), "kit minimum"),
+    (dict(fingers=3), "even"),
+    (dict(fingers=0), "even"),
+    (dict(fingers=2.0), "even"),
+    (dict(dummy_fingers=0), "finger count"),
+    (dict(w="1u"), "number"),
+    (dict(w=None), "number"),
+    (dict(l=-0.5), "positive"),
+    (dict(flavour="mv"), "flavour"),
+    (dict(polarity="x"), "polarity"),
+    (dict(gates="shared"), "gates"),
+])
+def test_bad_size_is_refused_before_anything_is_drawn(parameters, words):
+    layout = pcell.new_layout()
+    with pytest.raises(MirrorError, match=words):
+        mirror_array(layout, **parameters)
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("w, drawn", [(0.3, 300), (0.295, 300), (0.304, 300), (0.306, 300), (0.31, 310),
+                                      (0.315, 320), (1.234, 1240)])
+def test_finger_width_is_snapped_as_the_pcell_front_end_does(w, drawn):
+    layout = pcell.new_layout()
+    block = mirror_array(layout, w=w, l=0.13)
+    assert block.spec.finger_nm == drawn == pcell.snapped_parameters("nmos", {"w": w, "ng": 1})[1]["w"]
+    gates = (region(layout, block.cell, "GatPoly") & region(layout, block.cell, "Activ")).each()
+    assert {polygon.bbox().height() for polygon in gates} == {drawn}
+
+
+def test_hv_lengths_at_the_kit_minimum_are_drawn():
+    for polarity, length in (("n", 0.45), ("p", 0.4)):
+        layout = pcell.new_layout()
+        block = mirror_array(layout, flavour="hv", polarity=polarity, w=0.3, l=length)
+        gates = (region(layout, block.cell, "GatPoly") & region(layout, block.cell, "Activ")).each()
+        assert {polygon.bbox().width() for polygon in gates} == {round(length * 1000)}
+
+
+def test_same_cell_twice_in_one_layout_is_refused():
+    layout = pcell.new_layout()
+    mirror_array(layout)
+    with pytest.raises(MirrorError, match="already exists"):
+        mirror_array(layout)
+
+
+# output
+
+def test_same_parameters_give_the_same_bytes(tmp_path):
+    paths = []
+    for run in range(2):
+        layout = pcell.new_layout()
+        block = mirror_array(layout, flavour="hv", polarity="p", w=0.5, l=0.45, fingers=2, pattern="DABCCBAD")
+        paths.append(gds.write(layout, block.cell, tmp_path / f"run{run}.gds"))
+        assert block.cell.name == "mirror_array_hvp_w500_l450_f2_DABCCBAD_common"
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+@pytest.mark.parametrize("flavour, polarity, device", [
+    ("lv", "n", "nmos"), ("lv", "p", "pmos"), ("hv", "n", "nmosHV"), ("hv", "p", "pmosHV"),
+])
+def test_flavour_and_polarity_give_their_devices(flavour, polarity, device, tmp_path):
+    block, path = build(tmp_path, "kind", flavour=flavour, polarity=polarity, w=1.0, l=0.5, fingers=2,
+                        pattern="DABBAD", dummy_fingers=2)
+    layout, top = read(path)
+    activ = region(layout, top, "Activ")
+    gates = region(layout, top, "GatPoly") & activ
+    assert gates.count() == 2 * 2 + 2 * 2 + 2 * 2
+    devices = activ.interacting(gates)
+    thick = region(layout, top, "ThickGateOx")
+    well = region(layout, top, "NWell")
+    assert (devices - thick).is_empty() == (flavour == "hv")
+    assert thick.is_empty() == (flavour == "lv")
+    assert (devices - well).is_empty() == (polarity == "p")
+    assert well.is_empty() == (polarity == "n")
+    assert device in {cell.name for cell in layout.each_cell()}
+    assert block.spec.model == f"sg13_{flavour}_{'nmos' if polarity == 'n' else 'pmos'}"
+
+
+def test_ring_ties_the_bulk(tmp_path):
+    for polarity, implant in (("n", "pSD"), ("p", "NWell")):
+        block, path = build(tmp_path, f"ring{polarity}", polarity=polarity)
+        layout, top = read(path)
+        ring = db.Region(block.ring.outer) - db.Region(block.ring.inner)
+        assert (ring - region(layout, top, "Activ")).is_empty()
+        assert (ring - region(layout, top, implant)).is_empty()
+        assert region(layout, top, "Activ").interacting(ring).count() == 1
+        assert block.pin("B").layer == "Metal1"
+
+
+def test_without_ring_the_bulk_is_left_to_the_caller():
+    layout = pcell.new_layout()
+    block = mirror_array(layout, polarity="p", ring=False)
+    assert block.ring is None and "B" not in block.nets
+    assert block.cell.name.endswith("_noring")
+    activ = region(layout, block.cell, "Activ")
+    assert activ.count() == 1
+    assert (activ - region(layout, block.cell, "NWell")).is_empty()
