@@ -9,48 +9,59 @@ from jointcells import pcell
 from jointcells.guard_ring import guard_ring
 from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts, with_dummies
 from jointcells.pdk import load_kit
-from jointcells.route import Block, RouteError, box, pin, shape_layer, via_stack
+from jointcells.route import Block, RouteError, box, pin, via_stack
 
 DEVICES = "AB"
 PINS = ("CA", "BA", "EA", "CB", "BB", "EB", "SUB")
+TRACKS_PER_GAP = 4
 
 TRACK_NM = 300
-TRACK_PITCH_NM = 600
-TRACK_CLEARANCE_NM = 500
 EMITTER_TRACK_OFFSET_NM = 400
+EMITTER_PAD_NM = 500
 STUB_NM = 400
 BUS_NM = 500
 BUS_PITCH_NM = 1000
-BUS_CLEARANCE_NM = 600
-# buses outward from the ring on each side: collector, base, emitter
+BUS_EDGE_NM = 500
+# buses from the array's edge inward, A on the left and B on the right
 BUS_ORDER = ("C", "B", "E")
 
 
 @dataclass(frozen=True)
 class UnitGeometry:
-    """Where an npn13G2 variant puts its terminals and its own Activ ring, relative to its origin."""
+    """Terminals of one npn13G2 variant relative to its origin, and the pitch that merges own rings."""
     collector: db.Box
     base: db.Box
     emitter: db.Box
     emitter_finger: db.Box
     pitch_x: int
     pitch_y: int
-    bbox: db.Box
+    ring_margin: int
 
     @property
     def centre_x(self):
         return (self.emitter.left + self.emitter.right) // 2
 
 
-def _pin_containing(region, point, what):
+@dataclass(frozen=True)
+class TrackLevels:
+    """Track centres in a row drawn upright, relative to the unit origin."""
+    collector_near: int
+    collector_far: int
+    base_near: int
+    base_far: int
+    emitter_collector_side: int
+    emitter_base_side: int
+
+
+def _shape_under(region, point, what, device):
     for polygon in region.each():
         if polygon.bbox().contains(point):
             return polygon.bbox()
-    raise pcell.PCellError(f"npn13G2 has no {what} shape under its label")
+    raise pcell.PCellError(f"npn13G2 {device.name} has no {what} shape under its label")
 
 
 def unit_geometry(layout, device):
-    """Terminal boxes and the pitch at which neighbouring units share their Activ rings."""
+    """Read the terminals and the own Activ ring from a placed npn13G2 variant."""
     labels = {}
     text_layer = layout.find_layer(*load_kit().layer("TEXT"))
     if text_layer is not None:
@@ -62,12 +73,12 @@ def unit_geometry(layout, device):
     metal1 = pcell.layer_region(layout, device, "Metal1").merged()
     metal1_pins = pcell.layer_region(layout, device, "Metal1.pin").merged()
     metal2 = pcell.layer_region(layout, device, "Metal2").merged()
-    collector = _pin_containing(metal1_pins, labels["C"], "collector")
-    base = _pin_containing(metal1_pins, labels["B"], "base")
-    emitter = _pin_containing(metal2, labels["E"], "emitter")
-    finger = _pin_containing(metal1, db.Point(0, 0), "emitter Metal1")
+    collector = _shape_under(metal1_pins, labels["C"], "collector", device)
+    base = _shape_under(metal1_pins, labels["B"], "base", device)
+    emitter = _shape_under(metal2, labels["E"], "emitter", device)
+    finger = _shape_under(metal1, db.Point(0, 0), "emitter Metal1", device)
 
-    # the own ring is the widest Activ polygon; its hole gives the ring width
+    # the own ring is the largest Activ polygon, and its hole gives the ring width
     activ = pcell.layer_region(layout, device, "Activ").merged()
     ring = max(activ.each(), key=lambda polygon: polygon.bbox().area())
     outer = ring.bbox()
@@ -80,13 +91,45 @@ def unit_geometry(layout, device):
     if len(widths) != 1:
         raise pcell.PCellError(f"npn13G2 {device.name} has an Activ ring of uneven width {sorted(widths)}")
     width = widths.pop()
+    bbox = device.bbox()
+    margin = min(outer.left - bbox.left, bbox.right - outer.right,
+                 outer.bottom - bbox.bottom, bbox.top - outer.top)
     return UnitGeometry(collector=collector, base=base, emitter=emitter, emitter_finger=finger,
-                        pitch_x=outer.width() - width, pitch_y=outer.height() - width,
-                        bbox=device.bbox())
+                        pitch_x=outer.width() - width, pitch_y=outer.height() - width, ring_margin=margin)
+
+
+def track_levels(unit):
+    """Spread two collector and two base tracks evenly over each gap between rows of strips.
+
+    A gap lies between a collector strip and the next row's base strip, or, at the array's
+    middle where the rows turn over, between two base strips.
+    """
+    kit = load_kit()
+    grid = kit.grid_nm
+    gap = min(unit.pitch_y - unit.collector.top + unit.base.bottom, unit.pitch_y + 2 * unit.base.bottom)
+    space = (gap - TRACKS_PER_GAP * TRACK_NM) // (TRACKS_PER_GAP + 1)
+    space -= space % grid
+    if space < kit.rule_nm("Mn.b"):
+        raise RouteError(f"npn13G2 rows {unit.pitch_y} nm apart leave {space} nm between Metal2 tracks")
+    step = space + TRACK_NM
+    middle = (unit.emitter.top + unit.emitter.bottom) // 2
+    middle -= middle % grid
+    levels = TrackLevels(
+        collector_near=unit.collector.top + space + TRACK_NM // 2,
+        collector_far=unit.collector.top + space + TRACK_NM // 2 + step,
+        base_near=unit.base.bottom - space - TRACK_NM // 2,
+        base_far=unit.base.bottom - space - TRACK_NM // 2 - step,
+        emitter_collector_side=middle + EMITTER_TRACK_OFFSET_NM,
+        emitter_base_side=middle - EMITTER_TRACK_OFFSET_NM,
+    )
+    for level in (levels.emitter_collector_side, levels.emitter_base_side):
+        if level - TRACK_NM // 2 < unit.emitter.bottom or level + TRACK_NM // 2 > unit.emitter.top:
+            raise RouteError("npn13G2 emitter Metal2 is too short for two emitter tracks")
+    return levels
 
 
 def pair_rows(pattern, dummies=False):
-    """The pattern as rows, checked before anything is drawn."""
+    """The pattern as rows, top row first, checked before anything is drawn."""
     rows = common_centroid(pattern, DEVICES)
     counts = unit_counts(rows, DEVICES)
     if counts["A"] != counts["B"]:
@@ -97,14 +140,16 @@ def pair_rows(pattern, dummies=False):
     return rows
 
 
-def cell_name(rows, nx, dummies):
+def cell_name(rows, nx, dummies, ring_space_um=None):
     text = "/".join(rows)
-    return f"npn_pair_{len(rows)}x{len(rows[0])}_nx{nx}{'_d' if dummies else ''}_{zlib.crc32(text.encode()):08x}"
+    marker = "_d" if dummies else ""
+    if ring_space_um is not None:
+        marker += f"_s{load_kit().snap(ring_space_um)}"
+    return f"npn_pair_{len(rows)}x{len(rows[0])}_nx{nx}{marker}_{zlib.crc32(text.encode()):08x}"
 
 
-def _dummy_exits(rows):
-    """For each dummy, the side of the array its Metal1 tie leaves by, through dummies only."""
-    height, width = len(rows), len(rows[0])
+def dummy_exits(rows):
+    """The side by which each dummy's Metal1 tie leaves the array, running over dummies only."""
     exits = {}
     for row_index, row in enumerate(rows):
         for column, letter in enumerate(row):
@@ -114,140 +159,152 @@ def _dummy_exits(rows):
                 "left": row[:column],
                 "right": row[column + 1:],
                 "top": "".join(rows[index][column] for index in range(row_index)),
-                "bottom": "".join(rows[index][column] for index in range(row_index + 1, height)),
+                "bottom": "".join(rows[index][column] for index in range(row_index + 1, len(rows))),
             }
             clear = [(len(run), side) for side, run in runs.items() if set(run) <= {DUMMY}]
             if not clear:
-                raise PatternError(f"dummy at row {row_index + 1}, column {column + 1} of "
-                                   f"{'/'.join(rows)} is walled in by active units; "
-                                   "dummies must reach the array edge through other dummies")
+                raise PatternError(f"dummy in row {row_index + 1}, column {column + 1} of {'/'.join(rows)} "
+                                   "is walled in by A and B units; a dummy must reach the array edge "
+                                   "through other dummies")
             exits[(row_index, column)] = min(clear)[1]
-    del width
     return exits
 
 
-def npn_pair(layout, pattern, nx=1, dummies=False, name=None):
-    """An npn13G2 pair, one PCell instance per pattern letter, routed to CA BA EA CB BB EB and SUB."""
+def far_device(level, height):
+    """The device whose tracks lie away from the strips in a row, counted from the bottom.
+
+    Rows mirrored about the array's middle get opposite devices, so that both devices
+    have as many far tracks and face the same neighbours.
+    """
+    mirror = height - 1 - level
+    if level < mirror:
+        return DEVICES[level % 2]
+    if level > mirror:
+        return DEVICES[1 - mirror % 2]
+    return DEVICES[0]
+
+
+def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None):
+    """An npn13G2 pair, one PCell instance per pattern letter, routed to CA BA EA CB BB EB and SUB.
+
+    Rows below the middle are drawn upside down so that collector tracks face the array's
+    top and bottom edges and base tracks face each other across the middle. The substrate
+    ring sits as close to the units' own Activ rings as Act.b allows unless ring_space_um
+    (from the units' pSD) says otherwise.
+    """
     kit = load_kit()
-    if int(nx) != nx or not 1 <= nx <= 10:
-        raise PatternError(f"nx = {nx} emitters per unit is outside the PCell's 1 to 10")
+    if isinstance(nx, bool) or int(nx) != nx or not 1 <= nx <= 10:
+        raise pcell.PCellError(f"nx = {nx!r} emitters per unit is outside the PCell's 1 to 10")
     nx = int(nx)
     rows = pair_rows(pattern, dummies)
-    exits = _dummy_exits(rows)
-    name = name or cell_name(rows, nx, dummies)
+    exits = dummy_exits(rows)
+    name = name or cell_name(rows, nx, dummies, ring_space_um)
 
     device = pcell.place(layout, "npn13G2", Nx=nx)
     unit = unit_geometry(layout, device)
+    levels = track_levels(unit)
+    innermost = unit.pitch_x // 2 - BUS_EDGE_NM - (len(BUS_ORDER) - 1) * BUS_PITCH_NM - BUS_NM // 2
+    if 2 * innermost < kit.rule_nm("Mn.b"):
+        raise RouteError(f"npn13G2 Nx={nx} units {unit.pitch_x} nm wide leave no room for three buses")
     cell = layout.create_cell(name)
     block = Block(cell)
     block.units = {letter: [] for letter in DEVICES + DUMMY}
-
     height, columns = len(rows), len(rows[0])
 
-    def origin(row_index, column):
-        # first pattern row on top
-        return db.Point(column * unit.pitch_x, (height - 1 - row_index) * unit.pitch_y)
+    def placement(row_index, column):
+        level = height - 1 - row_index
+        upside_down = 2 * level < height - 1
+        return db.Trans(0, upside_down, column * unit.pitch_x, level * unit.pitch_y)
 
     # units
     for row_index, row in enumerate(rows):
         for column, letter in enumerate(row):
-            place = origin(row_index, column)
-            instance = cell.insert(db.CellInstArray(device.cell_index(), db.Trans(place)))
+            instance = cell.insert(db.CellInstArray(device.cell_index(), placement(row_index, column)))
             block.units[letter].append(instance.trans.disp)
 
     # substrate ring round the whole array
     array_box = db.Box()
     for instance in cell.each_inst():
         array_box += instance.bbox()
-    ring = guard_ring(layout, array_box, kind="ptap", parent=cell, label=False)
-    block.ring = ring
+    if ring_space_um is None:
+        ring_space_um = max(kit.rule_nm("Act.b") - unit.ring_margin, 0) / 1000
+    ring = guard_ring(layout, array_box, kind="ptap", space_um=ring_space_um, parent=cell, label=False)
 
-    # row tracks: collectors and bases on Metal2, emitters on Metal3
-    centre = unit.centre_x
-    first_x = origin(0, 0).x + centre
-    last_x = origin(0, columns - 1).x + centre
+    # row tracks: collectors and bases on Metal2, emitters on Metal3, each reaching its bus
+    half = TRACK_NM // 2
+    first_x = unit.centre_x
+    last_x = (columns - 1) * unit.pitch_x + unit.centre_x
+    # buses run on Metal4 over the outer half of the end columns, where nothing else uses Metal4
     bus_x = {}
     for index, terminal in enumerate(BUS_ORDER):
-        offset = BUS_CLEARANCE_NM + BUS_NM // 2 + index * BUS_PITCH_NM
-        bus_x[terminal + "A"] = ring.outer.left - offset
-        bus_x[terminal + "B"] = ring.outer.right + offset
-    reach = {"A": (None, last_x + TRACK_NM), "B": (first_x - TRACK_NM, None)}
+        offset = unit.pitch_x // 2 - BUS_EDGE_NM - index * BUS_PITCH_NM
+        bus_x[terminal + "A"] = first_x - offset
+        bus_x[terminal + "B"] = last_x + offset
+    track_ys = {net: [] for net in PINS if net != "SUB"}
 
-    inner_collector = unit.collector.top + TRACK_CLEARANCE_NM
-    inner_base = unit.base.bottom - TRACK_CLEARANCE_NM
-    emitter_middle = (unit.emitter.top + unit.emitter.bottom) // 2
-    emitter_middle -= emitter_middle % kit.grid_nm
-    limit = unit.pitch_y // 2
-    if inner_collector + TRACK_PITCH_NM + TRACK_NM > limit + unit.collector.top - unit.collector.top + \
-            (unit.pitch_y + unit.base.bottom - TRACK_CLEARANCE_NM - TRACK_PITCH_NM - TRACK_NM):
-        raise RouteError(f"npn13G2 Nx={nx} leaves no room for two collector and two base tracks per row")
-
-    track_ys = {net: [] for net in ("CA", "CB", "BA", "BB", "EA", "EB")}
     for row_index, row in enumerate(rows):
         if not set(row) & set(DEVICES):
             continue
-        base_y = origin(row_index, 0).y
-        # swap the inner and outer tracks from row to row so that A and B get the same wiring
-        near, far = ("A", "B") if (height - 1 - row_index) % 2 == 0 else ("B", "A")
-        levels = {
-            "C" + near: inner_collector, "C" + far: inner_collector + TRACK_PITCH_NM,
-            "B" + near: inner_base, "B" + far: inner_base - TRACK_PITCH_NM,
-            "E" + near: emitter_middle + EMITTER_TRACK_OFFSET_NM,
-            "E" + far: emitter_middle - EMITTER_TRACK_OFFSET_NM,
+        level = height - 1 - row_index
+        far = far_device(level, height)
+        near = DEVICES[1 - DEVICES.index(far)]
+        relative = {
+            "C" + near: levels.collector_near, "C" + far: levels.collector_far,
+            "B" + near: levels.base_near, "B" + far: levels.base_far,
+            "E" + far: levels.emitter_collector_side, "E" + near: levels.emitter_base_side,
         }
-        for net, level in levels.items():
-            y = base_y + level
+        turn = placement(row_index, 0)
+        for net, offset in relative.items():
+            y = (turn * db.Point(0, offset)).y
             track_ys[net].append(y)
-            side = net[1]
-            left, right = reach[side]
-            left = bus_x[net] if left is None else left
-            right = bus_x[net] if right is None else right
-            layer = "Metal3" if net[0] == "E" else "Metal2"
-            box(cell, layer, db.Box(left, y - TRACK_NM // 2, right, y + TRACK_NM // 2))
+            if net.endswith("A"):
+                left, right = bus_x[net], last_x + TRACK_NM
+            else:
+                left, right = first_x - TRACK_NM, bus_x[net]
+            layer = "Metal3" if net.startswith("E") else "Metal2"
+            box(cell, layer, db.Box(left, y - half, right, y + half))
             via_stack(cell, layer, "Metal4",
-                      db.Box(bus_x[net] - BUS_NM // 2, y - TRACK_NM // 2, bus_x[net] + BUS_NM // 2, y + TRACK_NM // 2))
+                      db.Box(bus_x[net] - BUS_NM // 2, y - half, bus_x[net] + BUS_NM // 2, y + half))
 
+        x = unit.centre_x
         for column, letter in enumerate(row):
             if letter not in DEVICES:
                 continue
-            place = origin(row_index, column)
-            x = place.x + centre
-            half = TRACK_NM // 2
-            collector_y = place.y + levels["C" + letter]
-            box(cell, "Metal1", db.Box(x - half, place.y + unit.collector.bottom, x + half, collector_y + half))
-            via_stack(cell, "Metal1", "Metal2", db.Box(x - half, collector_y - half, x + half, collector_y + half))
-            base_y_unit = place.y + levels["B" + letter]
-            box(cell, "Metal1", db.Box(x - half, base_y_unit - half, x + half, place.y + unit.base.top))
-            via_stack(cell, "Metal1", "Metal2", db.Box(x - half, base_y_unit - half, x + half, base_y_unit + half))
-            emitter_y = place.y + levels["E" + letter]
-            via_stack(cell, "Metal2", "Metal3", db.Box(x - BUS_NM // 2, emitter_y - half,
-                                                       x + BUS_NM // 2, emitter_y + half))
+            turn = placement(row_index, column)
+            collector_y = relative["C" + letter]
+            base_y = relative["B" + letter]
+            emitter_y = relative["E" + letter]
+            risers = (db.Box(x - half, unit.collector.bottom, x + half, collector_y + half),
+                      db.Box(x - half, base_y - half, x + half, unit.base.top))
+            for riser in risers:
+                box(cell, "Metal1", riser.transformed(turn))
+            for y in (collector_y, base_y):
+                landing = db.Box(x - half, y - half, x + half, y + half)
+                via_stack(cell, "Metal1", "Metal2", landing.transformed(turn))
+            pad = EMITTER_PAD_NM // 2
+            via_stack(cell, "Metal2", "Metal3",
+                      db.Box(x - pad, emitter_y - half, x + pad, emitter_y + half).transformed(turn))
 
-    # buses and their pins
+    # buses, one pin each
     for net, ys in track_ys.items():
-        if not ys:
-            raise PatternError(f"pattern {'/'.join(rows)} gives net {net} no track")
         x = bus_x[net]
-        pin(cell, net, "Metal4", db.Box(x - BUS_NM // 2, min(ys) - TRACK_NM // 2,
-                                        x + BUS_NM // 2, max(ys) + TRACK_NM // 2), block)
+        pin(cell, net, "Metal4", db.Box(x - BUS_NM // 2, min(ys) - half, x + BUS_NM // 2, max(ys) + half), block)
 
-    # dummies: collector, base and emitter shorted on Metal1 and tied to the ring
+    # dummies: collector, base and emitter shorted on Metal1 and run to the ring
     finger = unit.emitter_finger
+    stub = STUB_NM // 2
     for (row_index, column), side in exits.items():
-        place = origin(row_index, column)
-        box(cell, "Metal1", db.Box(place.x + finger.left, place.y + unit.base.bottom,
-                                   place.x + finger.right, place.y + unit.collector.top))
-        x, y = place.x, place.y
-        half = STUB_NM // 2
-        if side == "left":
-            stub = db.Box(ring.outer.left, y - half, x, y + half)
-        elif side == "right":
-            stub = db.Box(x, y - half, ring.outer.right, y + half)
-        elif side == "top":
-            stub = db.Box(x - half, y, x + half, ring.outer.top)
-        else:
-            stub = db.Box(x - half, ring.outer.bottom, x + half, y)
-        box(cell, "Metal1", stub)
+        turn = placement(row_index, column)
+        short = db.Box(finger.left, unit.base.bottom, finger.right, unit.collector.top)
+        box(cell, "Metal1", short.transformed(turn))
+        x, y = turn.disp.x, turn.disp.y
+        reach = {
+            "left": db.Box(ring.outer.left, y - stub, x, y + stub),
+            "right": db.Box(x, y - stub, ring.outer.right, y + stub),
+            "top": db.Box(x - stub, y, x + stub, ring.outer.top),
+            "bottom": db.Box(x - stub, ring.outer.bottom, x + stub, y),
+        }
+        box(cell, "Metal1", reach[side])
 
     # substrate pin on the lower side of the ring
     length = min(ring.outer.width() // 2, 4000)
@@ -256,5 +313,6 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None):
     pin(cell, "SUB", "Metal1", db.Box(start, ring.outer.bottom, start + length, ring.inner.bottom), block)
 
     block.rows = rows
-    block.device = device
+    block.ring = ring
+    block.unit = unit
     return block
