@@ -1,0 +1,213 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from jointcells import gds, pcell
+from jointcells.capacitor_array import capacitor_array, checked_size
+from jointcells.pattern import PatternError, two_device_grid
+from jointcells.pdk import load_kit
+
+GRID = 5
+
+TEST_CELLS = {
+    "min": (1.145, 1.145, 2, "AB/BA"),
+    "typ": (5.0, 5.0, 2, "AB/BA"),
+    "max": (15.76, 15.76, 4, "/".join(two_device_grid(2, 4))),
+}
+
+PATTERNS = [
+    (2, "AB/BA", True),
+    (2, "ABBA", True),
+    (4, "/".join(two_device_grid(2, 4)), True),
+    (8, "/".join(two_device_grid(4, 4)), False),
+    (4, "ABBA/BAAB", True),
+    (2, "ABC/CBA", True),
+]
+
+CONDUCTORS = ["Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+
+
+def build(tmp_path, w, l, units, pattern, dummies=True, file="array.gds"):
+    layout = pcell.new_layout()
+    block = capacitor_array(layout, w, l, units, pattern, dummies=dummies)
+    return block, gds.write(layout, block.cell, tmp_path / file)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def layer_index(layout, name):
+    return layout.layer(*load_kit().layer(name))
+
+
+def flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layer_index(layout, name))).merged()
+
+
+def plate_nets(layout, top):
+    """Top and bottom plate net of every drawn MIM, by the labels the wiring reaches."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_polygon_layer(layer_index(layout, name), name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        l2n.connect(layers[name])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for metal in ("Metal4", "Metal5", "TopMetal1"):
+        l2n.connect(layers[metal], l2n.make_text_layer(layer_index(layout, metal + ".text"), metal + "_text"))
+    l2n.extract_netlist()
+
+    def probe(name, point):
+        net = l2n.probe_net(layers[name], db.DPoint(point.x / 1000, point.y / 1000))
+        assert net is not None, f"no {name} at {point}"
+        return net.name or f"#{net.cluster_id}"
+
+    units = {}
+    for polygon in flat(layout, top, "MIM").each():
+        mim = polygon.bbox()
+        units.setdefault((probe("TopMetal1", mim.center()), probe("Metal5", mim.center())), []).append(mim)
+    return units
+
+
+def centroid(boxes):
+    return (Fraction(sum(box.center().x for box in boxes), len(boxes)),
+            Fraction(sum(box.center().y for box in boxes), len(boxes)))
+
+
+@pytest.mark.parametrize("point", TEST_CELLS)
+def test_every_shape_on_grid(tmp_path, point):
+    _, path = build(tmp_path, *TEST_CELLS[point])
+    layout, top = read(path)
+    bad = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            points = [shape.text_pos] if shape.is_text() else list(shape.polygon.each_point_hull())
+            bad += [(layout.get_info(index).to_s(), shapes.trans() * point) for point in points
+                    if (shapes.trans() * point).x % GRID or (shapes.trans() * point).y % GRID]
+            shapes.next()
+    assert not bad, bad[:10]
+
+
+@pytest.mark.parametrize("point", TEST_CELLS)
+def test_pins_labelled_inside_their_metal(tmp_path, point):
+    block, path = build(tmp_path, *TEST_CELLS[point])
+    layout, top = read(path)
+    assert list(block.pins) == ["TA", "BA", "TB", "BB", "DUM"]
+    for name in block.pins:
+        metal = block.pin(name).layer
+        assert metal == ("TopMetal1" if name.startswith("T") else "Metal5")
+        texts = [shape for shape in top.shapes(layer_index(layout, metal + ".text")).each()
+                 if shape.is_text() and shape.text_string == name]
+        assert len(texts) == 1, f"{name}: {len(texts)} labels"
+        under = [polygon for polygon in db.Region(top.shapes(layer_index(layout, metal + ".pin"))).each()
+                 if polygon.bbox().contains(texts[0].text_pos)]
+        assert under, f"{name} label has no pin shape under it"
+        drawn = flat(layout, top, metal)
+        for polygon in under:
+            assert (db.Region(polygon) - drawn).is_empty(), f"{name} pin sticks out of its metal"
+
+
+@pytest.mark.parametrize("units, pattern, dummies", PATTERNS)
+def test_drawn_plates_share_one_centroid(tmp_path, units, pattern, dummies):
+    block, path = build(tmp_path, 2.0, 3.0, units, pattern, dummies)
+    layout, top = read(path)
+    plates = plate_nets(layout, top)
+    letters = sorted(set(pattern) - {"/"})
+    expected = {(f"T{letter}", f"B{letter}") for letter in letters}
+    if dummies:
+        expected.add(("DUM", "DUM"))
+    assert set(plates) == expected
+    for letter in letters:
+        assert len(plates[(f"T{letter}", f"B{letter}")]) == units
+    first = centroid(plates[("TA", "BA")])
+    for letter in letters[1:]:
+        other = centroid(plates[(f"T{letter}", f"B{letter}")])
+        assert abs(other[0] - first[0]) <= GRID and abs(other[1] - first[1]) <= GRID, (letter, first, other)
+    assert sorted(block.units["A"]) == sorted(plates[("TA", "BA")])
+
+
+def test_dummies_surround_the_grid(tmp_path):
+    _, path = build(tmp_path, *TEST_CELLS["typ"])
+    layout, top = read(path)
+    plates = plate_nets(layout, top)
+    dummies = plates[("DUM", "DUM")]
+    active = db.Region(plates[("TA", "BA")] + plates[("TB", "BB")]).bbox()
+    assert len(dummies) == 12
+    assert all(not active.overlaps(box) for box in dummies)
+    everything = db.Region(dummies).bbox()
+    assert everything.left < active.left and everything.right > active.right
+    assert everything.bottom < active.bottom and everything.top > active.top
+
+
+def test_no_metal5_reaches_under_another_mim(tmp_path):
+    _, path = build(tmp_path, *TEST_CELLS["max"])
+    layout, top = read(path)
+    metal5 = flat(layout, top, "Metal5")
+    mims = flat(layout, top, "MIM")
+    for polygon in mims.each():
+        own = db.Region(polygon)
+        plate = metal5.interacting(own)
+        assert plate.count() == 1
+        assert plate.interacting(mims - own).is_empty()
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("AB/AB", "not common-centroid"),
+    ("AABB", "not common-centroid"),
+    ("AB/BX", "unknown letters X"),
+    ("ab/ba", "unknown letters"),
+    ("AB/B", "different lengths"),
+    ("", "empty row"),
+])
+def test_bad_pattern_is_refused_before_drawing(tmp_path, pattern, message):
+    layout = pcell.new_layout()
+    with pytest.raises(PatternError, match=message):
+        block = capacitor_array(layout, 2.0, 2.0, 2, pattern)
+        gds.write(layout, block.cell, tmp_path / "array.gds")
+    assert layout.cells() == 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unit_count_must_match_the_pattern():
+    with pytest.raises(PatternError, match="units = 3"):
+        capacitor_array(pcell.new_layout(), 2.0, 2.0, 3, "AB/BA")
+    with pytest.raises(PatternError, match="not a count"):
+        capacitor_array(pcell.new_layout(), 2.0, 2.0, 0, "AB/BA")
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (1.135, 2.0, "under the kit minimum of 1.14 um"),
+    (2.0, 1.135, "under the kit minimum of 1.14 um"),
+    (1.14, 1.14, "under the 1.3 um2 of MIM.f"),
+    (75.0, 75.005, "over the 5625.0 um2 of MIM.g"),
+    ("5u", 5.0, "length in um"),
+])
+def test_size_outside_the_kit_limits_is_refused(w, l, message):
+    layout = pcell.new_layout()
+    with pytest.raises(pcell.PCellError, match=message):
+        capacitor_array(layout, w, l, 2, "AB/BA")
+    assert layout.cells() == 0
+
+
+def test_sizes_at_the_kit_limits_are_accepted():
+    assert checked_size(1.14, 1.145) == [1140, 1145]
+    assert checked_size(75.0, 75.0) == [75000, 75000]
+
+
+def test_lengths_are_snapped(tmp_path):
+    _, path = build(tmp_path, 2.0012, 3.0038, 2, "AB/BA")
+    layout, top = read(path)
+    mim = next(flat(layout, top, "MIM").each()).bbox()
+    assert (mim.width(), mim.height()) == (2000, 3005)
+    assert top.name == "capacitor_array_w2000_l3005_u2_DDDD_DABD_DBAD_DDDD"
+
+
+def test_same_parameters_give_the_same_bytes(tmp_path):
+    _, first = build(tmp_path, *TEST_CELLS["typ"], file="first.gds")
+    _, second = build(tmp_path, *TEST_CELLS["typ"], file="second.gds")
+    assert first.read_bytes() == second.read_bytes()

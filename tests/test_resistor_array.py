@@ -1,0 +1,223 @@
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from jointcells import gds, pcell
+from jointcells.pattern import PatternError
+from jointcells.pdk import load_kit
+from jointcells.resistor_array import resistor_array
+
+GRID = 5
+
+TEST_CELLS = {
+    "min": (0.5, 0.5, 2, "ABBA"),
+    "typ": (2.0, 10.0, 4, "ABBAABBA"),
+    "max": (2.0, 14.845, 8, "ABBA" * 4),
+}
+
+PATTERNS = [
+    (2, "ABBA", True),
+    (2, "BAAB", False),
+    (4, "ABBAABBA", True),
+    (8, "ABBA" * 4, True),
+    (2, "ABCCBA", True),
+    (4, "ABCCBAABCCBA", False),
+]
+
+
+def build(tmp_path, w, l, units, pattern, dummies=True, file="array.gds"):
+    layout = pcell.new_layout()
+    block = resistor_array(layout, w, l, units, pattern, dummies=dummies)
+    return block, gds.write(layout, block.cell, tmp_path / file)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def layer_index(layout, name):
+    return layout.layer(*load_kit().layer(name))
+
+
+def flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layer_index(layout, name))).merged()
+
+
+def metal1_nets(layout, top):
+    """Net of the Metal1 at a point: the label's name, or an id for an unlabelled net."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metal = l2n.make_polygon_layer(layer_index(layout, "Metal1"), "metal1")
+    text = l2n.make_text_layer(layer_index(layout, "Metal1.text"), "metal1_text")
+    l2n.connect(metal)
+    l2n.connect(metal, text)
+    l2n.extract_netlist()
+
+    def probe(point):
+        net = l2n.probe_net(metal, db.DPoint(point.x / 1000, point.y / 1000))
+        assert net is not None, f"no Metal1 at {point}"
+        return net.name or f"#{net.cluster_id}"
+    return probe
+
+
+def drawn_chains(layout, top):
+    """Each resistor's units, traced from its first pin to its last over Metal1 and the rppd bodies."""
+    probe = metal1_nets(layout, top)
+    contacts = list(flat(layout, top, "Cont").each())
+    units = []
+    for body in sorted((polygon.bbox() for polygon in flat(layout, top, "PolyRes").each()),
+                       key=lambda body: body.left):
+        below = [contact.bbox() for contact in contacts if body.left <= contact.bbox().left
+                 and contact.bbox().right <= body.right and contact.bbox().top <= body.bottom]
+        above = [contact.bbox() for contact in contacts if body.left <= contact.bbox().left
+                 and contact.bbox().right <= body.right and contact.bbox().bottom >= body.top]
+        nearest_below = max(below, key=lambda contact: contact.top)
+        nearest_above = min(above, key=lambda contact: contact.bottom)
+        units.append((body, probe(nearest_below.center()), probe(nearest_above.center())))
+
+    chains = {}
+    letters = sorted({net[0] for _, low, high in units for net in (low, high) if net[:1].isalpha() and
+                      net.endswith("1")})
+    for letter in letters:
+        net, chain, left = f"{letter}1", [], list(units)
+        while net != f"{letter}2":
+            found = [unit for unit in left if net in unit[1:]]
+            assert len(found) == 1, f"{letter}: {len(found)} units on net {net}"
+            body, low, high = found[0]
+            left.remove(found[0])
+            chain.append(body)
+            net = high if net == low else low
+        chains[letter] = chain
+    dummies = [body for body, low, high in units if low == high == "SUB"]
+    return chains, dummies, len(units)
+
+
+def centroid(boxes):
+    return (Fraction(sum(box.center().x for box in boxes), len(boxes)),
+            Fraction(sum(box.center().y for box in boxes), len(boxes)))
+
+
+@pytest.mark.parametrize("point", TEST_CELLS)
+def test_every_shape_on_grid(tmp_path, point):
+    _, path = build(tmp_path, *TEST_CELLS[point])
+    layout, top = read(path)
+    bad = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            # the rppd PCell writes its value as a text at the body's centre, which is not geometry
+            if not (shape.is_text() and shapes.cell_index() != top.cell_index()):
+                if shape.is_text():
+                    points = [shape.text_pos]
+                else:
+                    points = list(shape.polygon.each_point_hull())
+                bad += [(layout.get_info(index).to_s(), shapes.trans() * point) for point in points
+                        if (shapes.trans() * point).x % GRID or (shapes.trans() * point).y % GRID]
+            shapes.next()
+    assert not bad, bad[:10]
+
+
+@pytest.mark.parametrize("point", TEST_CELLS)
+def test_pins_labelled_inside_their_metal(tmp_path, point):
+    block, path = build(tmp_path, *TEST_CELLS[point])
+    layout, top = read(path)
+    assert list(block.pins) == ["A1", "A2", "B1", "B2", "SUB"]
+    for name in block.pins:
+        metal = block.pin(name).layer
+        assert metal == "Metal1"
+        texts = [shape for shape in top.shapes(layer_index(layout, metal + ".text")).each()
+                 if shape.is_text() and shape.text_string == name]
+        assert len(texts) == 1, f"{name}: {len(texts)} labels"
+        under = [polygon for polygon in db.Region(top.shapes(layer_index(layout, metal + ".pin"))).each()
+                 if polygon.bbox().contains(texts[0].text_pos)]
+        assert under, f"{name} label has no pin shape under it"
+        drawn = flat(layout, top, metal)
+        for polygon in under:
+            assert (db.Region(polygon) - drawn).is_empty(), f"{name} pin sticks out of its metal"
+
+
+@pytest.mark.parametrize("units, pattern, dummies", PATTERNS)
+def test_drawn_chains_share_one_centroid(tmp_path, units, pattern, dummies):
+    block, path = build(tmp_path, 1.0, 2.0, units, pattern, dummies)
+    layout, top = read(path)
+    chains, dummy_units, count = drawn_chains(layout, top)
+    letters = sorted(set(pattern))
+    assert sorted(chains) == letters
+    assert {letter: len(chain) for letter, chain in chains.items()} == {letter: units for letter in letters}
+    assert len(dummy_units) == (2 if dummies else 0)
+    assert count == units * len(letters) + len(dummy_units)
+    first = centroid(chains["A"])
+    for letter in letters[1:]:
+        other = centroid(chains[letter])
+        assert abs(other[0] - first[0]) <= GRID and abs(other[1] - first[1]) <= GRID, (letter, first, other)
+    assert sorted(block.units["A"]) == sorted(chains["A"])
+
+
+def test_dummies_sit_at_both_ends(tmp_path):
+    block, path = build(tmp_path, 0.5, 0.5, 2, "ABBA")
+    layout, top = read(path)
+    _, dummy_units, _ = drawn_chains(layout, top)
+    bodies = sorted(polygon.bbox().left for polygon in flat(layout, top, "PolyRes").each())
+    assert sorted(box.left for box in dummy_units) == [bodies[0], bodies[-1]]
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("AABB", "not common-centroid"),
+    ("ABAB", "not common-centroid"),
+    ("ABXA", "unknown letters X"),
+    ("abba", "unknown letters"),
+    ("ABDBA", "dummy between resistors"),
+    ("AB/BA", "single row"),
+    ("", "empty row"),
+    ("ABABBABA", "would cross"),
+])
+def test_bad_pattern_is_refused_before_drawing(tmp_path, pattern, message):
+    layout = pcell.new_layout()
+    with pytest.raises(PatternError, match=message):
+        block = resistor_array(layout, 1.0, 2.0, 4 if len(pattern) == 8 else 2, pattern)
+        gds.write(layout, block.cell, tmp_path / "array.gds")
+    assert layout.cells() == 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unit_count_must_match_the_pattern():
+    with pytest.raises(PatternError, match="units = 4"):
+        resistor_array(pcell.new_layout(), 1.0, 2.0, 4, "ABBA")
+    with pytest.raises(PatternError, match="not a count"):
+        resistor_array(pcell.new_layout(), 1.0, 2.0, 0, "ABBA")
+
+
+@pytest.mark.parametrize("w, l", [(0.495, 2.0), (1.0, 0.495), (0.0, 2.0), (1.0, -1.0)])
+def test_below_minimum_size_is_refused(tmp_path, w, l):
+    layout = pcell.new_layout()
+    with pytest.raises(pcell.PCellError, match="under the kit minimum of 0.5 um"):
+        resistor_array(layout, w, l, 2, "ABBA")
+    assert layout.cells() == 0
+
+
+def test_minimum_size_is_accepted(tmp_path):
+    _, path = build(tmp_path, 0.5, 0.5, 2, "ABBA")
+    layout, top = read(path)
+    assert top.name == "resistor_array_w500_l500_u2_DABBAD"
+
+
+def test_length_as_text_is_refused():
+    with pytest.raises(pcell.PCellError, match="length in um"):
+        resistor_array(pcell.new_layout(), "2u", 10.0, 2, "ABBA")
+
+
+def test_lengths_are_snapped(tmp_path):
+    _, path = build(tmp_path, 1.0012, 2.0038, 2, "ABBA")
+    layout, top = read(path)
+    body = next(flat(layout, top, "PolyRes").each()).bbox()
+    assert (body.width(), body.height()) == (1000, 2005)
+    assert top.name.startswith("resistor_array_w1000_l2005_")
+
+
+def test_same_parameters_give_the_same_bytes(tmp_path):
+    _, first = build(tmp_path, *TEST_CELLS["typ"], file="first.gds")
+    _, second = build(tmp_path, *TEST_CELLS["typ"], file="second.gds")
+    assert first.read_bytes() == second.read_bytes()
