@@ -3,9 +3,8 @@
 import klayout.db as db
 
 from jointcells import pcell
-from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts, with_dummies
+from jointcells.pattern import DEVICE_LETTERS, DUMMY, PatternError, common_centroid, unit_counts, with_dummies
 from jointcells.pdk import load_kit
-from jointcells.resistor_array import LETTERS, device_limits
 from jointcells.route import Block, box, cuts, pin
 
 DUMMY_NET = "DUM"
@@ -26,7 +25,7 @@ def capacitor_grid(pattern, units, dummies=True):
     else:
         text = "/".join(str(row).strip() for row in pattern)
     distinct = sorted(set(text) - {DUMMY, "/"})
-    devices = "".join(LETTERS[:max(len(distinct), 2)])
+    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 2)])
     rows = common_centroid(text, devices)
     counts = unit_counts(rows, devices)
     wrong = {letter: count for letter, count in counts.items() if count != units}
@@ -41,7 +40,7 @@ def capacitor_grid(pattern, units, dummies=True):
 def checked_size(w, l):
     """Unit w and l in nm, refused below the kit's minimum width or MIM area, or above its largest area."""
     kit = load_kit()
-    least = device_limits("cmim")["minLW"]
+    least = load_kit().device_limits("cmim")["minLW"]
     sizes = []
     for what, value in (("w", w), ("l", l)):
         if isinstance(value, str) or value is None:

@@ -1,13 +1,12 @@
 """Matched MOS arrays: current mirrors and pairs in one row of common-centroid fingers."""
 
-import json
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from jointcells import pcell
 from jointcells.guard_ring import guard_ring
-from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts
+from jointcells.pattern import DEVICE_LETTERS, DUMMY, PatternError, common_centroid, unit_counts
 from jointcells.pdk import load_kit
 from jointcells.route import Block, box, cuts, pin, via_stack
 
@@ -29,7 +28,7 @@ MODELS = {
 }
 
 # device letters in the order they are taken; D is the dummy
-LETTERS = "ABCEFGHIJK"
+LETTERS = DEVICE_LETTERS[:10]
 
 # patterns the library offers and the test cells use
 PATTERNS = (
@@ -91,16 +90,10 @@ class MirrorSpec:
 
 def kit_minimum_um(device):
     """Least drawn width and length the kit allows for a MOS PCell, in um."""
-    kit = load_kit()
-    tech = kit.klayout_dir / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    params = json.loads(tech.read_text())["techParams"]
-    values = []
-    for key in (f"{device}_minW", f"{device}_minL"):
-        text = str(params.get(key, "")).strip()
-        if not text.endswith("u"):
-            raise MirrorError(f"{tech} gives no {key} in um ({text!r})")
-        values.append(float(text[:-1]))
-    return tuple(values)
+    limits = load_kit().device_limits(device)
+    if "minW" not in limits or "minL" not in limits:
+        raise MirrorError(f"the kit gives no minW and minL for {device}")
+    return limits["minW"], limits["minL"]
 
 
 def pattern_devices(pattern):

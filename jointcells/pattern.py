@@ -3,6 +3,7 @@
 from fractions import Fraction
 
 DUMMY = "D"
+DEVICE_LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 
 
 class PatternError(ValueError):

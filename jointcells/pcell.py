@@ -6,7 +6,7 @@ import tempfile
 
 import klayout.db as db
 
-from jointcells.pdk import FINGER_GRID_NM, KitError, load_kit
+from jointcells.pdk import FINGER_GRID_NM, load_kit
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"

@@ -29,6 +29,7 @@ class Kit:
     root: Path
     layers: dict = field(repr=False)
     rules_um: dict = field(repr=False)
+    device_text: dict = field(repr=False)
     grid_nm: int = GRID_NM
     dbu_um: float = DBU_UM
 
@@ -56,6 +57,21 @@ class Kit:
     def rule_nm(self, name):
         return self.snap_up(self.rule_um(name))
 
+    def device_limits(self, device):
+        """Size limits in um that the PCell code keeps as text such as '0.50u', by name ('minW')."""
+        limits = {}
+        for key, text in self.device_text.items():
+            if not (key.startswith(device + "_min") or key.startswith(device + "_max")):
+                continue
+            scale = {"u": 1.0, "m": 1000.0, "n": 0.001}.get(text[-1:])
+            try:
+                limits[key[len(device) + 1:]] = float(text[:-1]) * scale if scale else float(text)
+            except ValueError:
+                continue
+        if not limits:
+            raise KitError(f"the kit gives no size limits for {device}")
+        return limits
+
     def snap(self, um, grid_nm=None):
         """Length in um to the nearest grid point, in nm."""
         grid = grid_nm or self.grid_nm
@@ -81,8 +97,10 @@ def _read_layers(lyp):
 
 def _read_rules(tech_json):
     params = json.loads(tech_json.read_text())["techParams"]
-    return {key: float(value) for key, value in params.items()
-            if re.fullmatch(r"[A-Za-z0-9]+_[A-Za-z0-9_]+", key) and isinstance(value, (int, float))}
+    rules = {key: float(value) for key, value in params.items()
+             if re.fullmatch(r"[A-Za-z0-9]+_[A-Za-z0-9_]+", key) and isinstance(value, (int, float))}
+    text = {key: value.strip() for key, value in params.items() if isinstance(value, str)}
+    return rules, text
 
 
 @functools.lru_cache(maxsize=None)
@@ -101,7 +119,7 @@ def load_kit(name=KIT_NAME):
     layers = _read_layers(lyp)
     if "Metal1.drawing" not in layers or "Metal1.pin" not in layers:
         raise KitError(f"{lyp} has no Metal1 layers; the layer table could not be read")
-    rules = _read_rules(tech_json)
+    rules, device_text = _read_rules(tech_json)
     if "M1_a" not in rules or "Cnt_a" not in rules:
         raise KitError(f"{tech_json} has no layout rules; it could not be read")
-    return Kit(name=name, root=root, layers=layers, rules_um=rules)
+    return Kit(name=name, root=root, layers=layers, rules_um=rules, device_text=device_text)

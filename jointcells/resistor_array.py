@@ -1,38 +1,15 @@
 """Matched rppd resistors: straight units in one row, common-centroid, with dummies and a ptap ring."""
 
-import json
-import string
-
 import klayout.db as db
 
 from jointcells import pcell
 from jointcells.guard_ring import guard_ring
-from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts
+from jointcells.pattern import DEVICE_LETTERS, DUMMY, PatternError, common_centroid, unit_counts
 from jointcells.pdk import load_kit
 from jointcells.route import Block, box, pin
 
-# resistors are A, B, C, E, ... because D marks a dummy
-LETTERS = [letter for letter in string.ascii_uppercase if letter != DUMMY]
-
 TRACK_NM = 400
 TRACK_SPACE_NM = 300
-
-
-def device_limits(device):
-    """Size limits (um) that the kit's PCell code keeps as strings such as '0.50u', by name ('minW')."""
-    kit = load_kit()
-    path = kit.klayout_dir / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
-    params = json.loads(path.read_text())["techParams"]
-    limits = {}
-    for key, value in params.items():
-        if key.startswith(device + "_min") or key.startswith(device + "_max"):
-            text = str(value).strip()
-            scale = {"u": 1.0, "m": 1000.0, "n": 0.001}.get(text[-1:], None)
-            try:
-                limits[key[len(device) + 1:]] = float(text[:-1]) * scale if scale else float(text)
-            except ValueError:
-                continue
-    return limits
 
 
 def _checked_length(what, value_um, least_um):
@@ -56,7 +33,7 @@ def resistor_row(pattern, units, dummies=True):
     if DUMMY in core:
         raise PatternError(f"pattern {pattern!r} has a dummy between resistors; dummies may only stand at the ends")
     distinct = sorted(set(core) - {DUMMY})
-    devices = "".join(LETTERS[:max(len(distinct), 2)])
+    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 2)])
     row = common_centroid(text, devices)[0]
     counts = unit_counts([row], devices)
     wrong = {letter: count for letter, count in counts.items() if count != units}
@@ -123,7 +100,7 @@ def resistor_array(layout, w, l, units, pattern, dummies=True, name=None):
 
     Pins are A1 A2, B1 B2, ... (the first and last head of each resistor's chain) and SUB (the ring).
     """
-    limits = device_limits("rppd")
+    limits = load_kit().device_limits("rppd")
     w_nm = _checked_length("w", w, limits["minW"])
     l_nm = _checked_length("l", l, limits["minL"])
     row, devices = resistor_row(pattern, units, dummies)
