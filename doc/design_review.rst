@@ -19,7 +19,7 @@ First review
      - The kit's mismatch model draws a 10 % area error for every npn13G2 instance, whatever its emitter count. With two units per side (ABBA) the pair alone gives 3 x 25.85 mV x 0.1 x sqrt(2/2) = 7.9 mV of 3 sigma offset against 3 mV.
      - high
      - 32 separate Nx = 1 instances per side in one 8 x 8 common-centroid array, never written with ``m``. Offset budget 1.94 mV for the pair and 2.2 mV for the MOS devices. The sizing is accepted only after 60 samples at two seeds.
-     - ``npn_pair`` test cell ``tc_npn_pair_max`` (8 x 8, 32 instances per side) in ``signoff/primitives.toml``. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
+     - The test cell ``tc_npn_pair_max`` (8 x 8, 32 separate instances per side) and its row ``npn_pair_offset`` in ``signoff/primitives.toml``: 60 samples on the extracted cell at tt gave mean plus and minus 3 sigma of 1.89 and -2.01 mV against the hand figure of 1.94 mV. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
    * - 2
      - The OTA rows do not carry the integrator row. At 100 kHz an OTA of 55 dB and 165 MHz gives a complex error of 17.8 %, and the 5.1 kOhm next-stage load lowers the second stage's gain, which ``ota_ac`` never sees.
      - high
@@ -54,7 +54,7 @@ First review
      - CI passed when no verdict was printed. It failed only on the text SIGNOFF FAIL or ERROR, so a failing pytest that stopped ``make test`` before sign-off, or a killed run, both passed.
      - medium
      - ``.ci/run`` runs under ``set -euo pipefail``, fails on any non-zero exit, and fails whenever a run's last line is not SIGNOFF PASS or SIGNOFF OPEN.
-     - ``.ci/run`` and the ``signoff-%`` rule of the ``Makefile``. A failing test case run through ``.ci/run`` in a scratch clone is recorded in the closing note of the primitives issue.
+     - ``.ci/run`` and the ``signoff-%`` rule of the ``Makefile``. In a scratch clone, a planted failing test made ``.ci/run`` exit 2 before sign-off, and a stand-in for ``signoff`` that printed no verdict and exited 0 made it exit 2 as well.
    * - 9
      - The flicker target misses the stretch row. With the folding sources at half the pair's white noise the OTA's corner is about 0.29 times theirs, so a corner of theirs below 1 MHz allows 290 kHz against 50 kHz.
      - low
@@ -66,7 +66,7 @@ Two details were left to the designers: the exact clamp device, with whether the
 Second review
 -------------
 
-The second review read the fixed plan and the specification. Its cases concern the OTA and the integrator, which are not built yet, so none could be simulated on the block. Each is taken into the plan below and stands in ``signoff/pending`` on the row it bears on.
+The second review read the fixed plan and the specification. Its cases concern the OTA and the integrator, which are not built yet, so none could be simulated on the block. Only the input pair's share of case 11 could be run, on the pair's test cell. Each case is taken into the plan below and stands in ``signoff/pending`` on the row it bears on.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The second review read the fixed plan and the specification. Its cases concern t
      - The offset budget holds at 27 C only. The pair's offset is proportional to VT, which is 34.3 mV at 125 C, so the pair gives 3 x 34.3 mV x 0.1 x sqrt(2/32) = 2.57 mV, and with 2.2 mV from the MOS devices the total is 3.4 mV against 3 mV. The sizing study's 60-sample check names no corner.
      - high
      - Budget the offset at 125 C: the MOS devices are held to 1.5 mV there, or the pair gets at least 51 instances per side. The two-seed acceptance check runs at both hot corners.
-     - Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
+     - The pair's share holds. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV at 27 C, and with ``--at temp=125`` 0.909 mV, so 3 sigma rises from 2.03 to 2.73 mV, in the ratio of the thermal voltages. Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
    * - 12
      - At 1.65 V the clamp turns the first stage off. The folding node sits about 0.25 V below VDD, which at 1.65 V is above the clamp level of VCM + 0.3 V, so the clamp takes the cascodes' current and the OTA has no gain before the overload step. The row at 1.65 V reads only VCE, which the clamp keeps low, so it passes on a dead amplifier. A ``VCM`` 50 mV low removes the whole margin at 1.5 V too.
      - high

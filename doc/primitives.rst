@@ -56,6 +56,182 @@ Guard ring
 
 ``guard_ring(layout, enclosed, kind="ptap", width_um=0.42, space_um=0.6, name=None, parent=None, label=True, net="TIE")`` draws a closed ring round a box: Activ, a row of contacts along each side and Metal1, all continuous. A ``ptap`` ring has pSD grown by pSD.c on every side, and an ``ntap`` ring sits in an NWell that covers the whole enclosed box and grows by NW.e past the ring. The contacts along the vertical sides are spread between the top and bottom rows with equal gaps, so that no gap round the corners is much larger than Cnt.b. With ``parent`` the ring is drawn into that cell, and with ``label=False`` its net is left for the primitive to name. The returned block also carries the ring's ``outer`` and ``inner`` boxes. The default space clears the ring's pSD from a device's n+ Activ, and a resistor's pSD and EXTBlock need at least 0.5 um.
 
+npn13G2 pair
+------------
+
+``npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None)`` places one npn13G2 PCell instance for every letter of the pattern and never uses ``m``, because the kit's mismatch model draws a 10 % area error for each instance. The pattern must give A and B equal unit counts about one centroid, and a dummy must reach the edge of the array through other dummies. ``dummies=True`` adds a border of dummies, whose collector, base and emitter are tied to the substrate.
+
+The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so that neighbouring units share their own Activ and pSD rings. Rows below the middle are drawn upside down. Collector and base tracks run on Metal2 along each row and emitter tracks on Metal3, and the device that takes the far track alternates from row to row, so that A and B have the same wire lengths on the same layers. Metal4 buses over the end columns gather each net, A on the left and B on the right. A ptap guard ring encloses the whole array, 10 nm outside the units' pSD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - net
+   * - ``CA``, ``BA``, ``EA``, ``CB``, ``BB``, ``EB``
+     - Metal4
+     - collector, base and emitter of A and B
+   * - ``SUB``
+     - Metal1
+     - the substrate ring, and every dummy
+
+The 8 x 8 input pair of the OTA is ``two_device_grid(8, 8)`` without dummies: each side already has 14 of the 28 edge units, and a dummy border would take the pair from 2535 um2 to 3888 um2. With an odd number of active rows the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
+
+Mirror array
+------------
+
+``mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None)`` draws matched MOS devices as the fingers of one PCell on a shared Activ. ``flavour`` selects sg13_lv or sg13_hv devices and ``polarity`` NMOS or PMOS. ``w`` and ``l`` are per finger, and ``fingers`` is the even number of fingers for each letter of the pattern, so that every unit starts and ends on a source shared with its neighbour. The pattern is one row with a dummy at each end, and devices are lettered A, B, C, E and on. Dummies have gate, source and drain on ``S``.
+
+The PCells draw no gate contacts, so every finger gets its own poly pad, contact and Metal1 below the row. Drains and sources leave on Metal2 tracks above the row, gates on Metal2 tracks below it. The bulk is tied by the array's own guard ring: ptap for NMOS, ntap in an NWell over the whole array for PMOS. ``ring=False`` leaves the ring, and the bulk, to the caller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - net
+   * - ``DA``, ``DB``, ...
+     - Metal2
+     - drain of each device
+   * - ``G`` or ``GA``, ``GB``, ...
+     - Metal2
+     - common gate, or one gate for each device with ``gates="separate"``
+   * - ``S``
+     - Metal2
+     - common source and the dummies
+   * - ``B``
+     - Metal1
+     - the guard ring
+
+``PATTERNS`` lists the patterns the library offers: ``DABBAD``, ``DABBBBAD``, ``DABBAABBAD``, ``DABDBAD``, ``DABCCBAD`` and ``DABCDCBAD``. A width or length below the kit's minimum, a finger under 0.3 um after snapping, or an odd finger count is refused before anything is drawn.
+
+Resistor array
+--------------
+
+``resistor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws straight rppd units (no bends) in one row, ``w`` and ``l`` per unit. Each resistor's units are joined in series on Metal1 above and below the heads. The pattern names every unit, for example ``ABBAABBA`` for two resistors of four units, and is refused if it is not common-centroid, if a letter does not have ``units`` units, or if two resistors' joins would cross (``ABABBABA``; the mirrored ``ABBAABBA`` serves). ``dummies=True`` adds a unit at each end whose heads run to the ptap ring. The units are 0.82 um apart, so that SalBlock, pSD and EXTBlock stay separate.
+
+Each resistor has its two ends as pins on Metal1 (``A1`` and ``A2``, ``B1`` and ``B2``, ...), and ``SUB`` is the ring, which is also the resistors' body terminal. The model gives each unit rsh l / (w + 0.012 um) plus 35 Ohm, about 0.3 % below the value the PCell prints, so the integrator's 15.625 kOhm takes eight units of 2 x 14.845 um.
+
+Capacitor array
+---------------
+
+``capacitor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws cmim units in a 2-D common-centroid grid with a ring of dummies. Each unit has a TopMetal1 tab upward and a Metal5 tab downward into horizontal channels with Metal4 buses. Bottom plates and the dummies go to Metal5 trunks on the left and top plates to TopMetal1 trunks on the right, and no Metal5 runs under another unit's MIM. The capacitors take turns next to the plates from one channel to the next, which brings the extracted ratio error of the typical cell from 0.10 % to 0.03 %.
+
+Pins are the top and bottom plate of each capacitor, top first (``TA`` on TopMetal1, ``BA`` on Metal5, then ``TB``, ``BB``), and ``DUM``, which ties both plates of every dummy and is joined to a quiet net by the block. A unit below 1.145 um on a side, below 1.3 um2 (MIM.f) or above 5625 um2 (MIM.g) is refused.
+
+Test cells
+----------
+
+``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 89cfca0, which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - point
+     - area (um2)
+   * - ``tc_guard_ring_min``
+     - ptap ring 0.3 um wide round a 0.5 x 0.5 um rppd
+     - 10.5
+   * - ``tc_guard_ring_typ``
+     - ntap ring round a pmos whose well it ties
+     - 18.6
+   * - ``tc_guard_ring_max``
+     - ptap ring 1 um wide of the size of the input pair's array
+     - 4271
+   * - ``tc_npn_pair_min``
+     - ``AB/BA``
+     - 206
+   * - ``tc_npn_pair_typ``
+     - 2 x 4 with a dummy border
+     - 1012
+   * - ``tc_npn_pair_max``
+     - 8 x 8, 32 units a side, the OTA's input pair
+     - 2535
+   * - ``tc_mirror_array_min``
+     - lv NMOS, 0.3 / 0.13 um, ``DABBAD``
+     - 35.1
+   * - ``tc_mirror_array_typ``
+     - lv PMOS 1:2, 1 / 1 um, ``DABBBBAD``
+     - 139
+   * - ``tc_mirror_array_max``
+     - lv PMOS, 5 / 2 um, four fingers a letter, ``DABBAABBAD``, the second-stage load
+     - 845
+   * - ``tc_mirror_array_hvn``
+     - hv NMOS, separate gates
+     - 65.9
+   * - ``tc_mirror_array_hvp``
+     - hv PMOS, three outputs and an inner dummy
+     - 117
+   * - ``tc_resistor_array_min``
+     - 0.5 x 0.5 um, two units, ``ABBA`` with dummies
+     - 52.9
+   * - ``tc_resistor_array_typ``
+     - 2 x 10 um, four units, ``ABBAABBA``
+     - 485
+   * - ``tc_resistor_array_max``
+     - 2 x 14.845 um, eight units, the integrator's input resistors
+     - 1103
+   * - ``tc_capacitor_array_min``
+     - 1.145 um square, ``AB/BA``
+     - 643
+   * - ``tc_capacitor_array_typ``
+     - 5 um square, ``AB/BA``
+     - 1580
+   * - ``tc_capacitor_array_max``
+     - 15.76 um square, four units a side, 1.5 pF each
+     - 9790
+
+The benches check that the extracted cells still match as drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - at commit 89cfca0
+   * - ``npn_pair_systematic_offset``
+     - VBE difference of ``tc_npn_pair_typ`` at 2.2 uA a unit, no mismatch
+     - 20 uV
+     - 0 uV
+   * - ``npn_pair_offset``
+     - mean plus and minus 3 sigma of the offset of ``tc_npn_pair_max`` over 60 mismatch samples at tt
+     - -2.5 to 2.5 mV
+     - -2.01 to 1.89 mV
+   * - ``mirror_ratio``
+     - current ratio error of ``tc_mirror_array_typ``
+     - 0.5 %
+     - 0.0003 %
+   * - ``resistor_ratio``
+     - ratio error of ``tc_resistor_array_typ``, wire resistance extracted
+     - 0.1 %
+     - 0.031 %
+   * - ``capacitor_ratio``
+     - ratio error of ``tc_capacitor_array_typ``
+     - 0.1 %
+     - 0.032 %
+
+The other figures are the worst over the three corners. The plan's hand figure for the pair offset is 3 x 25.85 mV x 0.1 x sqrt(2/32) = 1.94 mV. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV (2.03 mV at 3 sigma) on the schematic, within the 9 % that 60 samples allow.
+
+Kit traps
+---------
+
+These were met while the primitives were drawn, and the library avoids each of them.
+
+- The MOS PCells draw no gate contacts, and their Metal1 rails are exactly one contact wide (M1.c is 0), too narrow for Via1. The mirror array widens them outside the Activ.
+- A MOS finger under 0.3 um that is not a multiple of 10 nm loses its contacts, and the PCell carries on. Finger widths are snapped to 10 nm and the front end counts the contacted rails.
+- The poly end cap stops 180 nm past the Activ, which equals M1.b, so a 300 nm gate pad that touches the cap is exactly at Metal1 spacing from the rails.
+- Bent rppd units crash or break EXTB.b for some ``ps``, so only straight units are drawn. Below 0.5 um the rppd PCell clamps the size without a word, so the resistor array refuses it first.
+- The kit's minimum cmim of 1.14 um square has 1.2996 um2 of MIM and breaks MIM.f; the smallest legal square is 1.145 um. On small units the PCell's TopMetal1 is under TM1.a and is widened to 1.64 um, and Metal5 plates over 10 um wide need 0.6 um of space (Mn.f).
+- The npn13G2 PCell draws its own uncontacted Activ and pSD ring, swaps ``le`` and ``we`` (the 0.9 um emitter is drawn vertically), has an outline that is uneven top to bottom (-3.33 to +3.78 um), and a Metal2 pin box narrower than its emitter metal.
+- The PCells put their annotation texts (on TEXT, 63/0) off the 5 nm grid. The grid tests check every shape and every text the library draws, and leave those texts out.
+- The kit's PCell package writes preprocessed modules under fixed names into the temp folder when it is imported, which races between processes. ``jointcells.pcell`` gives the import a temp folder of its own.
+- Size limits such as ``rppd_minW`` are text (``"0.50u"``) in the kit's technology file. ``Kit.device_limits(device)`` reads them.
+- With self-heating on and an emitter fed from a current source, ngspice reports a NaN in the temperature limiting function on the first iteration and recovers through gmin stepping.
+- SPICE node names are case-insensitive, so an inner node ``a1`` in a schematic is the port ``A1``, and LVS then reports what looks like a size mismatch.
+
 Guard-ring check
 ----------------
 

@@ -12,12 +12,6 @@ GRID_NM = 5
 FINGER_GRID_NM = 10
 DBU_UM = 0.001
 
-# rules the kit's technology files do not state, under their names in the layout rules
-EXTRA_RULES_UM = {
-    # ntap1 width the DRC deck accepts next to the PCells' nBuLay (NBL.a)
-    "NBL.a": 1.0,
-}
-
 
 class KitError(ValueError):
     """A kit that is not installed, or a kit fact that cannot be read."""
@@ -50,8 +44,6 @@ class Kit:
         key = dotted.replace(".", "_", 1)
         if key in self.rules_um:
             return self.rules_um[key]
-        if dotted in EXTRA_RULES_UM:
-            return EXTRA_RULES_UM[dotted]
         raise KitError(f"rule {dotted} is not known for {self.name}")
 
     def rule_nm(self, name):

@@ -1,14 +1,11 @@
-from fractions import Fraction
-
 import klayout.db as db
 import pytest
 
-from jointcells import gds, pcell
+from jointcells import pcell
 from jointcells.capacitor_array import capacitor_array, checked_size
 from jointcells.pattern import PatternError, two_device_grid
-from jointcells.pdk import load_kit
-
-GRID = 5
+from layouts import (
+    GRID, centroid, check_pins, check_refused, flat, layer_index, off_grid, probe_net, read, write_block)
 
 TEST_CELLS = {
     "min": (1.145, 1.145, 2, "AB/BA"),
@@ -29,23 +26,8 @@ CONDUCTORS = ["Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 
 
 def build(tmp_path, w, l, units, pattern, dummies=True, file="array.gds"):
-    layout = pcell.new_layout()
-    block = capacitor_array(layout, w, l, units, pattern, dummies=dummies)
-    return block, gds.write(layout, block.cell, tmp_path / file)
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def layer_index(layout, name):
-    return layout.layer(*load_kit().layer(name))
-
-
-def flat(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layer_index(layout, name))).merged()
+    _, block, path = write_block(tmp_path / file, capacitor_array, w, l, units, pattern, dummies=dummies)
+    return block, path
 
 
 def plate_nets(layout, top):
@@ -61,9 +43,7 @@ def plate_nets(layout, top):
     l2n.extract_netlist()
 
     def probe(name, point):
-        net = l2n.probe_net(layers[name], db.DPoint(point.x / 1000, point.y / 1000))
-        assert net is not None, f"no {name} at {point}"
-        return net.name or f"#{net.cluster_id}"
+        return probe_net(l2n, layers[name], point, name)
 
     units = {}
     for polygon in flat(layout, top, "MIM").each():
@@ -72,44 +52,19 @@ def plate_nets(layout, top):
     return units
 
 
-def centroid(boxes):
-    return (Fraction(sum(box.center().x for box in boxes), len(boxes)),
-            Fraction(sum(box.center().y for box in boxes), len(boxes)))
-
-
 @pytest.mark.parametrize("point", TEST_CELLS)
 def test_every_shape_on_grid(tmp_path, point):
     _, path = build(tmp_path, *TEST_CELLS[point])
-    layout, top = read(path)
-    bad = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            points = [shape.text_pos] if shape.is_text() else list(shape.polygon.each_point_hull())
-            bad += [(layout.get_info(index).to_s(), shapes.trans() * point) for point in points
-                    if (shapes.trans() * point).x % GRID or (shapes.trans() * point).y % GRID]
-            shapes.next()
+    bad = off_grid(*read(path))
     assert not bad, bad[:10]
 
 
 @pytest.mark.parametrize("point", TEST_CELLS)
 def test_pins_labelled_inside_their_metal(tmp_path, point):
     block, path = build(tmp_path, *TEST_CELLS[point])
-    layout, top = read(path)
     assert list(block.pins) == ["TA", "BA", "TB", "BB", "DUM"]
-    for name in block.pins:
-        metal = block.pin(name).layer
-        assert metal == ("TopMetal1" if name.startswith("T") else "Metal5")
-        texts = [shape for shape in top.shapes(layer_index(layout, metal + ".text")).each()
-                 if shape.is_text() and shape.text_string == name]
-        assert len(texts) == 1, f"{name}: {len(texts)} labels"
-        under = [polygon for polygon in db.Region(top.shapes(layer_index(layout, metal + ".pin"))).each()
-                 if polygon.bbox().contains(texts[0].text_pos)]
-        assert under, f"{name} label has no pin shape under it"
-        drawn = flat(layout, top, metal)
-        for polygon in under:
-            assert (db.Region(polygon) - drawn).is_empty(), f"{name} pin sticks out of its metal"
+    assert [block.pin(name).layer for name in block.pins] == ["TopMetal1", "Metal5", "TopMetal1", "Metal5", "Metal5"]
+    check_pins(*read(path), block)
 
 
 @pytest.mark.parametrize("units, pattern, dummies", PATTERNS)
@@ -124,9 +79,9 @@ def test_drawn_plates_share_one_centroid(tmp_path, units, pattern, dummies):
     assert set(plates) == expected
     for letter in letters:
         assert len(plates[(f"T{letter}", f"B{letter}")]) == units
-    first = centroid(plates[("TA", "BA")])
+    first = centroid(box.center() for box in plates[("TA", "BA")])
     for letter in letters[1:]:
-        other = centroid(plates[(f"T{letter}", f"B{letter}")])
+        other = centroid(box.center() for box in plates[(f"T{letter}", f"B{letter}")])
         assert abs(other[0] - first[0]) <= GRID and abs(other[1] - first[1]) <= GRID, (letter, first, other)
     assert sorted(block.units["A"]) == sorted(plates[("TA", "BA")])
 
@@ -165,12 +120,7 @@ def test_no_metal5_reaches_under_another_mim(tmp_path):
     ("", "empty row"),
 ])
 def test_bad_pattern_is_refused_before_drawing(tmp_path, pattern, message):
-    layout = pcell.new_layout()
-    with pytest.raises(PatternError, match=message):
-        block = capacitor_array(layout, 2.0, 2.0, 2, pattern)
-        gds.write(layout, block.cell, tmp_path / "array.gds")
-    assert layout.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    check_refused(tmp_path, PatternError, message, capacitor_array, 2.0, 2.0, 2, pattern)
 
 
 def test_unit_count_must_match_the_pattern():

@@ -10,17 +10,9 @@ from jointcells.guard_ring import guard_ring
 from jointcells.pattern import PatternError, common_centroid, two_device_grid
 from jointcells.pdk import KitError, load_kit
 from jointcells.route import Block, RouteError, box, pin, via_stack, wire
+from layouts import off_grid
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def all_shapes_on_grid(layout, cell, grid=5):
-    for index in layout.layer_indexes():
-        for polygon in db.Region(cell.begin_shapes_rec(index)).each():
-            for point in polygon.each_point_hull():
-                if point.x % grid or point.y % grid:
-                    return False, (layout.get_info(index), point)
-    return True, None
 
 
 # kit facts
@@ -162,7 +154,7 @@ def test_guard_ring_is_closed_contacted_and_on_grid(kind):
     assert next(iter(activ.each())).holes() == 1
     contacts = pcell.layer_region(layout, ring.cell, "Cont")
     assert contacts.inside(activ).count() == contacts.count() > 8
-    assert all_shapes_on_grid(layout, ring.cell) == (True, None)
+    assert off_grid(layout, ring.cell) == []
     assert ring.nets == ("TIE",)
     implant = "pSD" if kind == "ptap" else "NWell"
     assert pcell.layer_region(layout, ring.cell, implant).covering(activ).count() == 1

@@ -75,38 +75,26 @@ def test_library_guard_ring_passes(build):
 
 # rings that fail
 
-def test_ring_with_a_break_in_activ_and_metal1_fails(build):
-    finding = only(check(build("activ_break")))
-    assert "no guard ring encloses nmos" in finding
-    assert "is open" in finding
-
-
-def test_ring_without_contacts_fails(build):
-    finding = only(check(build("no_contacts")))
-    assert "no guard ring encloses nmos" in finding
-    assert "no contacts" in finding
+@pytest.mark.parametrize("name, says", [
+    pytest.param("activ_break", ["no guard ring encloses nmos", "is open"], id="break_in_activ_and_metal1"),
+    pytest.param("no_contacts", ["no guard ring encloses nmos", "no contacts"], id="ring_without_contacts"),
+    pytest.param("npn_own_ring", ["no guard ring encloses npn13G2"], id="npn_with_only_its_pcell_ring"),
+    pytest.param("pmos_in_ptap", ["no guard ring encloses pmos", "needs an ntap ring"], id="pmos_in_a_ptap_ring"),
+    pytest.param("ntap_other_well", ["no guard ring encloses pmos", "another NWell"],
+                 id="ntap_ring_in_another_nwell"),
+    pytest.param("unlabelled", ["no label"], id="ring_without_a_label"),
+    pytest.param("shared_gap", ["and 2 more devices"], id="one_finding_round_several_devices"),
+    pytest.param("odd_gate", ["neither an NMOS"], id="gate_neither_nmos_nor_pmos"),
+])
+def test_faulty_ring_fails(build, name, says):
+    finding = only(check(build(name)))
+    for words in says:
+        assert words in finding
 
 
 def test_device_outside_every_ring_fails(build):
     finding = only(check(build("outside")))
     assert finding == "no guard ring encloses nmos at (6.405, 0.5) um"
-
-
-def test_npn_with_only_its_pcell_ring_fails(build):
-    finding = only(check(build("npn_own_ring")))
-    assert "no guard ring encloses npn13G2" in finding
-
-
-def test_pmos_in_a_ptap_ring_fails(build):
-    finding = only(check(build("pmos_in_ptap")))
-    assert "no guard ring encloses pmos" in finding
-    assert "needs an ntap ring" in finding
-
-
-def test_ntap_ring_in_another_nwell_fails(build):
-    finding = only(check(build("ntap_other_well")))
-    assert "no guard ring encloses pmos" in finding
-    assert "another NWell" in finding
 
 
 def test_contact_gap_just_past_the_limit_fails(build):
@@ -133,22 +121,10 @@ def test_open_metal1_over_a_closed_ring_fails(build):
     assert "gap" not in finding
 
 
-def test_ring_without_a_label_fails(build):
-    assert "no label" in only(check(build("unlabelled")))
-
-
-def test_one_finding_for_a_faulty_ring_round_several_devices(build):
-    assert "and 2 more devices" in only(check(build("shared_gap")))
-
-
 def test_hv_devices_are_named_and_judged(build):
     report = judge(build("hv_mix"))
     assert report.devices == 2
     assert "no guard ring encloses pmosHV" in only(report.findings)
-
-
-def test_gate_that_is_neither_nmos_nor_pmos_fails(build):
-    assert "neither an NMOS" in only(check(build("odd_gate")))
 
 
 # inputs that cannot be judged

@@ -6,31 +6,15 @@ import pytest
 from jointcells import gds, pcell
 from jointcells.mirror_array import PATTERNS, MirrorError, mirror_array
 from jointcells.pattern import PatternError
-from jointcells.pdk import load_kit
 from layout.testcells import mirror_array as testcells
+from layouts import GRID, check_refused, flat, layer_index, off_grid, read, write_block
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
-def layer(layout, name):
-    return layout.layer(*load_kit().layer(name))
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layer(layout, name))).merged()
-
-
 def build(tmp_path, name, **parameters):
-    layout = pcell.new_layout()
-    block = mirror_array(layout, name=name, **parameters)
-    path = gds.write(layout, block.cell, tmp_path / f"{name}.gds")
+    _, block, path = write_block(tmp_path / f"{name}.gds", mirror_array, name=name, **parameters)
     return block, path
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 def expected_pins(point):
@@ -49,13 +33,13 @@ def gate_centroids(layout, cell):
     """Mean gate position of every device, by the drain net its fingers reach, from an extraction."""
     cell.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    activ = l2n.make_polygon_layer(layer(layout, "Activ"), "activ")
-    poly = l2n.make_polygon_layer(layer(layout, "GatPoly"), "poly")
-    contact = l2n.make_polygon_layer(layer(layout, "Cont"), "contact")
-    metal1 = l2n.make_polygon_layer(layer(layout, "Metal1"), "metal1")
-    via1 = l2n.make_polygon_layer(layer(layout, "Via1"), "via1")
-    metal2 = l2n.make_polygon_layer(layer(layout, "Metal2"), "metal2")
-    label2 = l2n.make_text_layer(layer(layout, "Metal2.text"), "label2")
+    activ = l2n.make_polygon_layer(layer_index(layout, "Activ"), "activ")
+    poly = l2n.make_polygon_layer(layer_index(layout, "GatPoly"), "poly")
+    contact = l2n.make_polygon_layer(layer_index(layout, "Cont"), "contact")
+    metal1 = l2n.make_polygon_layer(layer_index(layout, "Metal1"), "metal1")
+    via1 = l2n.make_polygon_layer(layer_index(layout, "Via1"), "via1")
+    metal2 = l2n.make_polygon_layer(layer_index(layout, "Metal2"), "metal2")
+    label2 = l2n.make_text_layer(layer_index(layout, "Metal2.text"), "label2")
     gate = activ & poly
     diffusion = activ - poly
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": poly})
@@ -65,8 +49,8 @@ def gate_centroids(layout, cell):
                          (via1, metal2), (metal2, label2)):
         l2n.connect(lower, upper)
     l2n.extract_netlist()
-    gates = db.Region(cell.begin_shapes_rec(layer(layout, "GatPoly"))) & db.Region(
-        cell.begin_shapes_rec(layer(layout, "Activ")))
+    gates = db.Region(cell.begin_shapes_rec(layer_index(layout, "GatPoly"))) & db.Region(
+        cell.begin_shapes_rec(layer_index(layout, "Activ")))
     sums = {}
     for device in next(l2n.netlist().each_circuit_top_down()).each_device():
         names = {device.net_for_terminal(terminal).name for terminal in ("S", "D")}
@@ -89,16 +73,8 @@ def gate_centroids(layout, cell):
 
 def test_every_shape_and_label_is_on_the_grid(test_cells):
     for path in test_cells.values():
-        layout, top = read(path)
-        for index in layout.layer_indexes():
-            for item in top.begin_shapes_rec(index).each():
-                shape = item.shape()
-                if shape.is_text():
-                    points = [shape.text.transformed(item.trans()).trans.disp]
-                else:
-                    points = list(shape.polygon.transformed(item.trans()).each_point_hull())
-                for point in points:
-                    assert point.x % 5 == 0 and point.y % 5 == 0, f"{path.name} {layout.get_info(index)} {point}"
+        bad = off_grid(*read(path))
+        assert not bad, (path.name, bad[:10])
 
 
 def test_every_pin_is_labelled_on_metal_inside_its_metal(test_cells):
@@ -106,10 +82,10 @@ def test_every_pin_is_labelled_on_metal_inside_its_metal(test_cells):
         layout, top = read(path)
         found = set()
         for metal in METALS:
-            drawn = region(layout, top, metal)
-            pins = db.Region(top.shapes(layer(layout, metal + ".pin")))
+            drawn = flat(layout, top, metal)
+            pins = db.Region(top.shapes(layer_index(layout, metal + ".pin")))
             assert (pins - drawn).is_empty(), f"{name}: {metal} pin outside {metal}"
-            for text in top.shapes(layer(layout, metal + ".text")).each():
+            for text in top.shapes(layer_index(layout, metal + ".text")).each():
                 where = text.text.trans.disp
                 assert pins.interacting(db.Region(db.Box(where.x - 1, where.y - 1, where.x + 1, where.y + 1))).count(), \
                     f"{name}: label {text.text.string} is not on a {metal} pin"
@@ -135,7 +111,7 @@ def test_gate_centroids_coincide(pattern, tmp_path):
     assert sorted(centres) == ["D" + letter for letter in devices]
     first = centres["DA"]
     for net, centre in centres.items():
-        assert abs(centre[0] - first[0]) <= 5 and abs(centre[1] - first[1]) <= 5, f"{pattern}: {net} {centre}"
+        assert abs(centre[0] - first[0]) <= GRID and abs(centre[1] - first[1]) <= GRID, f"{pattern}: {net} {centre}"
 
 
 def test_centroid_measure_sees_an_offset_pattern(tmp_path, monkeypatch):
@@ -144,7 +120,7 @@ def test_centroid_measure_sees_an_offset_pattern(tmp_path, monkeypatch):
     _, path = build(tmp_path, "offset", pattern="DAABBD", w=0.6, l=0.15)
     layout, top = read(path)
     centres = gate_centroids(layout, top)
-    gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
+    gates = flat(layout, top, "GatPoly") & flat(layout, top, "Activ")
     polys = sorted(polygon.bbox().left for polygon in gates.each())
     pitch = polys[1] - polys[0]
     assert centres["DB"][0] - centres["DA"][0] == 4 * pitch
@@ -155,10 +131,10 @@ def test_symmetric_pattern_gives_a_mirror_symmetric_array(tmp_path):
     block, path = build(tmp_path, "symmetric", pattern="DABCDCBAD", gates="separate", w=1.0, l=0.2)
     layout, top = read(path)
     inner = db.Region(block.ring.inner)
-    activ = region(layout, top, "Activ") & inner
+    activ = flat(layout, top, "Activ") & inner
     mirror = db.Trans(db.Trans.M90, db.Vector(activ.bbox().left + activ.bbox().right, 0))
     for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"):
-        inside = region(layout, top, name) & inner
+        inside = flat(layout, top, name) & inner
         assert (inside ^ inside.transformed(mirror)).is_empty(), name
 
 
@@ -175,12 +151,7 @@ def test_symmetric_pattern_gives_a_mirror_symmetric_array(tmp_path):
     (None, "not a row"),
 ])
 def test_bad_pattern_is_refused_before_anything_is_drawn(pattern, words, tmp_path):
-    layout = pcell.new_layout()
-    with pytest.raises(PatternError, match=words):
-        mirror_array(layout, pattern=pattern)
-        gds.write(layout, layout.top_cell(), tmp_path / "bad.gds")
-    assert layout.cells() == 0
-    assert not list(tmp_path.iterdir())
+    check_refused(tmp_path, PatternError, words, mirror_array, pattern=pattern)
 
 
 @pytest.mark.parametrize("parameters, words", [
@@ -215,7 +186,7 @@ def test_finger_width_is_snapped_as_the_pcell_front_end_does(w, drawn):
     layout = pcell.new_layout()
     block = mirror_array(layout, w=w, l=0.13)
     assert block.spec.finger_nm == drawn == pcell.snapped_parameters("nmos", {"w": w, "ng": 1})[1]["w"]
-    gates = (region(layout, block.cell, "GatPoly") & region(layout, block.cell, "Activ")).each()
+    gates = (flat(layout, block.cell, "GatPoly") & flat(layout, block.cell, "Activ")).each()
     assert {polygon.bbox().height() for polygon in gates} == {drawn}
 
 
@@ -223,7 +194,7 @@ def test_hv_lengths_at_the_kit_minimum_are_drawn():
     for polarity, length in (("n", 0.45), ("p", 0.4)):
         layout = pcell.new_layout()
         block = mirror_array(layout, flavour="hv", polarity=polarity, w=0.3, l=length)
-        gates = (region(layout, block.cell, "GatPoly") & region(layout, block.cell, "Activ")).each()
+        gates = (flat(layout, block.cell, "GatPoly") & flat(layout, block.cell, "Activ")).each()
         assert {polygon.bbox().width() for polygon in gates} == {round(length * 1000)}
 
 
@@ -253,12 +224,12 @@ def test_flavour_and_polarity_give_their_devices(flavour, polarity, device, tmp_
     block, path = build(tmp_path, "kind", flavour=flavour, polarity=polarity, w=1.0, l=0.5, fingers=2,
                         pattern="DABBAD", dummy_fingers=2)
     layout, top = read(path)
-    activ = region(layout, top, "Activ")
-    gates = region(layout, top, "GatPoly") & activ
+    activ = flat(layout, top, "Activ")
+    gates = flat(layout, top, "GatPoly") & activ
     assert gates.count() == 2 * 2 + 2 * 2 + 2 * 2
     devices = activ.interacting(gates)
-    thick = region(layout, top, "ThickGateOx")
-    well = region(layout, top, "NWell")
+    thick = flat(layout, top, "ThickGateOx")
+    well = flat(layout, top, "NWell")
     assert (devices - thick).is_empty() == (flavour == "hv")
     assert thick.is_empty() == (flavour == "lv")
     assert (devices - well).is_empty() == (polarity == "p")
@@ -272,9 +243,9 @@ def test_ring_ties_the_bulk(tmp_path):
         block, path = build(tmp_path, f"ring{polarity}", polarity=polarity)
         layout, top = read(path)
         ring = db.Region(block.ring.outer) - db.Region(block.ring.inner)
-        assert (ring - region(layout, top, "Activ")).is_empty()
-        assert (ring - region(layout, top, implant)).is_empty()
-        assert region(layout, top, "Activ").interacting(ring).count() == 1
+        assert (ring - flat(layout, top, "Activ")).is_empty()
+        assert (ring - flat(layout, top, implant)).is_empty()
+        assert flat(layout, top, "Activ").interacting(ring).count() == 1
         assert block.pin("B").layer == "Metal1"
 
 
@@ -283,6 +254,6 @@ def test_without_ring_the_bulk_is_left_to_the_caller():
     block = mirror_array(layout, polarity="p", ring=False)
     assert block.ring is None and "B" not in block.nets
     assert block.cell.name.endswith("_noring")
-    activ = region(layout, block.cell, "Activ")
+    activ = flat(layout, block.cell, "Activ")
     assert activ.count() == 1
-    assert (activ - region(layout, block.cell, "NWell")).is_empty()
+    assert (activ - flat(layout, block.cell, "NWell")).is_empty()

@@ -1,12 +1,11 @@
 import klayout.db as db
 import pytest
 
-from jointcells import gds, pcell
+from jointcells import pcell
 from jointcells.npn_pair import PINS, npn_pair
 from jointcells.pattern import PatternError, two_device_grid
-from jointcells.pdk import load_kit
-
-GRID = 5
+from layouts import (
+    GRID, centroid, check_pins, check_refused, layer_index, off_grid, read, write_block)
 
 TEST_CELLS = {
     "min": ("AB/BA", False),
@@ -16,45 +15,15 @@ TEST_CELLS = {
 
 
 def build(tmp_path, pattern, dummies=False, name=None, file="pair.gds"):
-    layout = pcell.new_layout()
-    block = npn_pair(layout, pattern, dummies=dummies, name=name)
-    return layout, block, gds.write(layout, block.cell, tmp_path / file)
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def layer_index(layout, name):
-    return layout.layer(*load_kit().layer(name))
-
-
-def off_grid_points(shape):
-    if shape.is_text():
-        points = [shape.text_pos]
-    else:
-        polygon = shape.polygon
-        points = list(polygon.each_point_hull()) if polygon is not None else []
-    return [point for point in points if point.x % GRID or point.y % GRID]
+    return write_block(tmp_path / file, npn_pair, pattern, dummies=dummies, name=name)
 
 
 @pytest.mark.parametrize("point", TEST_CELLS)
 def test_every_shape_on_grid(tmp_path, point):
     pattern, dummies = TEST_CELLS[point]
     _, _, path = build(tmp_path, pattern, dummies)
-    layout, top = read(path)
-    bad = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            # the npn13G2 PCell places its own annotation texts off the grid; only geometry is checked there
-            if not (shape.is_text() and shapes.cell_index() != top.cell_index()):
-                moved = [shapes.trans() * point for point in off_grid_points(shape)]
-                bad += [(layout.get_info(index).to_s(), point) for point in moved]
-            shapes.next()
+    # the npn13G2 PCell places its own annotation texts off the grid, so only geometry is checked there
+    bad = off_grid(*read(path), skip_pcell_texts=True)
     assert not bad, bad[:10]
 
 
@@ -62,19 +31,8 @@ def test_every_shape_on_grid(tmp_path, point):
 def test_pins_labelled_on_metal(tmp_path, point):
     pattern, dummies = TEST_CELLS[point]
     _, block, path = build(tmp_path, pattern, dummies)
-    layout, top = read(path)
     assert set(block.pins) == set(PINS)
-    for name in PINS:
-        metal = block.pin(name).layer
-        texts = [shape for shape in top.shapes(layer_index(layout, metal + ".text")).each()
-                 if shape.is_text() and shape.text_string == name]
-        assert len(texts) == 1, f"{name}: {len(texts)} labels on {metal}.text"
-        pin_shapes = db.Region(top.shapes(layer_index(layout, metal + ".pin")))
-        under = [polygon for polygon in pin_shapes.each() if polygon.bbox().contains(texts[0].text_pos)]
-        assert under, f"{name} label has no {metal}.pin shape under it"
-        drawn = db.Region(top.begin_shapes_rec(layer_index(layout, metal))).merged()
-        for polygon in under:
-            assert (db.Region(polygon) - drawn).is_empty(), f"{name} pin sticks out of its {metal}"
+    check_pins(*read(path), block)
 
 
 def emitter_centres(layout, block):
@@ -101,12 +59,9 @@ def test_centroids_coincide(pattern, dummies):
     centres = emitter_centres(layout, block)
     placed = sum(len(points) for points in block.units.values())
     assert placed == len(centres)
-    sums = {}
-    for device in "AB":
-        points = [centres[(point.x, point.y)] for point in block.units[device]]
-        sums[device] = (sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+    means = {device: centroid(centres[(point.x, point.y)] for point in block.units[device]) for device in "AB"}
     assert len(block.units["A"]) == len(block.units["B"])
-    assert abs(sums["A"][0] - sums["B"][0]) <= GRID and abs(sums["A"][1] - sums["B"][1]) <= GRID, sums
+    assert abs(means["A"][0] - means["B"][0]) <= GRID and abs(means["A"][1] - means["B"][1]) <= GRID, means
 
 
 @pytest.mark.parametrize("pattern, message", [
@@ -117,12 +72,7 @@ def test_centroids_coincide(pattern, dummies):
     ("ABA/BDB/ABA", "walled in"),
 ])
 def test_bad_pattern_refused_before_drawing(tmp_path, pattern, message):
-    layout = pcell.new_layout()
-    with pytest.raises(PatternError, match=message):
-        block = npn_pair(layout, pattern)
-        gds.write(layout, block.cell, tmp_path / "refused.gds")
-    assert layout.cells() == 0
-    assert not list(tmp_path.iterdir())
+    check_refused(tmp_path, PatternError, message, npn_pair, pattern)
 
 
 @pytest.mark.parametrize("nx", [0, 11, 1.5])

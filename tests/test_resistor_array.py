@@ -1,14 +1,11 @@
-from fractions import Fraction
-
 import klayout.db as db
 import pytest
 
-from jointcells import gds, pcell
+from jointcells import pcell
 from jointcells.pattern import PatternError
-from jointcells.pdk import load_kit
 from jointcells.resistor_array import resistor_array
-
-GRID = 5
+from layouts import (
+    GRID, centroid, check_pins, check_refused, flat, layer_index, off_grid, probe_net, read, write_block)
 
 TEST_CELLS = {
     "min": (0.5, 0.5, 2, "ABBA"),
@@ -27,23 +24,8 @@ PATTERNS = [
 
 
 def build(tmp_path, w, l, units, pattern, dummies=True, file="array.gds"):
-    layout = pcell.new_layout()
-    block = resistor_array(layout, w, l, units, pattern, dummies=dummies)
-    return block, gds.write(layout, block.cell, tmp_path / file)
-
-
-def read(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def layer_index(layout, name):
-    return layout.layer(*load_kit().layer(name))
-
-
-def flat(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layer_index(layout, name))).merged()
+    _, block, path = write_block(tmp_path / file, resistor_array, w, l, units, pattern, dummies=dummies)
+    return block, path
 
 
 def metal1_nets(layout, top):
@@ -55,11 +37,7 @@ def metal1_nets(layout, top):
     l2n.connect(metal, text)
     l2n.extract_netlist()
 
-    def probe(point):
-        net = l2n.probe_net(metal, db.DPoint(point.x / 1000, point.y / 1000))
-        assert net is not None, f"no Metal1 at {point}"
-        return net.name or f"#{net.cluster_id}"
-    return probe
+    return lambda point: probe_net(l2n, metal, point, "Metal1")
 
 
 def drawn_chains(layout, top):
@@ -94,49 +72,20 @@ def drawn_chains(layout, top):
     return chains, dummies, len(units)
 
 
-def centroid(boxes):
-    return (Fraction(sum(box.center().x for box in boxes), len(boxes)),
-            Fraction(sum(box.center().y for box in boxes), len(boxes)))
-
-
 @pytest.mark.parametrize("point", TEST_CELLS)
 def test_every_shape_on_grid(tmp_path, point):
     _, path = build(tmp_path, *TEST_CELLS[point])
-    layout, top = read(path)
-    bad = []
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            # the rppd PCell writes its value as a text at the body's centre, which is not geometry
-            if not (shape.is_text() and shapes.cell_index() != top.cell_index()):
-                if shape.is_text():
-                    points = [shape.text_pos]
-                else:
-                    points = list(shape.polygon.each_point_hull())
-                bad += [(layout.get_info(index).to_s(), shapes.trans() * point) for point in points
-                        if (shapes.trans() * point).x % GRID or (shapes.trans() * point).y % GRID]
-            shapes.next()
+    # the rppd PCell writes its value as a text at the body's centre, which is not geometry
+    bad = off_grid(*read(path), skip_pcell_texts=True)
     assert not bad, bad[:10]
 
 
 @pytest.mark.parametrize("point", TEST_CELLS)
 def test_pins_labelled_inside_their_metal(tmp_path, point):
     block, path = build(tmp_path, *TEST_CELLS[point])
-    layout, top = read(path)
     assert list(block.pins) == ["A1", "A2", "B1", "B2", "SUB"]
-    for name in block.pins:
-        metal = block.pin(name).layer
-        assert metal == "Metal1"
-        texts = [shape for shape in top.shapes(layer_index(layout, metal + ".text")).each()
-                 if shape.is_text() and shape.text_string == name]
-        assert len(texts) == 1, f"{name}: {len(texts)} labels"
-        under = [polygon for polygon in db.Region(top.shapes(layer_index(layout, metal + ".pin"))).each()
-                 if polygon.bbox().contains(texts[0].text_pos)]
-        assert under, f"{name} label has no pin shape under it"
-        drawn = flat(layout, top, metal)
-        for polygon in under:
-            assert (db.Region(polygon) - drawn).is_empty(), f"{name} pin sticks out of its metal"
+    assert {block.pin(name).layer for name in block.pins} == {"Metal1"}
+    check_pins(*read(path), block)
 
 
 @pytest.mark.parametrize("units, pattern, dummies", PATTERNS)
@@ -149,9 +98,9 @@ def test_drawn_chains_share_one_centroid(tmp_path, units, pattern, dummies):
     assert {letter: len(chain) for letter, chain in chains.items()} == {letter: units for letter in letters}
     assert len(dummy_units) == (2 if dummies else 0)
     assert count == units * len(letters) + len(dummy_units)
-    first = centroid(chains["A"])
+    first = centroid(box.center() for box in chains["A"])
     for letter in letters[1:]:
-        other = centroid(chains[letter])
+        other = centroid(box.center() for box in chains[letter])
         assert abs(other[0] - first[0]) <= GRID and abs(other[1] - first[1]) <= GRID, (letter, first, other)
     assert sorted(block.units["A"]) == sorted(chains["A"])
 
@@ -175,12 +124,7 @@ def test_dummies_sit_at_both_ends(tmp_path):
     ("ABABBABA", "would cross"),
 ])
 def test_bad_pattern_is_refused_before_drawing(tmp_path, pattern, message):
-    layout = pcell.new_layout()
-    with pytest.raises(PatternError, match=message):
-        block = resistor_array(layout, 1.0, 2.0, 4 if len(pattern) == 8 else 2, pattern)
-        gds.write(layout, block.cell, tmp_path / "array.gds")
-    assert layout.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    check_refused(tmp_path, PatternError, message, resistor_array, 1.0, 2.0, 4 if len(pattern) == 8 else 2, pattern)
 
 
 def test_unit_count_must_match_the_pattern():
