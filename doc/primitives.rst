@@ -123,7 +123,7 @@ Pins are the top and bottom plate of each capacitor, top first (``TA`` on TopMet
 Test cells
 ----------
 
-``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 89cfca0, which ended SIGNOFF PASS.
+``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fb9e7, which ended SIGNOFF PASS in 20 s.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The benches check that the extracted cells still match as drawn:
    * - row
      - figure
      - limit
-     - at commit 89cfca0
+     - at commit 09fb9e7
    * - ``npn_pair_systematic_offset``
      - VBE difference of ``tc_npn_pair_typ`` at 2.2 uA a unit, no mismatch
      - 20 uV
