@@ -66,7 +66,7 @@ Two details were left to the designers: the exact clamp device, with whether the
 Second review
 -------------
 
-The second review read the fixed plan and the specification. Its cases concern the OTA and the integrator, which are not built yet, so none could be simulated on the block. Only the input pair's share of case 11 could be run, on the pair's test cell. Each case is taken into the plan below and stands in ``signoff/pending`` on the row it bears on.
+The second review read the fixed plan and the specification. Its cases concern the OTA and the integrator, which are not built yet, so none could be simulated on the block. Only the input pair's share of case 2 could be run, on the pair's test cell. Each case is taken into the plan below and stands in ``signoff/pending`` on the row it bears on.
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +77,17 @@ The second review read the fixed plan and the specification. Its cases concern t
      - severity
      - fix
      - test or run
-   * - 10
+   * - 1
      - In overload the conducting npn must carry the whole 140 uA tail, but its folding source gives only 100 uA. Its cascode turns off, it saturates, and its base supplies the missing 40 uA through 15.625 kOhm, pulling the virtual ground down by about 0.63 V to the input pair's lower limit. On release the tail collapses. The VCE row still passes, because ``vg_cm_min_v`` is only recorded.
      - high
      - The amplifier must limit without loading its virtual ground: either each folding source carries more than the tail current, with the noise budgeted again, or a low-side clamp on each folding node supplies the difference. ``integ_step`` gets a pass limit on ``vg_cm_min_v``.
      - Planned: ``integ_step`` at all seven corners with the new limit, as a row of ``signoff/integrator.toml``.
-   * - 11
+   * - 2
      - The offset budget holds at 27 C only. The pair's offset is proportional to VT, which is 34.3 mV at 125 C, so the pair gives 3 x 34.3 mV x 0.1 x sqrt(2/32) = 2.57 mV, and with 2.2 mV from the MOS devices the total is 3.4 mV against 3 mV. The sizing study's 60-sample check names no corner.
      - high
      - Budget the offset at 125 C: the MOS devices are held to 1.5 mV there, or the pair gets at least 51 instances per side. The two-seed acceptance check runs at both hot corners.
      - The pair's share holds. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV at 27 C, and with ``--at temp=125`` 0.909 mV, so 3 sigma rises from 2.03 to 2.73 mV, in the ratio of the thermal voltages. Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
-   * - 12
+   * - 3
      - At 1.65 V the clamp turns the first stage off. The folding node sits about 0.25 V below VDD, which at 1.65 V is above the clamp level of VCM + 0.3 V, so the clamp takes the cascodes' current and the OTA has no gain before the overload step. The row at 1.65 V reads only VCE, which the clamp keeps low, so it passes on a dead amplifier. A ``VCM`` 50 mV low removes the whole margin at 1.5 V too.
      - high
      - The PMOS cascode bias is derived from ``VCM``, so that the folding node stays well below the clamp at either supply. ``integ_step`` fails when the clamp conducts significantly at the operating point.
