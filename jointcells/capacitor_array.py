@@ -5,7 +5,7 @@ import klayout.db as db
 from jointcells import pcell
 from jointcells.pattern import DEVICE_LETTERS, DUMMY, PatternError, common_centroid, unit_counts, with_dummies
 from jointcells.pdk import load_kit
-from jointcells.route import Block, box, cuts, pin
+from jointcells.route import Block, box, cuts, grid_box, pin
 
 DUMMY_NET = "DUM"
 
@@ -40,15 +40,10 @@ def capacitor_grid(pattern, units, dummies=True):
 def checked_size(w, l):
     """Unit w and l in nm, refused below the kit's minimum width or MIM area, or above its largest area."""
     kit = load_kit()
-    least = load_kit().device_limits("cmim")["minLW"]
+    least = kit.device_limits("cmim")["minLW"]
     sizes = []
     for what, value in (("w", w), ("l", l)):
-        if isinstance(value, str) or value is None:
-            raise pcell.PCellError(f"cmim {what} must be a length in um, not {value!r}")
-        nm = kit.snap(float(value))
-        if nm < kit.snap(least):
-            raise pcell.PCellError(f"cmim {what} = {value} um is under the kit minimum of {least} um (MIM.a)")
-        sizes.append(nm)
+        sizes.append(pcell.checked_length("cmim", what, value, least))
     area = sizes[0] * sizes[1] / 1e6
     if area < kit.rule_um("Mim.f"):
         raise pcell.PCellError(f"cmim {w} x {l} um has {area:.4g} um2 of MIM, under the "
@@ -87,7 +82,7 @@ class Geometry:
         # the PCell's plates, with TopMetal1 widened to TM1.a where the unit is small
         plate = pcell.layer_region(layout, device, "TopMetal1").bbox()
         wanted = _centred(self.mim, max(plate.width(), tm1_width), max(plate.height(), tm1_width))
-        self.top_plate = self._on_grid(plate + wanted)
+        self.top_plate = grid_box(plate + wanted)
         self.bottom_plate = pcell.layer_region(layout, device, "Metal5").bbox()
 
         # top tab at the right of the top plate, bottom tab at the left of the bottom plate
@@ -128,11 +123,6 @@ class Geometry:
     def track(self, channel, net):
         """Height of a net's bus above the floor of a channel."""
         return self.low + self.nets(channel).index(net) * BUS_PITCH_NM
-
-    def _on_grid(self, box_):
-        grid = self.grid
-        return db.Box(box_.left - box_.left % grid, box_.bottom - box_.bottom % grid,
-                      box_.right + (-box_.right) % grid, box_.top + (-box_.top) % grid)
 
     def _up(self, value):
         return value + (-value) % self.grid

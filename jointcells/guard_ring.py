@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from jointcells.pdk import load_kit
-from jointcells.route import Block, RouteError, box, cut_array, pin, shape_layer
+from jointcells.route import Block, RouteError, box, cut_array, grid_box, pin, shape_layer
 
 KINDS = ("ptap", "ntap")
 
@@ -73,8 +73,7 @@ def guard_ring(layout, enclosed, kind="ptap", width_um=None, space_um=None, name
     if enclosed.empty() or enclosed.width() <= 0 or enclosed.height() <= 0:
         raise RouteError(f"guard ring round an empty box {enclosed}")
     grid = kit.grid_nm
-    enclosed = db.Box(enclosed.left - enclosed.left % grid, enclosed.bottom - enclosed.bottom % grid,
-                      enclosed.right + (-enclosed.right) % grid, enclosed.top + (-enclosed.top) % grid)
+    enclosed = grid_box(enclosed)
     inner = enclosed.enlarged(space, space)
     outer = inner.enlarged(width, width)
 

@@ -8,7 +8,7 @@ from jointcells import pcell
 from jointcells.guard_ring import guard_ring
 from jointcells.pattern import DEVICE_LETTERS, DUMMY, PatternError, common_centroid, unit_counts
 from jointcells.pdk import load_kit
-from jointcells.route import Block, box, cuts, pin, via_stack
+from jointcells.route import Block, box, cuts, grid_box, pin, via_stack
 
 FLAVOURS = ("lv", "hv")
 POLARITIES = ("n", "p")
@@ -294,7 +294,7 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     if spec.polarity == "p":
         grow = kit.rule_nm("NW.c1" if spec.flavour == "hv" else "NW.c")
         well = top.bbox().enlarged(grow, grow)
-        box(top, "NWell", _on_grid(well, kit.grid_nm))
+        box(top, "NWell", grid_box(well))
     block.ring = None
     if spec.ring:
         tie = guard_ring(layout, top.bbox(), kind="ptap" if spec.polarity == "n" else "ntap",
@@ -306,8 +306,3 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     block.spec = spec
     block.device = device
     return block
-
-
-def _on_grid(rectangle, grid):
-    return db.Box(rectangle.left - rectangle.left % grid, rectangle.bottom - rectangle.bottom % grid,
-                  rectangle.right + (-rectangle.right) % grid, rectangle.top + (-rectangle.top) % grid)

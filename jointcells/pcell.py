@@ -99,6 +99,17 @@ def snapped_parameters(device, parameters):
     return result, lengths_nm
 
 
+def checked_length(device, what, value_um, least_um):
+    """A length in nm on the grid, refused as text or below the kit minimum."""
+    kit = load_kit()
+    if isinstance(value_um, str) or value_um is None:
+        raise PCellError(f"{device} {what} must be a length in um, not {value_um!r}")
+    nm = kit.snap(float(value_um))
+    if nm < kit.snap(least_um):
+        raise PCellError(f"{device} {what} = {value_um} um is under the kit minimum of {least_um} um")
+    return nm
+
+
 def layer_region(layout, cell, name):
     number, datatype = load_kit().layer(name)
     index = layout.find_layer(number, datatype)

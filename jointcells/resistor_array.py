@@ -12,16 +12,6 @@ TRACK_NM = 400
 TRACK_SPACE_NM = 300
 
 
-def _checked_length(what, value_um, least_um):
-    kit = load_kit()
-    if isinstance(value_um, str) or value_um is None:
-        raise pcell.PCellError(f"rppd {what} must be a length in um, not {value_um!r}")
-    nm = kit.snap(float(value_um))
-    if nm < kit.snap(least_um):
-        raise pcell.PCellError(f"rppd {what} = {value_um} um is under the kit minimum of {least_um} um")
-    return nm
-
-
 def resistor_row(pattern, units, dummies=True):
     """The pattern as one row of letters, checked before anything is drawn; returns (row, devices)."""
     if not isinstance(pattern, str) or "/" in pattern:
@@ -101,8 +91,8 @@ def resistor_array(layout, w, l, units, pattern, dummies=True, name=None):
     Pins are A1 A2, B1 B2, ... (the first and last head of each resistor's chain) and SUB (the ring).
     """
     limits = load_kit().device_limits("rppd")
-    w_nm = _checked_length("w", w, limits["minW"])
-    l_nm = _checked_length("l", l, limits["minL"])
+    w_nm = pcell.checked_length("rppd", "w", w, limits["minW"])
+    l_nm = pcell.checked_length("rppd", "l", l, limits["minL"])
     row, devices = resistor_row(pattern, units, dummies)
     joins, levels = join_levels(row, devices)
     name = name or cell_name(w_nm, l_nm, row, int(units))

@@ -59,6 +59,13 @@ def shape_layer(cell, name):
     return cell.layout().layer(number, datatype)
 
 
+def grid_box(rectangle):
+    """A rectangle grown outward to the grid."""
+    grid = load_kit().grid_nm
+    return db.Box(rectangle.left - rectangle.left % grid, rectangle.bottom - rectangle.bottom % grid,
+                  rectangle.right + (-rectangle.right) % grid, rectangle.top + (-rectangle.top) % grid)
+
+
 def box(cell, layer, rectangle):
     """One rectangle on a layer given by name, with its corners on the grid."""
     kit = load_kit()
