@@ -50,7 +50,7 @@ def test_contact_gap_limit_is_two_array_spaces_and_one_missing_contact_exceeds_i
 # rings that pass
 
 @pytest.mark.parametrize("name, devices, rings", [
-    ("ptap_nmos_npn", 2, 1),
+    ("separate_nmos_npn", 2, 2),
     ("ntap_pmos", 1, 1),
     ("label_through_via", 1, 1),
     ("gap_at_limit", 1, 1),
@@ -71,6 +71,60 @@ def test_good_ring_passes_whether_inside_or_outside_a_faulty_one(build, name):
 
 def test_library_guard_ring_passes(build):
     assert check(build("lead_rings")) == []
+
+
+# a ring round a whole block
+
+@pytest.mark.parametrize("name", ["block_ring_kept_left", "block_ring_kept_right"])
+def test_pair_keeps_its_own_ring_inside_a_block_ring(build, name):
+    report = judge(build(name))
+    assert report.findings == []
+    assert (report.devices, report.rings) == (5, 2)
+
+
+@pytest.mark.parametrize("name", ["block_ring_pair_left", "block_ring_pair_right"])
+def test_block_ring_does_not_stand_in_for_a_deleted_pair_ring(build, name):
+    finding = only(check(build(name)))
+    assert finding.startswith("no guard ring encloses npn13G2 at ")
+    assert "and 3 more devices" in finding
+    assert "also encloses nmos" in finding and "holds no MOS device" in finding
+
+
+def test_npn_and_nmos_in_one_ring_both_fail(build):
+    findings = check(build("ptap_nmos_npn"))
+    assert len(findings) == 2, findings
+    npn, nmos = sorted(findings, key=lambda finding: "encloses nmos" in finding.split(":")[0])
+    assert npn.startswith("no guard ring encloses npn13G2") and "holds no MOS device" in npn
+    assert nmos.startswith("no guard ring encloses nmos") and "holds no npn13G2" in nmos
+
+
+def test_mos_array_whose_only_ring_is_the_pair_ring_fails(build):
+    findings = check(build("mos_in_pair_ring"))
+    mos = [finding for finding in findings if finding.startswith("no guard ring encloses nmos")]
+    assert len(mos) == 1, findings
+    assert "also encloses npn13G2" in mos[0] and "holds no npn13G2" in mos[0]
+
+
+def named_x(finding, where):
+    found = re.search(where + r" at \(([-\d.]+), ", finding)
+    assert found, finding
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("name, ringless_left", [("pairs_ring_deleted_left", True),
+                                                  ("pairs_ring_deleted_right", False)])
+def test_block_ring_round_two_pairs_does_not_guard_the_ringless_one(build, name, ringless_left):
+    finding = only(check(build(name)))
+    assert "holds no other array" in finding
+    ringless = named_x(finding, "no guard ring encloses npn13G2")
+    other = named_x(finding, "also encloses npn13G2")
+    assert (ringless < other) == ringless_left
+
+
+def test_two_pairs_with_their_own_rings_pass(build):
+    report = judge(build("pairs_rings_kept"))
+    assert report.findings == []
+    assert (report.devices, report.rings) == (8, 2)
 
 
 # rings that fail
@@ -167,10 +221,10 @@ def test_command_line_pass_fail_and_error_lines(build, capsys):
 def test_module_runs_from_the_shell(build):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     command = [sys.executable, "-m", "jointcells.checks.guard_rings"]
-    passed = subprocess.run(command + [str(build("ptap_nmos_npn"))], capture_output=True, text=True,
+    passed = subprocess.run(command + [str(build("separate_nmos_npn"))], capture_output=True, text=True,
                             env=environment)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout.splitlines()[-1] == "guard rings: PASS (2 devices in 1 rings)"
+    assert passed.stdout.splitlines()[-1] == "guard rings: PASS (2 devices in 2 rings)"
 
     missing = subprocess.run(command + [str(build.directory / "absent.gds")], capture_output=True, text=True,
                              env=environment)

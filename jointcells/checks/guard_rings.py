@@ -1,5 +1,8 @@
 """Guard-ring check: every npn13G2 and MOS device must sit in a closed, contacted ring on a labelled net.
 
+A ring round an npn13G2 must hold no MOS device and no other npn13G2 array, and a ring round a MOS
+device no npn13G2, so that a ring drawn round a whole block cannot stand in for an array's own.
+
 Neither the kit's DRC deck nor LVS notices a missing ring. The npn13G2 PCell draws its own Activ and
 pSD ring, which meets the latch-up spacing but carries no contacts, and LVS takes taps as wires.
 """
@@ -307,22 +310,25 @@ class GuardRingCheck:
             raise CheckError(f"cell {drawing.top.name} holds no npn13G2 or MOS device, so there is nothing to judge")
         ties = self.ties()
         rings = self.rings(ties)
+        around = [self.enclosing(device, rings) for device in devices]
+        held = {}
+        for position, places in enumerate(around):
+            for ring, index in places:
+                held.setdefault((id(ring), index), []).append(position)
 
         guarding = set()
         faulty = {}
-        for device in devices:
-            body = device.body
-            box = body.bbox()
-            enclosing = []
-            for ring in rings:
-                if not ring.region.bbox().contains(box.p1) or not ring.region.bbox().contains(box.p2):
-                    continue
-                for index, hole in enumerate(ring.holes):
-                    if hole.bbox().contains(box.p1) and hole.bbox().contains(box.p2) \
-                            and not body.inside(hole).is_empty():
-                        enclosing.append((ring, index))
-            fitting = [(ring, index) for ring, index in enclosing if ring.tie == device.tie
-                       and (ring.tie == "ptap" or not ring.region.overlapping(device.well).is_empty())]
+        unguarded = {}
+        for position, device in enumerate(devices):
+            enclosing = around[position]
+            tied = [(ring, index) for ring, index in enclosing if ring.tie == device.tie
+                    and (ring.tie == "ptap" or not ring.region.overlapping(device.well).is_empty())]
+            mixed = {}
+            for ring, index in tied:
+                others = self.strangers(position, devices, around, held[(id(ring), index)])
+                if others:
+                    mixed[(id(ring), index)] = others
+            fitting = [(ring, index) for ring, index in tied if (id(ring), index) not in mixed]
             verdicts = [(ring, index, self.problems(ring, index)) for ring, index in fitting]
 
             good = [ring for ring, index, found in verdicts if found == []]
@@ -334,26 +340,78 @@ class GuardRingCheck:
                 for ring, index, found in contacted:
                     faulty.setdefault((id(ring), index), (ring, [], found))[1].append(device)
                 continue
-            findings.append(self.no_ring(device, enclosing, fitting, ties[device.tie]))
+            notes = self.no_ring(device, enclosing, tied, mixed, ties[device.tie])
+            unguarded.setdefault((device.kind, notes), []).append(device)
 
+        for (kind, notes), alike in unguarded.items():
+            findings.append(f"no guard ring encloses {drawing.name(alike[0])}{self.more(alike)}"
+                            + (": " + "; ".join(notes) if notes else ""))
         for ring, guarded, found in faulty.values():
-            others = len(guarded) - 1
-            more = "" if not others else f" and {others} more device{'s' if others > 1 else ''}"
             findings.append(f"{ring.tie} ring at {drawing.box(ring.region.bbox())} round "
-                            f"{drawing.name(guarded[0])}{more}: {'; '.join(found)}")
+                            f"{drawing.name(guarded[0])}{self.more(guarded)}: {'; '.join(found)}")
         return Report(findings, len(devices), len(guarding))
 
-    def no_ring(self, device, enclosing, fitting, ties):
+    @staticmethod
+    def more(devices):
+        others = len(devices) - 1
+        return "" if not others else f" and {others} more device{'s' if others > 1 else ''}"
+
+    @staticmethod
+    def enclosing(device, rings):
+        """Every ring and hole that encloses a device."""
+        body = device.body
+        box = body.bbox()
+        found = []
+        for ring in rings:
+            if not ring.region.bbox().contains(box.p1) or not ring.region.bbox().contains(box.p2):
+                continue
+            for index, hole in enumerate(ring.holes):
+                if hole.bbox().contains(box.p1) and hole.bbox().contains(box.p2) \
+                        and not body.inside(hole).is_empty():
+                    found.append((ring, index))
+        return found
+
+    @staticmethod
+    def strangers(position, devices, around, inside):
+        """Devices in the same hole that rule a ring out as the device's own.
+
+        A ring round an npn13G2 may hold no MOS device and no npn13G2 of another array, and a ring
+        round a MOS device no npn13G2. An npn13G2 belongs to another array when a contacted ring
+        separates it from the device.
+        """
+        device = devices[position]
+        bipolar = device.kind in EMITTERS.values()
+
+        def arrays(place):
+            return {(id(ring), index) for ring, index in around[place] if not ring.contacts.is_empty()}
+
+        found = []
+        for other in inside:
+            if other == position:
+                continue
+            other_bipolar = devices[other].kind in EMITTERS.values()
+            if bipolar and other_bipolar:
+                if arrays(other) != arrays(position):
+                    found.append(devices[other])
+            elif bipolar or other_bipolar:
+                found.append(devices[other])
+        return found
+
+    def no_ring(self, device, enclosing, tied, mixed, ties):
         drawing = self.drawing
         notes = []
-        for ring, index in fitting:
-            notes.append(f"the closed {ring.tie} Activ round it at {drawing.box(ring.region.bbox())} "
-                         "has no contacts under Metal1")
+        for ring, index in tied:
+            others = mixed.get((id(ring), index))
+            where = drawing.box(ring.region.bbox())
+            if others:
+                notes.append(f"the {ring.tie} ring at {where} also encloses {self.describe(device, others)}")
+            elif ring.contacts.is_empty():
+                notes.append(f"the closed {ring.tie} Activ round it at {where} has no contacts under Metal1")
         for ring, index in enclosing:
             if ring.tie != device.tie:
                 notes.append(f"a {ring.tie} ring at {drawing.box(ring.region.bbox())} encloses it, "
                              f"but a {device.kind} needs {NEEDS[device.tie]}")
-            elif (ring, index) not in fitting:
+            elif (ring, index) not in tied:
                 notes.append(f"the {ring.tie} ring round it at {drawing.box(ring.region.bbox())} "
                              "lies in another NWell")
         box = device.body.bbox()
@@ -363,8 +421,18 @@ class GuardRingCheck:
             if outline.contains(box.p1) and outline.contains(box.p2) \
                     and not any(region.bbox() == outline for region in closed):
                 notes.append(f"the {device.tie} Activ round it at {drawing.box(outline)} is open")
-        text = f"no guard ring encloses {drawing.name(device)}"
-        return text + (": " + "; ".join(notes) if notes else "")
+        return tuple(notes)
+
+    def describe(self, device, others):
+        first = others[0]
+        tail = self.more(others)
+        if device.kind not in EMITTERS.values():
+            rule = "a MOS device needs a ring that holds no npn13G2"
+        elif first.kind in EMITTERS.values():
+            rule = "an npn13G2 needs a ring that holds no other array"
+        else:
+            rule = "an npn13G2 needs a ring that holds no MOS device"
+        return f"{self.drawing.name(first)}{tail}, and {rule}"
 
 
 def judge(gds_path, cell=None):

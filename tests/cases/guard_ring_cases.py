@@ -8,6 +8,9 @@ from pathlib import Path
 import klayout.db as db
 
 from jointcells import gds
+from jointcells.guard_ring import guard_ring
+from jointcells.mirror_array import mirror_array
+from jointcells.npn_pair import npn_pair
 from jointcells.pcell import new_layout, place
 from jointcells.pdk import load_kit
 from jointcells.route import shape_layer, via_stack
@@ -197,6 +200,11 @@ def ptap_nmos_npn(layout, top):
     Ring(union(nmos(layout, top), npn(layout, top, 5000, 0))).draw(top)
 
 
+def separate_nmos_npn(layout, top):
+    Ring(nmos(layout, top)).draw(top)
+    Ring(npn(layout, top, 8000, 0)).draw(top)
+
+
 def ntap_pmos(layout, top):
     Ring(pmos(layout, top), tie="ntap").draw(top, label="VDD")
 
@@ -315,15 +323,84 @@ def empty(layout, top):
 
 
 def lead_rings(layout, top):
-    """The library's own guard_ring round an nmos with an npn13G2, and round a pmos."""
-    from jointcells.guard_ring import guard_ring
-
-    guard_ring(layout, union(nmos(layout, top), npn(layout, top, 5000, 0)), kind="ptap", parent=top, net="VSS")
+    """The library's own guard_ring round an nmos, round an npn13G2 and round a pmos."""
+    guard_ring(layout, nmos(layout, top), kind="ptap", parent=top, net="VSS")
+    guard_ring(layout, npn(layout, top, 8000, 0), kind="ptap", parent=top, net="VSS")
     guard_ring(layout, pmos(layout, top, 0, 12000), kind="ntap", parent=top, net="VDD")
+
+
+# arrays of the library inside a ring drawn round the whole block
+
+def erase_ring(layout, block):
+    """Take the pair's own substrate ring out of its cell, as a deleted ring would leave it."""
+    kit = load_kit()
+    grow = kit.rule_nm("pSD.c")
+    band = db.Region(block.ring.outer.enlarged(grow, grow)) - db.Region(block.ring.inner.enlarged(-grow, -grow))
+    for name in ("Activ", "pSD", "Cont", "Metal1", "Metal1.pin", "Metal1.text"):
+        shapes = block.cell.shapes(layout.layer(*kit.layer(name)))
+        if name.endswith(".text"):
+            for shape in list(shapes.each()):
+                if band.interacting(db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))).count():
+                    shapes.erase(shape)
+            continue
+        kept = db.Region(shapes) - band
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def pair(layout, ring=True, pattern="AB/BA"):
+    block = npn_pair(layout, pattern)
+    if not ring:
+        erase_ring(layout, block)
+    return block.cell
+
+
+def row_of(top, cells, space=2000):
+    """Cells side by side, left to right, bottoms aligned; their boxes in the top cell."""
+    boxes = []
+    x = 0
+    for cell in cells:
+        outline = cell.bbox()
+        boxes.append(put(top, cell, x - outline.left, -outline.bottom))
+        x = boxes[-1].right + space
+    return boxes
+
+
+def ringed_row(layout, top, cells):
+    guard_ring(layout, union(*row_of(top, cells)), kind="ptap", parent=top, net="VSS")
+
+
+def block_ring(pair_left, pair_ring):
+    """A pair and an nmos array side by side in one ptap ring."""
+    def draw(layout, top):
+        cells = [pair(layout, pair_ring), mirror_array(layout, "lv", "n", pattern="DABBAD").cell]
+        ringed_row(layout, top, cells if pair_left else cells[::-1])
+    return draw
+
+
+def mos_in_pair_ring(layout, top):
+    """An nmos array without a ring of its own, placed below the pair inside the pair's ring."""
+    mirror = mirror_array(layout, "lv", "n", pattern="DABBAD", ring=False).cell
+    space = mirror.bbox().height() + 2000
+    block = npn_pair(layout, "AB/BA", ring_space_um=space / 1000)
+    put(top, block.cell, 0, 0)
+    array = block.ring.inner.enlarged(-space, -space)
+    outline = mirror.bbox()
+    x = snap(array.center().x - outline.center().x)
+    put(top, mirror, x, array.bottom - 1000 - outline.top)
+
+
+def two_pairs(first_left, first_ring):
+    """Two pairs side by side in one ptap ring; only the first may lose its own ring."""
+    def draw(layout, top):
+        cells = [pair(layout, first_ring, "AB/BA"), pair(layout, True, "BA/AB")]
+        ringed_row(layout, top, cells if first_left else cells[::-1])
+    return draw
 
 
 CASES = {
     "ptap_nmos_npn": ptap_nmos_npn,
+    "separate_nmos_npn": separate_nmos_npn,
     "ntap_pmos": ntap_pmos,
     "activ_break": activ_break,
     "no_contacts": no_contacts,
@@ -348,6 +425,14 @@ CASES = {
     "shared_gap": shared_gap,
     "empty": empty,
     "lead_rings": lead_rings,
+    "block_ring_pair_left": block_ring(pair_left=True, pair_ring=False),
+    "block_ring_pair_right": block_ring(pair_left=False, pair_ring=False),
+    "block_ring_kept_left": block_ring(pair_left=True, pair_ring=True),
+    "block_ring_kept_right": block_ring(pair_left=False, pair_ring=True),
+    "mos_in_pair_ring": mos_in_pair_ring,
+    "pairs_ring_deleted_left": two_pairs(first_left=True, first_ring=False),
+    "pairs_ring_deleted_right": two_pairs(first_left=False, first_ring=False),
+    "pairs_rings_kept": two_pairs(first_left=True, first_ring=True),
 }
 
 
