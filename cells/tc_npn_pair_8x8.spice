@@ -1,5 +1,5 @@
-* npn pair test cell, OTA input pair, 8 x 8 checkerboard of Nx = 1 units, no dummies
-.subckt tc_npn_pair_max CA BA EA CB BB EB SUB
+* npn pair test cell, 8 x 8 checkerboard of Nx = 1 units, no dummies
+.subckt tc_npn_pair_8x8 CA BA EA CB BB EB SUB
 XQA1 CA BA EA SUB npn13G2 Nx=1
 XQB1 CB BB EB SUB npn13G2 Nx=1
 XQA2 CA BA EA SUB npn13G2 Nx=1

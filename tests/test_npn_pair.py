@@ -10,7 +10,8 @@ from layouts import (
 TEST_CELLS = {
     "min": ("AB/BA", False),
     "typ": ("/".join(two_device_grid(2, 4)), True),
-    "max": ("/".join(two_device_grid(8, 8)), False),
+    "8x8": ("/".join(two_device_grid(8, 8)), False),
+    "max": ("/".join(two_device_grid(8, 12)), False),
 }
 
 
@@ -51,6 +52,7 @@ def emitter_centres(layout, block):
     ("/".join(two_device_grid(2, 4)), True), ("/".join(two_device_grid(3, 4)), False),
     ("/".join(two_device_grid(4, 4)), True), ("/".join(two_device_grid(4, 6)), False),
     ("/".join(two_device_grid(8, 8)), False), ("/".join(two_device_grid(8, 8)), True),
+    ("/".join(two_device_grid(8, 12)), False),
     ("DABBAD/DBAABD", False),
 ])
 def test_centroids_coincide(pattern, dummies):
@@ -98,12 +100,12 @@ def test_input_pair_has_separate_instances(tmp_path):
     layout, block, path = build(tmp_path, pattern, dummies)
     instances = [instance for instance in block.cell.each_inst()
                  if instance.is_pcell() and instance.pcell_declaration().name() == "npn13G2"]
-    assert len(instances) == 64
+    assert len(instances) == 96
     assert all(instance.size() == 1 for instance in instances)
     for instance in instances:
         parameters = instance.pcell_parameters_by_name()
         assert parameters["Nx"] == 1 and str(parameters["m"]) == "1"
-    assert len(block.units["A"]) == 32 and len(block.units["B"]) == 32 and not block.units["D"]
+    assert len(block.units["A"]) == 48 and len(block.units["B"]) == 48 and not block.units["D"]
     _, top = read(path)
     references = [instance for instance in top.each_inst() if instance.cell.name.startswith("npn13G2")]
-    assert len(references) == 64
+    assert len(references) == 96

@@ -57,7 +57,7 @@ def ring_max(layout, name):
     top = layout.create_cell(name)
     block = Block(top)
     _resistor(layout, top, block, 2.0, 10.0)
-    ring = guard_ring(layout, db.Box(-30000, -25000, 32000, 35000), kind="ptap", width_um=1.0, space_um=1.0,
+    ring = guard_ring(layout, db.Box(-35000, -25000, 37000, 35000), kind="ptap", width_um=1.0, space_um=1.0,
                       parent=top, label=False)
     pin(top, "TIE", "Metal1", db.Box(ring.outer.left, ring.outer.bottom, ring.inner.left, ring.inner.top), block)
     return block

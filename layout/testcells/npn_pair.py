@@ -12,13 +12,19 @@ def pair_typ(layout, name):
     return npn_pair(layout, "/".join(two_device_grid(2, 4)), dummies=True, name=name)
 
 
-def pair_max(layout, name):
+def pair_8x8(layout, name):
     # no dummy border: the checkerboard already gives each side 14 of the 28 edge units
     return npn_pair(layout, "/".join(two_device_grid(8, 8)), dummies=False, name=name)
+
+
+def pair_max(layout, name):
+    # no dummy border: the checkerboard already gives each side 18 of the 36 edge units
+    return npn_pair(layout, "/".join(two_device_grid(8, 12)), dummies=False, name=name)
 
 
 CELLS = {
     "tc_npn_pair_min": pair_min,
     "tc_npn_pair_typ": pair_typ,
+    "tc_npn_pair_8x8": pair_8x8,
     "tc_npn_pair_max": pair_max,
 }
