@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the OTA and the first integrator was reviewed twice before any block was built. The first review worked each case by hand from the kit's model cards and the process specification, and the plan was fixed after it. The second review read the fixed plan and the specification. Neither ran a simulation. Each finding below names the case that fails, the fix taken into the design, and the test or sign-off run that will show the fix holds. A run marked *planned* has not landed yet, and the finding stays open in ``signoff/pending`` through the row it names.
+The plan of the OTA and the first integrator was reviewed three times before any block was built. The first review worked each case by hand from the kit's model cards and the process specification, and the plan was fixed after it. The second review read the fixed plan and the specification, and neither of these two ran a simulation. The third review read the changed OTA sections and simulated single devices. Each finding below names the case that fails, the fix taken into the design, and the test or sign-off run that will show the fix holds. A run marked *planned* has not landed yet, and the finding stays open in ``signoff/pending`` through the row it names.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The kit's mismatch model draws a 10 % area error for every npn13G2 instance, whatever its emitter count. With two units per side (ABBA) the pair alone gives 3 x 25.85 mV x 0.1 x sqrt(2/2) = 7.9 mV of 3 sigma offset against 3 mV.
      - high
      - 32 separate Nx = 1 instances per side in one 8 x 8 common-centroid array, never written with ``m``. Offset budget 1.94 mV for the pair and 2.2 mV for the MOS devices. The sizing is accepted only after 60 samples at two seeds.
-     - The test cell ``tc_npn_pair_max`` (8 x 8, 32 separate instances per side) and its row ``npn_pair_offset`` in ``signoff/primitives.toml``: 60 samples on the extracted cell at tt gave mean plus and minus 3 sigma of 1.89 and -2.01 mV against the hand figure of 1.94 mV. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
+     - The test cell ``tc_npn_pair_8x8`` (32 separate instances per side, named ``tc_npn_pair_max`` until commit c761121) and its row ``npn_pair_offset`` in ``signoff/primitives.toml``: 60 samples on the extracted cell at tt gave mean plus and minus 3 sigma of 1.89 and -2.01 mV against the hand figure of 1.94 mV. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
    * - 2
      - The OTA rows do not carry the integrator row. At 100 kHz an OTA of 55 dB and 165 MHz gives a complex error of 17.8 %, and the 5.1 kOhm next-stage load lowers the second stage's gain, which ``ota_ac`` never sees.
      - high
@@ -86,9 +86,51 @@ The second review read the fixed plan and the specification. Its cases concern t
      - The offset budget holds at 27 C only. The pair's offset is proportional to VT, which is 34.3 mV at 125 C, so the pair gives 3 x 34.3 mV x 0.1 x sqrt(2/32) = 2.57 mV, and with 2.2 mV from the MOS devices the total is 3.4 mV against 3 mV. The sizing study's 60-sample check names no corner.
      - high
      - Budget the offset at 125 C: the MOS devices are held to 1.5 mV there, or the pair gets at least 51 instances per side. The two-seed acceptance check runs at both hot corners.
-     - The pair's share holds. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV at 27 C, and with ``--at temp=125`` 0.909 mV, so 3 sigma rises from 2.03 to 2.73 mV, in the ratio of the thermal voltages. Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
+     - The pair's share is as calculated. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV at 27 C on the 8 x 8 cell (figure ``offset_8x8_mv`` since commit c761121), and with ``--at temp=125`` 0.909 mV, so 3 sigma rises from 2.03 to 2.73 mV, in the ratio of the thermal voltages. Planned: ``ota_offset`` with 60 samples at ss 125 C and ff 125 C in the sizing study, and a row of ``signoff/integrator.toml`` at the hot corners.
    * - 3
      - At 1.65 V the clamp turns the first stage off. The folding node sits about 0.25 V below VDD, which at 1.65 V is above the clamp level of VCM + 0.3 V, so the clamp takes the cascodes' current and the OTA has no gain before the overload step. The row at 1.65 V reads only VCE, which the clamp keeps low, so it passes on a dead amplifier. A ``VCM`` 50 mV low removes the whole margin at 1.5 V too.
      - high
      - The PMOS cascode bias is derived from ``VCM``, so that the folding node stays well below the clamp at either supply. ``integ_step`` fails when the clamp conducts significantly at the operating point.
      - Planned: ``integ_step`` at 1.5 V and 1.65 V with a limit on the clamp current at the operating point.
+
+Third review
+------------
+
+The third review read the changed OTA sections against the specification and simulated single sg13_lv devices at ss, tt and ff from -40 C to 125 C (DC sweeps only, no OTA). Each of its five cases is taken into the plan and stands in ``signoff/pending`` on the row it bears on. The cases keep the numbers under which they were filed. Case 15 replaces the fix of the second review's case 2: the pair grows to 48 instances per side instead of 51, and the budget keeps a guard against the scatter of a 60-sample estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 13
+     - The low clamp conducts at the operating point. With its gate at VCM + 0.45 V, the kit's NMOS, whose threshold with body effect is 0.15 to 0.3 V below the value assumed, carries 0.4 to 3.7 uA at ff 125 C (W = 5 to 20 um, L = 0.5 um) with the folding node at 1.25 V, and more at 1.65 V. It trips at 1.22 to 1.30 V rather than 0.95 V, and its conductance shunts the folding source.
+     - high
+     - The trip level is set instead of the gate voltage. A diode-connected replica of the clamp carries about 1 uA with its source held at VCM - 0.1 V, and its gate drives the clamp's gate (1.1 to 1.35 V over the corners). The folding node then sits 0.25 V above the trip.
+     - Planned: the project's row "clamps idle" (``ota_op.clamp_current_ua`` at most 1 uA) at every corner, at 1.5 V and 1.65 V.
+   * - 14
+     - The clamp-current row cannot be read after extraction. A device current needs an ``@m`` name, and extraction renumbers the devices, so the run would stop with an error and the row would fail at every corner.
+     - high
+     - The clamps' supply terminals are the OTA pins ``VDD_CLAMP`` and ``VSS_CLAMP``, which the integrator ties to ``VDD`` and ``VSS``, and ``ota_op`` reads the currents in these pins.
+     - Planned: ``ota_op`` on the extracted OTA, with LVS matching both pins.
+   * - 15
+     - The hot offset budget lies inside the scatter of its own estimate. Mean plus 3 sigma over 60 samples scatters by about 0.3 mV, so a design at 2.9 mV fails a fixed-seed row about one time in three, and 32 instances per side already take 2.73 mV at 125 C.
+     - high
+     - The budget is 2.7 mV at 125 C. The pair has 48 instances per side in an 8 x 12 array (2.23 mV scaled from the 8 x 8 cell) at 1.46 uA each, the MOS devices are held to 1.5 mV, and the sizing is accepted only after 300 samples.
+     - The pair's share: the test cell ``tc_npn_pair_max`` (8 x 12, 48 instances per side at 1.46 uA) and its row ``npn_pair_offset_ota`` in ``signoff/primitives.toml``. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --samples 60`` at commit 09fab1d gave 3 sigma of 1.58 mV at 27 C and, with ``--at temp=125``, 2.14 mV at 125 C on the extracted cell, against the hand figures 3 x VT x 0.1 x sqrt(2/48) of 1.58 and 2.10 mV and the budget's 2.23 mV. Planned: the sizing study's acceptance with 300 samples at tt, ss 125 C and ff 125 C, and the project's row "offset when hot".
+   * - 16
+     - The folding source's headroom falls when ``VCM`` rises. With the folding node at VCM + 0.25 V the folding source has 0.20 V at VCM = 1.05 V, and a PMOS sized for its noise share (W/L = 128/2 at 100 uA) falls from 202 kOhm at 0.5 V to 9.8 kOhm at 0.20 V. That costs about 9 dB of loaded gain at ss 125 C, where the hand-sized point had 9.7 dB of margin.
+     - medium
+     - The folding node sits at VCM + 0.15 V, and gain and the integrator response are checked with ``VCM`` 50 mV high and low.
+     - Planned: the project's row "integrator response with VCM moved" (``integ_ac`` with ``VCM`` at 0.95 V and 1.05 V) at every corner, and the sizing study's check of gain with ``VCM`` moved.
+   * - 17
+     - A narrow high clamp cannot both stay idle and hold the node. At ss -40 C the subthreshold slope is 56 mV per decade, so going from 1 uA to 70 uA takes 258 mV at W/L = 20. The switched-off side's node then rises to 1.51 V at 1.65 V, and VCE reaches 1.41 V with the virtual ground at its 0.90 V floor.
+     - medium
+     - A wide high clamp (W/L about 200) trips at VCM + 0.25 V, so the node stays near 1.38 V and VCE at or below 1.3 V. Its capacitance is counted in the folding node's pole.
+     - Planned: ``integ_step`` at ss -40 C at 1.5 V and 1.65 V, and the phase margin of ``ota_ac`` at ff -40 C, both on the extracted netlist.
+
+The replica references of both clamps and of the cascode gates, and the clamp sizes, were left to the design.

@@ -76,7 +76,7 @@ The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so th
      - Metal1
      - the substrate ring, and every dummy
 
-The 8 x 8 input pair of the OTA is ``two_device_grid(8, 8)`` without dummies: each side already has 14 of the 28 edge units, and a dummy border would take the pair from 2535 um2 to 3888 um2. With an odd number of active rows the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
+The input pair of the OTA is ``two_device_grid(8, 12)`` without dummies, 48 units a side: each side already has 18 of the 36 edge units, and a dummy border would take the pair from 3747 um2 to 5388 um2. With an odd number of active rows the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
 
 Mirror array
 ------------
@@ -123,7 +123,7 @@ Pins are the top and bottom plate of each capacitor, top first (``TA`` on TopMet
 Test cells
 ----------
 
-``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fb9e7, which ended SIGNOFF PASS in 20 s.
+``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fab1d, which ended SIGNOFF PASS in 17 s.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +138,8 @@ Test cells
      - ntap ring round a pmos whose well it ties
      - 18.6
    * - ``tc_guard_ring_max``
-     - ptap ring 1 um wide of the size of the input pair's array
-     - 4271
+     - ptap ring 1 um wide round a box that holds the input pair's array
+     - 4915
    * - ``tc_npn_pair_min``
      - ``AB/BA``
      - 206
@@ -147,7 +147,10 @@ Test cells
      - 2 x 4 with a dummy border
      - 1012
    * - ``tc_npn_pair_max``
-     - 8 x 8, 32 units a side, the OTA's input pair
+     - 8 x 12, 48 units a side, the OTA's input pair
+     - 3747
+   * - ``tc_npn_pair_8x8``
+     - 8 x 8, 32 units a side, the input pair of the first review
      - 2535
    * - ``tc_mirror_array_min``
      - lv NMOS, 0.3 / 0.13 um, ``DABBAD``
@@ -191,15 +194,19 @@ The benches check that the extracted cells still match as drawn:
    * - row
      - figure
      - limit
-     - at commit 09fb9e7
+     - at commit 09fab1d
    * - ``npn_pair_systematic_offset``
      - VBE difference of ``tc_npn_pair_typ`` at 2.2 uA a unit, no mismatch
      - 20 uV
      - 0 uV
    * - ``npn_pair_offset``
-     - mean plus and minus 3 sigma of the offset of ``tc_npn_pair_max`` over 60 mismatch samples at tt
+     - mean plus and minus 3 sigma of the offset of ``tc_npn_pair_8x8`` at 2.2 uA a unit over 60 mismatch samples at tt
      - -2.5 to 2.5 mV
      - -2.01 to 1.89 mV
+   * - ``npn_pair_offset_ota``
+     - mean plus and minus 3 sigma of the offset of ``tc_npn_pair_max`` at 1.46 uA a unit over 60 mismatch samples at tt
+     - -1.8 to 1.8 mV
+     - -1.57 to 1.60 mV
    * - ``mirror_ratio``
      - current ratio error of ``tc_mirror_array_typ``
      - 0.5 %
@@ -213,7 +220,28 @@ The benches check that the extracted cells still match as drawn:
      - 0.1 %
      - 0.032 %
 
-The other figures are the worst over the three corners. The plan's hand figure for the pair offset is 3 x 25.85 mV x 0.1 x sqrt(2/32) = 1.94 mV. ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --schematic --samples 60`` gave a sigma of 0.675 mV (2.03 mV at 3 sigma) on the schematic, within the 9 % that 60 samples allow.
+The other figures are the worst over the three corners. The mismatch model draws a 10 % area error for each npn13G2 instance, so the hand figure for the offset of a pair of N instances a side is 3 x VT x 0.1 x sqrt(2/N): 1.94 mV for the 8 x 8 cell and 1.58 mV for the 8 x 12 cell at 27 C, and 2.10 mV for the 8 x 12 cell at 125 C (VT = 34.3 mV). ``signoff sim signoff/primitives.toml prim_npn_offset --corner tt --samples 60``, with ``--schematic`` and ``--at temp=125`` as listed, gave these sigmas at commit 09fab1d, each run taking 5 to 11 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ``tc_npn_pair_8x8``, sigma (3 sigma)
+     - ``tc_npn_pair_max``, sigma (3 sigma)
+   * - extracted, 27 C
+     - 0.650 (1.95) mV
+     - 0.528 (1.58) mV
+   * - schematic, 27 C
+     - 0.675 (2.03) mV
+     - 0.537 (1.61) mV
+   * - extracted, 125 C
+     - 0.875 (2.63) mV
+     - 0.712 (2.14) mV
+   * - schematic, 125 C
+     - 0.909 (2.73) mV
+     - 0.723 (2.17) mV
+
+Each lies within the 9 % that 60 samples allow of its hand figure. The rows are judged at 27 C only, and at 125 C both cells would miss them (8 x 8 at -2.71 mV, 8 x 12 at 2.15 mV, mean and 3 sigma), as the offset grows with VT. The OTA's own offset rows carry the hot case.
 
 Kit traps
 ---------
@@ -235,6 +263,11 @@ These were met while the primitives were drawn, and the library avoids each of t
 Guard-ring check
 ----------------
 
-Neither the kit's DRC deck nor LVS notices a missing ring, because the npn13G2 PCell draws its own Activ and pSD ring and LVS takes taps as wires. ``python -m jointcells.checks.guard_rings FILE.gds [--cell NAME]`` fails unless every npn13G2 and MOS device is enclosed by a ring of its tie: ptap (Activ with pSD, outside NWell) round NMOS and npn13G2 devices, ntap (Activ in the same NWell, no pSD) round PMOS devices. The ring's Activ and Metal1 must each close round the device, the contacts must leave no gap longer than 0.4 um (two Cnt.b1) round it, and the ring's metal must reach a label. A device without such a ring gives a finding with the words ``no guard ring encloses``. The last line is ``guard rings: PASS`` or ``guard rings: FAIL``, with exit 0, 1 for findings, and 2 for a layout that cannot be judged (a missing or garbled file, no single top cell, or no device at all).
+Neither the kit's DRC deck nor LVS notices a missing ring, because the npn13G2 PCell draws its own Activ and pSD ring and LVS takes taps as wires. ``python -m jointcells.checks.guard_rings FILE.gds [--cell NAME]`` fails unless every npn13G2 and MOS device is enclosed by a ring of its tie: ptap (Activ with pSD, outside NWell) round NMOS and npn13G2 devices, ntap (Activ in the same NWell, no pSD) round PMOS devices. The ring's Activ and Metal1 must each close round the device, the contacts must leave no gap longer than 0.4 um (two Cnt.b1) round it, and the ring's metal must reach a label. A ring counts for an npn13G2 only if it encloses no MOS device and no npn13G2 of another array, and for a MOS device only if it encloses no npn13G2. An npn13G2 belongs to another array when a contacted ring lies between the two. A ring drawn round a whole block therefore cannot stand in for the input pair's own ring, whichever side of the pair the other arrays lie. A device without a ring that counts gives a finding with the words ``no guard ring encloses``, which names the rings that were ruled out and why, and devices with the same finding are reported together. The last line is ``guard rings: PASS`` or ``guard rings: FAIL``, with exit 0, 1 for findings, and 2 for a layout that cannot be judged (a missing or garbled file, no single top cell, or no device at all).
 
-The check accepts any good ring that encloses a device, so a block-level ring round the input pair would hide a deleted pair ring, and any label counts as a tie net.
+The check has these known limits:
+
+- A ring round several MOS arrays counts for each of them, so a block ring round the NMOS arrays would hide a deleted ring of one of them.
+- Any label on the ring's metal counts as a tie net.
+- MOS devices are counted per Activ island, and a device whose Activ merges with its ring's Activ is reported as having no ring.
+- Contact gaps are measured by square growth, so contacts diagonally across a corner count as bridged.
