@@ -11,7 +11,7 @@ Every view is built from source by `make`. Sizes, netlists, layouts and benches 
 | `signoff` | the sign-off command: DRC, LVS, extraction, the specification over corners and mismatch, planted faults |
 | ngspice, KLayout, Magic, Netgen | called by the benches and by `signoff` |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layers, rules, PCells and models |
-| Python 3.11 | the library, the layout generators and the tests |
+| Python 3.11 or newer | the library, the layout generators and the tests |
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and is not a sign-off.
 
@@ -23,6 +23,8 @@ On a fresh machine with the tools above, from the clone:
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
 make test
 ```
+
+The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 3.13.5 (`/usr/bin/python3`), and passed with both at commit 89d73d0. Python 3.12 was not tried.
 
 `make test` runs pytest, writes every layout to `build/gds/`, and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the views and signs them off without pytest, and `make clean` removes `build/`. CI runs `.ci/run`, which does the same in a fresh virtual environment and prints `signoff/pending`.
 
