@@ -263,7 +263,7 @@ These were met while the primitives were drawn, and the library avoids each of t
 Guard-ring check
 ----------------
 
-Neither the kit's DRC deck nor LVS notices a missing ring, because the npn13G2 PCell draws its own Activ and pSD ring and LVS takes taps as wires. ``python -m jointcells.checks.guard_rings FILE.gds [--cell NAME]`` fails unless every npn13G2 and MOS device is enclosed by a ring of its tie: ptap (Activ with pSD, outside NWell) round NMOS and npn13G2 devices, ntap (Activ in the same NWell, no pSD) round PMOS devices. The ring's Activ and Metal1 must each close round the device, the contacts must leave no gap longer than 0.4 um (two Cnt.b1) round it, and the ring's metal must reach a label. A ring counts for an npn13G2 only if it encloses no MOS device and no npn13G2 of another array, and for a MOS device only if it encloses no npn13G2. An npn13G2 belongs to another array when a contacted ring lies between the two. A ring drawn round a whole block therefore cannot stand in for the input pair's own ring, whichever side of the pair the other arrays lie. A device without a ring that counts gives a finding with the words ``no guard ring encloses``, which names the rings that were ruled out and why, and devices with the same finding are reported together. The last line is ``guard rings: PASS`` or ``guard rings: FAIL``, with exit 0, 1 for findings, and 2 for a layout that cannot be judged (a missing or garbled file, no single top cell, or no device at all).
+Neither the kit's DRC deck nor LVS notices a missing ring, because the npn13G2 PCell draws its own Activ and pSD ring and LVS takes taps as wires. ``python -m jointcells.checks.guard_rings FILE.gds [--cell NAME]`` fails unless every npn13G2 and MOS device is enclosed by a ring of its tie: ptap (Activ with pSD, outside NWell) round NMOS and npn13G2 devices, ntap (Activ in the same NWell, no pSD) round PMOS devices. The ring's Activ and Metal1 must each close round the device, the contacts must leave no gap longer than 0.4 um (two Cnt.b1) round it, and the ring's metal must reach a label. A ring counts for an npn13G2 only if it encloses no MOS device and nothing of another array, and for a MOS device only if it encloses no npn13G2. Another array is an npn13G2 that a contacted ring separates from the device, a contacted ring that leaves the device out, or a poly resistor or MIM capacitor. A ring drawn round a whole block therefore cannot stand in for the input pair's own ring, whichever side of the pair the other arrays lie. A device without a ring that counts gives a finding with the words ``no guard ring encloses``, which names the rings that were ruled out and why, and devices with the same finding are reported together. The last line is ``guard rings: PASS`` or ``guard rings: FAIL``, with exit 0, 1 for findings, and 2 for a layout that cannot be judged (a missing or garbled file, no single top cell, or no device at all).
 
 The check has these known limits:
 

@@ -121,6 +121,23 @@ def test_block_ring_round_two_pairs_does_not_guard_the_ringless_one(build, name,
     assert (ringless < other) == ringless_left
 
 
+@pytest.mark.parametrize("name, says", [
+    ("resistor_array_beside_ringless_pair", "also encloses the ptap ring at "),
+    ("rppd_beside_ringless_pair", "also encloses a poly resistor at "),
+    ("cmim_beside_ringless_pair", "also encloses a MIM capacitor at "),
+])
+def test_block_ring_round_pair_and_passives_does_not_guard_the_pair(build, name, says):
+    finding = only(check(build(name)))
+    assert finding.startswith("no guard ring encloses npn13G2 at ")
+    assert says in finding and "holds no other array" in finding
+
+
+def test_pair_with_its_own_ring_beside_a_resistor_array_passes(build):
+    report = judge(build("resistor_array_beside_pair"))
+    assert report.findings == []
+    assert (report.devices, report.rings) == (4, 1)
+
+
 def test_two_pairs_with_their_own_rings_pass(build):
     report = judge(build("pairs_rings_kept"))
     assert report.findings == []

@@ -1,6 +1,6 @@
 """Guard-ring check: every npn13G2 and MOS device must sit in a closed, contacted ring on a labelled net.
 
-A ring round an npn13G2 must hold no MOS device and no other npn13G2 array, and a ring round a MOS
+A ring round an npn13G2 must hold no MOS device and nothing of another array, and a ring round a MOS
 device no npn13G2, so that a ring drawn round a whole block cannot stand in for an array's own.
 
 Neither the kit's DRC deck nor LVS notices a missing ring. The npn13G2 PCell draws its own Activ and
@@ -145,6 +145,8 @@ class GuardRingCheck:
         self.gap_limit = int(round(self.gap_limit_um / drawing.dbu))
         self.metals = {name: drawing.region(name).merged() for name in METALS}
         self.vias = {name: drawing.region(name) for name in VIAS}
+        self.passives = {"a poly resistor": drawing.region("PolyRes").merged(),
+                         "a MIM capacitor": drawing.region("MIM").merged()}
         self.judged = {}
 
     # devices
@@ -325,7 +327,7 @@ class GuardRingCheck:
                     and (ring.tie == "ptap" or not ring.region.overlapping(device.well).is_empty())]
             mixed = {}
             for ring, index in tied:
-                others = self.strangers(position, devices, around, held[(id(ring), index)])
+                others = self.strangers(position, devices, around, held[(id(ring), index)], ring, index, rings)
                 if others:
                     mixed[(id(ring), index)] = others
             fitting = [(ring, index) for ring, index in tied if (id(ring), index) not in mixed]
@@ -371,30 +373,43 @@ class GuardRingCheck:
                     found.append((ring, index))
         return found
 
-    @staticmethod
-    def strangers(position, devices, around, inside):
-        """Devices in the same hole that rule a ring out as the device's own.
+    def strangers(self, position, devices, around, inside, ring, index, rings):
+        """What in a ring's hole rules the ring out as the device's own, as (place, rule) pairs.
 
-        A ring round an npn13G2 may hold no MOS device and no npn13G2 of another array, and a ring
-        round a MOS device no npn13G2. An npn13G2 belongs to another array when a contacted ring
-        separates it from the device.
+        A ring round a MOS device may hold no npn13G2. A ring round an npn13G2 may hold no MOS
+        device and nothing of another array: no npn13G2 that a contacted ring separates from it,
+        no contacted ring that leaves it out, and no poly resistor or MIM capacitor.
         """
+        drawing = self.drawing
         device = devices[position]
-        bipolar = device.kind in EMITTERS.values()
+        if device.kind not in EMITTERS.values():
+            return [(drawing.name(devices[other]), "a MOS device needs a ring that holds no npn13G2")
+                    for other in inside if devices[other].kind in EMITTERS.values()]
 
         def arrays(place):
-            return {(id(ring), index) for ring, index in around[place] if not ring.contacts.is_empty()}
+            return {(id(outer), hole) for outer, hole in around[place] if not outer.contacts.is_empty()}
 
         found = []
+        own = arrays(position)
         for other in inside:
             if other == position:
                 continue
-            other_bipolar = devices[other].kind in EMITTERS.values()
-            if bipolar and other_bipolar:
-                if arrays(other) != arrays(position):
-                    found.append(devices[other])
-            elif bipolar or other_bipolar:
-                found.append(devices[other])
+            if devices[other].kind not in EMITTERS.values():
+                found.append((drawing.name(devices[other]), "an npn13G2 needs a ring that holds no MOS device"))
+            elif arrays(other) != own:
+                found.append((drawing.name(devices[other]), "an npn13G2 needs a ring that holds no other array"))
+        hole = ring.holes[index]
+        for other in rings:
+            if other is ring or other.contacts.is_empty() or other.region.inside(hole).is_empty():
+                continue
+            if not any(other is outer for outer, _ in around[position]):
+                found.append((f"the {other.tie} ring at {drawing.box(other.region.bbox())}",
+                              "an npn13G2 needs a ring that holds no other array"))
+        for kind, bodies in self.passives.items():
+            for polygon in bodies.inside(hole).each():
+                centre = polygon.bbox().center()
+                found.append((f"{kind} at {drawing.point(centre.x, centre.y)}",
+                              "an npn13G2 needs a ring that holds no other array"))
         return found
 
     def no_ring(self, device, enclosing, tied, mixed, ties):
@@ -404,7 +419,7 @@ class GuardRingCheck:
             others = mixed.get((id(ring), index))
             where = drawing.box(ring.region.bbox())
             if others:
-                notes.append(f"the {ring.tie} ring at {where} also encloses {self.describe(device, others)}")
+                notes.append(f"the {ring.tie} ring at {where} also encloses {self.describe(others)}")
             elif ring.contacts.is_empty():
                 notes.append(f"the closed {ring.tie} Activ round it at {where} has no contacts under Metal1")
         for ring, index in enclosing:
@@ -423,16 +438,10 @@ class GuardRingCheck:
                 notes.append(f"the {device.tie} Activ round it at {drawing.box(outline)} is open")
         return tuple(notes)
 
-    def describe(self, device, others):
-        first = others[0]
-        tail = self.more(others)
-        if device.kind not in EMITTERS.values():
-            rule = "a MOS device needs a ring that holds no npn13G2"
-        elif first.kind in EMITTERS.values():
-            rule = "an npn13G2 needs a ring that holds no other array"
-        else:
-            rule = "an npn13G2 needs a ring that holds no MOS device"
-        return f"{self.drawing.name(first)}{tail}, and {rule}"
+    def describe(self, others):
+        (place, rule), count = others[0], len(others) - 1
+        tail = "" if not count else f" and {count} more"
+        return f"{place}{tail}, and {rule}"
 
 
 def judge(gds_path, cell=None):

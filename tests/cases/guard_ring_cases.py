@@ -12,6 +12,7 @@ from jointcells.guard_ring import guard_ring
 from jointcells.mirror_array import mirror_array
 from jointcells.npn_pair import npn_pair
 from jointcells.pcell import new_layout, place
+from jointcells.resistor_array import resistor_array
 from jointcells.pdk import load_kit
 from jointcells.route import shape_layer, via_stack
 
@@ -378,6 +379,19 @@ def block_ring(pair_left, pair_ring):
     return draw
 
 
+def passive_block_ring(pair_ring, passive):
+    """A pair beside a resistor array in its own ring, or beside a bare rppd or cmim, in one ptap ring."""
+    def draw(layout, top):
+        if passive == "array":
+            other = resistor_array(layout, 0.5, 2.0, 2, "ABBA").cell
+        elif passive == "cmim":
+            other = place(layout, "cmim", w=5.0, l=5.0)
+        else:
+            other = place(layout, "rppd", w=0.5, l=2.0)
+        ringed_row(layout, top, [pair(layout, pair_ring), other])
+    return draw
+
+
 def mos_in_pair_ring(layout, top):
     """An nmos array without a ring of its own, placed below the pair inside the pair's ring."""
     mirror = mirror_array(layout, "lv", "n", pattern="DABBAD", ring=False).cell
@@ -430,6 +444,10 @@ CASES = {
     "block_ring_kept_left": block_ring(pair_left=True, pair_ring=True),
     "block_ring_kept_right": block_ring(pair_left=False, pair_ring=True),
     "mos_in_pair_ring": mos_in_pair_ring,
+    "resistor_array_beside_ringless_pair": passive_block_ring(pair_ring=False, passive="array"),
+    "rppd_beside_ringless_pair": passive_block_ring(pair_ring=False, passive="rppd"),
+    "cmim_beside_ringless_pair": passive_block_ring(pair_ring=False, passive="cmim"),
+    "resistor_array_beside_pair": passive_block_ring(pair_ring=True, passive="array"),
     "pairs_ring_deleted_left": two_pairs(first_left=True, first_ring=False),
     "pairs_ring_deleted_right": two_pairs(first_left=False, first_ring=False),
     "pairs_rings_kept": two_pairs(first_left=True, first_ring=True),
