@@ -24,7 +24,7 @@ python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
 make test
 ```
 
-The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 3.13.5 (`/usr/bin/python3`), and passed with both at commit 89d73d0. Python 3.12 was not tried.
+The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 3.13.5 (`/usr/bin/python3`), and passed with both at commit c6559a4. Python 3.12 was not tried.
 
 `make test` runs pytest, writes every layout to `build/gds/`, and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the views and signs them off without pytest, and `make clean` removes `build/`. CI runs `.ci/run`, which does the same in a fresh virtual environment and prints `signoff/pending`.
 
