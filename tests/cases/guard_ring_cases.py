@@ -12,8 +12,8 @@ from jointcells.guard_ring import guard_ring
 from jointcells.mirror_array import mirror_array
 from jointcells.npn_pair import npn_pair
 from jointcells.pcell import new_layout, place
-from jointcells.resistor_array import resistor_array
 from jointcells.pdk import load_kit
+from jointcells.resistor_array import resistor_array
 from jointcells.route import shape_layer, via_stack
 
 WIDTH = 420
