@@ -9,14 +9,18 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CONFIGS := primitives integrator
 TEST_CELLS = $(shell $(PYTHON) layout/primitives.py --list)
 
-.PHONY: all views gds signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views gds netlists signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
 
-views: gds
+views: gds netlists
 
 gds:
 	$(PYTHON) layout/primitives.py --out build/gds
+
+# cells/ota.spice is committed; this only rewrites it from sizing/ota.json
+netlists:
+	$(PYTHON) cells/netlist.py
 
 # a run passes here only when its last line is SIGNOFF PASS or SIGNOFF OPEN
 signoff: $(addprefix signoff-,$(CONFIGS))

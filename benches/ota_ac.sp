@@ -1,0 +1,35 @@
+OTA open-loop gain: 1 pF between the outputs, differential output held at zero by a DC servo
+
+.param vcm = 1.0
+.param cload = 1p
+
+Xdut vdd 0 inp inn outp outn vcm vdd 0 ibias ota
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias 10u
+Cload outp outn {cload}
+
+* servo: a loop far below 10 Hz, so the gain is taken at the OTA's own pins
+Esense sense 0 outp outn -1000
+Rservo sense servo 1G noisy=0
+Cservo servo 0 1
+Vstimp stimp vcm dc 0 ac 0.5
+Vstimn stimn vcm dc 0 ac 0.5 180
+Einp inp stimp servo 0 0.5
+Einn inn stimn servo 0 -0.5
+
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.35 v(xdut.o1n)=0.35 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1
+
+.control
+op
+ac dec 40 10 2g
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain_db = db(gain)
+let phase_deg = 180 / pi * cph(gain)
+meas ac dc_gain_db find gain_db at=10
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac.dat gain_db phase_deg
+.endc
+
+.end

@@ -1,0 +1,25 @@
+OTA common-mode step: VCM steps 50 mV up and back, unity-gain differential feedback
+
+.param vcm = 1.0
+.param step = 50m
+
+Xdut vdd 0 outn outp outp outn vcm vdd 0 ibias ota
+Vdd vdd 0 {vdd}
+Vcm vcm 0 pwl(0 {vcm} 2u {vcm} 2.001u {vcm + step} 5u {vcm + step} 5.001u {vcm})
+Ibias vdd ibias 10u
+Cload outp outn 1p
+Cgndp outp 0 0.5p
+Cgndn outn 0 0.5p
+
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.35 v(xdut.o1n)=0.35 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1
+
+.control
+tran 1n 8u 0 2n
+let vcm_in = v(vcm)
+let vcm_out = (v(outp) + v(outn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata ota_cmstep.dat vcm_in vcm_out
+.endc
+
+.end

@@ -1,0 +1,30 @@
+OTA input-referred noise: differential, open loop with the same DC servo as ota_ac
+
+.param vcm = 1.0
+.param cload = 1p
+
+Xdut vdd 0 inp inn outp outn vcm vdd 0 ibias ota
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias 10u
+Cload outp outn {cload}
+
+Esense sense 0 outp outn -1000
+Rservo sense servo 1G noisy=0
+Cservo servo 0 1
+Vin stimp vcm dc 0 ac 1
+Einp inp stimp servo 0 0.5
+Einn inn vcm servo 0 -0.5
+
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.35 v(xdut.o1n)=0.35 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1
+
+.control
+op
+noise v(outp, outn) Vin dec 20 1k 10meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata ota_noise.dat inoise_spectrum
+.endc
+
+.end

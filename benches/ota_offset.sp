@@ -1,0 +1,20 @@
+OTA offset: unity-gain differential feedback, outputs tied to the opposite inputs, one mismatch sample a run
+
+.param vcm = 1.0
+
+Xdut vdd 0 outn outp outp outn vcm vdd 0 ibias ota
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias 10u
+Cload outp outn 1p
+
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.35 v(xdut.o1n)=0.35 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1
+
+.control
+op
+* with the loop closed the differential output equals the input-referred offset
+let offset_mv = (v(outp) - v(outn)) * 1e3
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Input-referred noise density at 1 MHz and flicker corner from the OTA's noise sweep."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+NAME = "post_noise"
+DEFAULT_FILE = "ota_noise.dat"
+COLUMNS = ("frequency", "inoise_spectrum")
+SPOT_HZ = 1e6
+CORNER_RATIO = math.sqrt(2)
+BELOW_SWEEP_NOTE = "corner below the sweep, lowest frequency printed as its bound"
+
+
+class DataError(Exception):
+    pass
+
+
+def data_path(arguments):
+    if len(arguments) > 1:
+        raise DataError("takes at most one argument, the data file")
+    if arguments:
+        return Path(arguments[0])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise DataError("SIGNOFF_DIR is not set and no data file was given")
+    return Path(folder) / DEFAULT_FILE
+
+
+def read_columns(path, names, least_rows=2):
+    """Named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(f"cannot read {path} ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise DataError(f"{path} is not a text file") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise DataError(f"{path} is empty")
+
+    # header
+    header = lines[0][1]
+    places = {}
+    for name in names:
+        count = header.count(name)
+        if count == 0:
+            raise DataError(f"{path} has no column {name} among {' '.join(header[:8])}")
+        if count > 1:
+            raise DataError(f"{path} names column {name} {count} times, as wrdata does for a complex vector")
+        places[name] = header.index(name)
+
+    # rows
+    columns = {name: [] for name in names}
+    numbers = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise DataError(f"line {number} of {path} holds {len(fields)} values for {len(header)} columns")
+        values = []
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError:
+                raise DataError(f"line {number} of {path} holds {field!r}, which is not a number") from None
+            if not math.isfinite(value):
+                raise DataError(f"line {number} of {path} holds {field}")
+            values.append(value)
+        for name in names:
+            columns[name].append(values[places[name]])
+        numbers.append(number)
+    if len(numbers) < least_rows:
+        raise DataError(f"too few rows in {path}, {len(numbers)} where at least {least_rows} are needed")
+
+    # abscissa
+    scale = columns[names[0]]
+    for index in range(1, len(scale)):
+        if scale[index] <= scale[index - 1]:
+            raise DataError(
+                f"{names[0]} does not increase at line {numbers[index]} of {path} "
+                f"({scale[index]:g} after {scale[index - 1]:g})")
+    return columns
+
+
+def log_crossing(frequency, density, index, level):
+    """Frequency between points index - 1 and index where the density meets level, log-log."""
+    fraction = math.log(level / density[index - 1]) / math.log(density[index] / density[index - 1])
+    low, high = math.log(frequency[index - 1]), math.log(frequency[index])
+    return math.exp(low + fraction * (high - low))
+
+
+def noise(frequency, density):
+    """Figures and notes of a noise sweep."""
+    if frequency[0] <= 0:
+        raise DataError(f"the sweep starts at {frequency[0]:g} Hz, a log axis needs positive frequencies")
+    for index, value in enumerate(density):
+        if value <= 0:
+            raise DataError(f"inoise_spectrum is {value:g} at {frequency[index]:g} Hz, a density must be positive")
+
+    # spot noise
+    if not frequency[0] <= SPOT_HZ <= frequency[-1]:
+        raise DataError(f"{SPOT_HZ:g} Hz lies outside the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    above = next(index for index, value in enumerate(frequency) if value >= SPOT_HZ)
+    if frequency[above] == SPOT_HZ:
+        spot = density[above]
+    else:
+        slope = math.log(density[above] / density[above - 1]) / math.log(frequency[above] / frequency[above - 1])
+        spot = density[above - 1] * (SPOT_HZ / frequency[above - 1]) ** slope
+
+    # flicker corner
+    floor = min(range(len(density)), key=density.__getitem__)
+    level = CORNER_RATIO * density[floor]
+    notes = []
+    corner = None
+    for index in range(floor, 0, -1):
+        if density[index - 1] >= level:
+            corner = log_crossing(frequency, density, index, level)
+            break
+    if corner is None:
+        corner = frequency[0]
+        notes.append(BELOW_SWEEP_NOTE)
+    return {"noise_1mhz_nv": spot * 1e9, "flicker_corner_khz": corner / 1e3}, notes
+
+
+def report_lines(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DataError(f"{name} comes out as {value}")
+    return [f"{name} = {float(f'{value:.6g}')}" for name, value in figures.items()]
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    try:
+        columns = read_columns(data_path(arguments), COLUMNS)
+        figures, notes = noise(*(columns[name] for name in COLUMNS))
+        lines = report_lines(figures)
+    except DataError as error:
+        print(f"{NAME}: error: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"{NAME}: note: {note}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

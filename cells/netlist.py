@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Write the OTA's schematic netlist from its sizes file.
+
+    python3 cells/netlist.py [--sizes sizing/ota.json] [--out cells/ota.spice]
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PINS = "VDD VSS INP INN OUTP OUTN VCM VDD_CLAMP VSS_CLAMP IBIAS"
+SIDES = (("P", "INP", "OUTP"), ("N", "INN", "OUTN"))
+MAX_FINGER_UM = 10
+
+
+class SizesError(ValueError):
+    pass
+
+
+def _um(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+class Netlist:
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.lines = []
+
+    def size(self, key, *fields):
+        try:
+            entry = self.sizes[key]
+            return [entry[field] for field in fields]
+        except (KeyError, TypeError) as error:
+            raise SizesError(f"sizes: {key} lacks {error}") from None
+
+    def mos(self, name, kind, drain, gate, source, bulk, key=None, w=None, l=None, ng=None):
+        if key is not None:
+            w, l, ng = self.size(key, "w", "l", "ng")
+        if w <= 0 or l <= 0 or ng < 1 or int(ng) != ng:
+            raise SizesError(f"sizes: {name} has w={w} l={l} ng={ng}")
+        # the kit's models go wrong on single fingers wider than 10 um
+        if w / ng > MAX_FINGER_UM:
+            raise SizesError(f"sizes: {name} has {w / ng:g} um fingers, more than {MAX_FINGER_UM}")
+        model = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}[kind]
+        self.lines.append(
+            f"XM{name} {drain} {gate} {source} {bulk} {model} w={_um(w)} l={_um(l)} ng={int(ng)}"
+        )
+
+    def mirror(self, name, kind, drain, gate, current, unit):
+        """A source or sink of the bias families: width scales with its current."""
+        width, length = self.size(unit, "w", "l")
+        w = width * self.current(current)
+        ng = max(1, math.ceil(w / MAX_FINGER_UM - 1e-9))
+        rail, bulk = ("VSS", "VSS") if kind == "n" else ("VDD", "VDD")
+        self.mos(name, kind, drain, gate, rail, bulk, w=w, l=length, ng=ng)
+
+    def current(self, key):
+        try:
+            value = self.sizes["currents_ua"][key]
+        except KeyError:
+            raise SizesError(f"sizes: currents_ua lacks {key}") from None
+        if value <= 0:
+            raise SizesError(f"sizes: current {key} is {value}")
+        return value
+
+    def count(self, key, field):
+        value = self.size(key, field)[0]
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise SizesError(f"sizes: {key}.{field} must be a whole number of at least 1, not {value!r}")
+        return value
+
+    def npn(self, name, collector, base, emitter, nx):
+        self.lines.append(f"XQ{name} {collector} {base} {emitter} VSS npn13G2 Nx={nx}")
+
+    def res(self, name, a, b, key):
+        w, l = self.size(key, "w", "l")
+        self.lines.append(f"XR{name} {a} {b} VSS rppd w={_um(w)} l={_um(l)}")
+
+    def cap(self, name, top, bottom, key):
+        w, l = self.size(key, "w", "l")
+        self.lines.append(f"XC{name} {top} {bottom} cap_cmim w={_um(w)} l={_um(l)}")
+
+    def comment(self, text):
+        self.lines.append(f"* {text}")
+
+
+def build(sizes):
+    net = Netlist(sizes)
+
+    net.comment("input pair, one instance a unit so that each draws its own mismatch")
+    units = net.count("pair", "units")
+    nx = net.count("pair", "nx")
+    for index in range(1, units + 1):
+        for side, base, _ in SIDES:
+            net.npn(f"{side}{index}", f"F{side}", base, "E", nx)
+
+    net.comment("tail and its reference, drain held at the emitters' level")
+    net.mos("TAIL", "n", "E", "GT", "VSS", "VSS", "tail")
+    net.mos("TREF", "n", "DT", "GT", "VSS", "VSS", "tail_ref")
+    net.mos("TCAS", "n", "XT", "VBT", "DT", "VSS", "tail_ref_cascode")
+    net.res("TS", "XT", "GT", "tail_shift")
+    net.mirror("TSS", "n", "GT", "NL", "tail_shift", "nmos_weak_unit")
+    net.mos("TLEV", "n", "VBT", "VBT", "ET", "VSS", "tail_level")
+    replica_units = net.count("tail_replica_npn", "units")
+    replica_nx = net.count("tail_replica_npn", "nx")
+    for index in range(1, replica_units + 1):
+        net.npn(f"R{index}", "VDD", "VCM", "ET", replica_nx)
+    net.mirror("TREFS", "p", "XT", "PB", "tail_ref", "pmos_unit")
+    net.mirror("TLEVS", "p", "VBT", "PB", "tail_level", "pmos_unit")
+    net.mirror("TEMS", "n", "ET", "NL", "tail_emitter", "nmos_weak_unit")
+
+    net.comment("bias families from IBIAS")
+    net.mirror("NB", "n", "IBIAS", "IBIAS", "ibias", "nmos_unit")
+    net.mirror("PBS", "n", "PB", "IBIAS", "pbias", "nmos_unit")
+    net.mirror("PBD", "p", "PB", "PB", "pbias", "pmos_unit")
+    net.mirror("PWS", "n", "PW", "IBIAS", "pbias_wide", "nmos_unit")
+    net.mirror("PWD", "p", "PW", "PW", "pbias_wide", "pmos_wide_unit")
+    net.mirror("NLS", "p", "NL", "PB", "weak_bias", "pmos_unit")
+    net.mirror("NLD", "n", "NL", "NL", "weak_bias", "nmos_weak_unit")
+
+    net.comment("folded cascode")
+    for side, _, _ in SIDES:
+        net.mos(f"FS{side}", "p", f"F{side}", "PF", "VDD", "VDD", "fold_source")
+        net.mos(f"FC{side}", "p", f"O1{side}", "VCP", f"F{side}", "VDD", "fold_cascode")
+        net.mos(f"SC{side}", "n", f"O1{side}", "VCN", f"S{side}", "VSS", "sink_cascode")
+        net.mos(f"SF{side}", "n", f"S{side}", "NS", "VSS", "VSS", "sink_fixed")
+    net.mos("NSD", "n", "NS", "NS", "VSS", "VSS", "sink_bias")
+    net.mirror("NSS", "p", "NS", "PB", "sink_bias", "pmos_unit")
+    net.mos("NCD", "n", "VCN", "VCN", "VSS", "VSS", "sink_cascode_bias")
+    net.mirror("NCS", "p", "VCN", "PB", "sink_cascode_bias", "pmos_unit")
+
+    net.comment("second stage and compensation")
+    for side, _, out in SIDES:
+        net.mos(f"OS{side}", "n", out, f"O1{side}", "VSS", "VSS", "second_stage")
+        net.mos(f"OL{side}", "p", out, "PW", "VDD", "VDD", "load_fixed")
+        net.mos(f"OT{side}", "p", out, "PCM", "VDD", "VDD", "load_trim")
+        net.res(f"Z{side}", f"O1{side}", f"Z{side}", "nulling_res")
+        net.cap(f"C{side}", f"Z{side}", out, "compensation_cap")
+
+    net.comment("common-mode loops, both sensing the outputs")
+    for side, _, out in SIDES:
+        net.res(f"S{side}", out, "CMS", "cmfb2_sense")
+
+    net.comment("first-stage loop: folding sources")
+    net.mos("CFS", "n", "PF", "CMS", "SF1", "VSS", "cmfb_fold_input")
+    net.mos("CFR", "n", "VDD", "VCM", "SF1", "VSS", "cmfb_fold_input")
+    net.mirror("CFT", "n", "SF1", "IBIAS", "cmfb_fold_tail", "nmos_unit")
+    net.mos("FBD", "p", "PF", "PF", "VDD", "VDD", "fold_bias")
+
+    net.comment("output loop: part of the second-stage loads")
+    net.mos("CLS", "n", "VDD", "CMS", "SL1", "VSS", "cmfb_load_input")
+    net.mos("CLR", "n", "PCM", "VCM", "SL1", "VSS", "cmfb_load_input")
+    net.mirror("CLT", "n", "SL1", "IBIAS", "cmfb_load_tail", "nmos_unit")
+    net.mos("CLD", "p", "PCM", "PCM", "VDD", "VDD", "cmfb_load_diode")
+
+    net.comment("clamps on the folding nodes")
+    for side, _, _ in SIDES:
+        net.mos(f"HC{side}", "p", "VSS_CLAMP", "VHC", f"F{side}", "VDD", "high_clamp")
+        net.mos(f"LC{side}", "n", "VDD_CLAMP", "VLC", f"F{side}", "VSS", "low_clamp")
+
+    net.comment("references from VCM: cascode gate, clamp trips")
+    net.mirror("STT", "p", "U", "PW", "string_top", "pmos_wide_unit")
+    net.mos("HR", "p", "VHC", "VHC", "U", "VDD", "high_clamp")
+    net.mirror("HRS", "n", "VHC", "IBIAS", "high_replica", "nmos_unit")
+    net.res("U", "U", "T", "string_upper")
+    net.mos("CR", "p", "VSS", "VCP", "T", "VDD", "cascode_replica")
+    net.res("M", "T", "B", "string_middle")
+    net.res("L", "B", "C", "string_lower")
+    net.mos("LR", "n", "VLC", "VLC", "C", "VSS", "low_clamp")
+    net.mirror("LRS", "p", "VLC", "PW", "low_replica", "pmos_wide_unit")
+    net.mirror("STB", "n", "C", "IBIAS", "string_bottom", "nmos_unit")
+
+    net.comment("servo of the string onto VCM")
+    net.mos("SVB", "n", "A3", "B", "S3", "VSS", "servo_input")
+    net.mos("SVV", "n", "D3", "VCM", "S3", "VSS", "servo_input")
+    net.mos("SLD", "p", "D3", "D3", "VDD", "VDD", "servo_load")
+    net.mos("SLO", "p", "A3", "D3", "VDD", "VDD", "servo_load")
+    net.mirror("SVT", "n", "S3", "IBIAS", "servo_tail", "nmos_unit")
+    net.cap("SV", "A3", "VSS", "servo_cap")
+    net.mos("SVF", "n", "VDD", "A3", "VCP", "VSS", "servo_follower")
+    net.mirror("SVFS", "n", "VCP", "IBIAS", "servo_follower", "nmos_unit")
+
+    return net.lines
+
+
+def write(sizes_path, out_path):
+    try:
+        sizes = json.loads(Path(sizes_path).read_text())
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{sizes_path}: not JSON ({error})") from None
+    body = build(sizes)
+    command = "python3 cells/netlist.py"
+    text = "\n".join(
+        [
+            f"* generated by {command} from sizing/ota.json; edit the sizes, not this file",
+            "* two-stage fully differential OTA with npn13G2 input pair",
+            f".subckt ota {PINS}",
+            *body,
+            ".ends ota",
+            "",
+        ]
+    )
+    Path(out_path).write_text(text)
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write cells/ota.spice from the sizes file")
+    parser.add_argument("--sizes", default=str(ROOT / "sizing" / "ota.json"))
+    parser.add_argument("--out", default=str(ROOT / "cells" / "ota.spice"))
+    args = parser.parse_args(argv)
+    try:
+        write(args.sizes, args.out)
+    except (OSError, ValueError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
