@@ -28,6 +28,9 @@ Vdelta vdelta 0 {delta}
 
 .nodeset v(outp)=1 v(outn)=1 v(outp2)=1 v(outn2)=1 v(xdut.e)=0.25 v(xcopy.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xcopy.fp)=1.15 v(xcopy.fn)=1.15
 
+* 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
+.options rshunt=1e12
+
 .control
 * both sweeps start at 0, the operating point the nodeset aims at, and rise so that meas can search them
 dc Vtarget 0 1.0 0.01
