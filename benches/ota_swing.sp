@@ -12,9 +12,11 @@ Ibias2 vdd ibias2 10u
 Cload outp outn 1p
 Cload2 outp2 outn2 1p
 
-* the servo holds the first OTA's differential output at Vtarget - Vnegative
-Vtarget target mid dc 0
-Vnegative outn mid dc 0
+* the servo holds the first OTA's differential output at the target, which one sweep of Vsweep
+* from 0 to 2 takes from 0 up to +1 V and then down to -1 V, so that no second operating point
+* has to be found from a clipped state
+Vsweep s 0 dc 0
+Btarget target outn V = v(s) <= 1 ? v(s) : 3 - 2 * v(s)
 Esense sense 0 outp target -1000
 Rservo sense servo 1G noisy=0
 Cservo servo 0 1
@@ -26,25 +28,22 @@ Edelta inp2 inp vdelta 0 0.5
 Edeltan inn2 inn vdelta 0 -0.5
 Vdelta vdelta 0 {delta}
 
-.nodeset v(outp)=1 v(outn)=1 v(outp2)=1 v(outn2)=1 v(xdut.e)=0.25 v(xcopy.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xcopy.fp)=1.15 v(xcopy.fn)=1.15
+.nodeset v(outp)=1 v(outn)=1 v(outp2)=1 v(outn2)=1 v(xdut.e)=0.25 v(xcopy.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xcopy.fp)=1.15 v(xcopy.fn)=1.15 v(xdut.vr)=1.05 v(xcopy.vr)=1.05 v(xdut.ld)=1.05 v(xcopy.ld)=1.05 v(xdut.sfs)=0.5 v(xdut.sfr)=0.5 v(xcopy.sfs)=0.5 v(xcopy.sfr)=0.5
 
 * 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
 .options rshunt=1e12
 
 .control
-* both sweeps start at 0, the operating point the nodeset aims at, and rise so that meas can search them
-dc Vtarget 0 1.0 0.01
-let vod_up = v(outp) - v(outn)
-let gain_up = ((v(outp2) - v(outn2)) - vod_up) / v(vdelta)
-let g0 = gain_up[0]
+* the sweep starts at 0, the operating point the nodeset aims at
+dc Vsweep 0 2 0.01
+let vod = v(outp) - v(outn)
+let gain = ((v(outp2) - v(outn2)) - vod) / v(vdelta)
+let g0 = gain[0]
 set g0 = "$&g0"
-meas dc swing_high_v find vod_up when gain_up=$g0/2 cross=1
-set high = "$&swing_high_v"
-dc Vnegative 0 1.0 0.01
-let vod_down = v(outp) - v(outn)
-let gain_down = ((v(outp2) - v(outn2)) - vod_down) / v(vdelta)
-meas dc swing_low_v find vod_down when gain_down=$g0/2 cross=1
-let output_swing_vpp = $high - swing_low_v
+* the gain first halves at the upper clip on the way up and last at the lower clip on the way down
+meas dc swing_high_v find vod when gain=$g0/2 cross=1
+meas dc swing_low_v find vod when gain=$g0/2 cross=last
+let output_swing_vpp = swing_high_v - swing_low_v
 let gain_at_zero_db = db($g0)
 echo "output_swing_vpp = $&output_swing_vpp"
 echo "gain_at_zero_db = $&gain_at_zero_db"

@@ -103,15 +103,12 @@ def build(sizes):
     net.mos("TREF", "n", "DT", "GT", "VSS", "VSS", "tail_ref")
     net.mos("TCAS", "n", "XT", "VBT", "DT", "VSS", "tail_ref_cascode")
     net.res("TS", "XT", "GT", "tail_shift")
+    # the capacitor across the shift keeps the mirror's gate fast, so that the tail follows its reference
+    net.cap("TS", "XT", "GT", "tail_shift_cap")
     net.mirror("TSS", "n", "GT", "NL", "tail_shift", "nmos_weak_unit")
-    net.mos("TLEV", "n", "VBT", "VBT", "ET", "VSS", "tail_level")
-    replica_units = net.count("tail_replica_npn", "units")
-    replica_nx = net.count("tail_replica_npn", "nx")
-    for index in range(1, replica_units + 1):
-        net.npn(f"R{index}", "VDD", "VCM", "ET", replica_nx)
+    net.mos("TLEV", "n", "VBT", "VBT", "E", "VSS", "tail_level")
     net.mirror("TREFS", "p", "XT", "PB", "tail_ref", "pmos_unit")
     net.mirror("TLEVS", "p", "VBT", "PB", "tail_level", "pmos_unit")
-    net.mirror("TEMS", "n", "ET", "NL", "tail_emitter", "nmos_weak_unit")
 
     net.comment("bias families from IBIAS")
     net.mirror("NB", "n", "IBIAS", "IBIAS", "ibias", "nmos_unit")
@@ -137,7 +134,6 @@ def build(sizes):
     for side, _, out in SIDES:
         net.mos(f"OS{side}", "n", out, f"O1{side}", "VSS", "VSS", "second_stage")
         net.mos(f"OL{side}", "p", out, "PW", "VDD", "VDD", "load_fixed")
-        net.mos(f"OT{side}", "p", out, "PCM", "VDD", "VDD", "load_trim")
         net.res(f"Z{side}", f"O1{side}", f"Z{side}", "nulling_res")
         net.cap(f"C{side}", f"Z{side}", out, "compensation_cap")
 
@@ -145,17 +141,24 @@ def build(sizes):
     for side, _, out in SIDES:
         net.res(f"S{side}", out, "CMS", "cmfb2_sense")
 
-    net.comment("first-stage loop: folding sources")
-    net.mos("CFS", "n", "PF", "CMS", "SF1", "VSS", "cmfb_fold_input")
-    net.mos("CFR", "n", "VDD", "VCM", "SF1", "VSS", "cmfb_fold_input")
-    net.mirror("CFT", "n", "SF1", "IBIAS", "cmfb_fold_tail", "nmos_unit")
+    net.comment("first-stage loop: outputs against the output loop's level VR, setting the folding sources")
+    net.mos("CFS", "n", "PF", "CMS", "SFS", "VSS", "cmfb_fold_input")
+    net.mos("CFR", "n", "VDD", "VR", "SFR", "VSS", "cmfb_fold_reference")
+    net.res("CFD", "SFS", "SFR", "cmfb_fold_degeneration")
+    # diodes across the degeneration let the pair steer its whole tail on a large error (start-up)
+    net.mos("CFBS", "n", "SFR", "SFR", "SFS", "VSS", "cmfb_fold_bypass")
+    net.mos("CFBR", "n", "SFS", "SFS", "SFR", "VSS", "cmfb_fold_bypass")
+    net.mirror("CFTS", "n", "SFS", "IBIAS", "cmfb_fold_tail", "nmos_unit")
+    net.mirror("CFTR", "n", "SFR", "IBIAS", "cmfb_fold_tail", "nmos_unit")
     net.mos("FBD", "p", "PF", "PF", "VDD", "VDD", "fold_bias")
 
-    net.comment("output loop: part of the second-stage loads")
-    net.mos("CLS", "n", "VDD", "CMS", "SL1", "VSS", "cmfb_load_input")
-    net.mos("CLR", "n", "PCM", "VCM", "SL1", "VSS", "cmfb_load_input")
-    net.mirror("CLT", "n", "SL1", "IBIAS", "cmfb_load_tail", "nmos_unit")
-    net.mos("CLD", "p", "PCM", "PCM", "VDD", "VDD", "cmfb_load_diode")
+    net.comment("output loop: integrates the outputs against VCM into VR")
+    net.mos("CLS", "n", "VR", "CMS", "SL1", "VSS", "cmfb_load_input")
+    net.mos("CLR", "n", "LD", "VCM", "SL1", "VSS", "cmfb_load_input")
+    net.mirror("CLT", "n", "SL1", "NL", "cmfb_load_tail", "nmos_weak_unit")
+    net.mos("CLD", "p", "LD", "LD", "VDD", "VDD", "cmfb_load_diode")
+    net.mos("CLO", "p", "VR", "LD", "VDD", "VDD", "cmfb_load_diode")
+    net.cap("CL", "VDD", "VR", "cmfb_load_cap")
 
     net.comment("clamps on the folding nodes")
     for side, _, _ in SIDES:

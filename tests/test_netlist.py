@@ -186,14 +186,14 @@ def test_single_unit_pair():
 def test_mirror_of_10_um_keeps_one_finger():
     sizes = committed_sizes()
     sizes["currents_ua"]["cmfb_fold_tail"] = FINGER_LIMIT_UM / sizes["nmos_unit"]["w"]
-    tail = instance(netlist.build(sizes), "XMCFT")
+    tail = instance(netlist.build(sizes), "XMCFTS")
     assert (tail.parameters["w"], tail.parameters["ng"]) == ("10u", "1")
 
 
 def test_mirror_just_over_10_um_is_split():
     sizes = committed_sizes()
     sizes["currents_ua"]["cmfb_fold_tail"] = 1.05 * FINGER_LIMIT_UM / sizes["nmos_unit"]["w"]
-    tail = instance(netlist.build(sizes), "XMCFT")
+    tail = instance(netlist.build(sizes), "XMCFTS")
     assert microns(tail.parameters["w"]) == pytest.approx(10.5)
     assert finger_um(tail) <= FINGER_LIMIT_UM
 
@@ -228,7 +228,7 @@ def test_main_reports_a_bad_sizes_file(tmp_path, capsys, content, reason):
 
 
 @pytest.mark.parametrize("key, field, value", [
-    ("pair", "nx", 0), ("pair", "units", 2.5), ("tail_replica_npn", "units", 0), ("pair", "units", True),
+    ("pair", "nx", 0), ("pair", "units", 2.5), ("tail_ref", "ng", 0), ("pair", "units", True),
 ])
 def test_counts_must_be_whole_and_positive(key, field, value):
     sizes = committed_sizes()
