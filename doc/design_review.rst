@@ -44,7 +44,7 @@ First review
      - The input common-mode window at -40 C was 20 mV, not 50 mV. The plan added 0.83 + 0.15 V to 0.95 V, but the sum is 0.98 V, so a 50 mV step of ``VCM`` or the DAC's common-mode current takes the tail out of saturation.
      - medium
      - 2.2 uA per instance (VBE about 0.79 V at ss -40 C) and a tail of at most 0.08 V saturation voltage, so the pair works down to 0.87 V. ``ota_cmstep`` steps ``VCM`` both ways, and the DAC returns its common-mode current within 1.3 uA.
-     - Planned: ``ota_op`` at ss -40 C with ``VCM`` at 0.95 V shows the tail saturated, and the downward step of ``ota_cmstep``.
+     - On the schematic at commit 9adf2ac: ``signoff sim signoff/integrator.toml ota_op --schematic --corner ss_cold --at vcm=0.95`` gives a tail VDS of 180 mV against a ``vdss`` of 96 mV, so the tail stays saturated, although its saturation voltage is above the 0.08 V of this fix (``doc/ota.rst``, Headroom). In ``signoff run`` at the same commit the downward step of ``ota_cmstep`` settles at every corner with at most 0.009 % overshoot. Planned: both on the extracted netlist.
    * - 7
      - The phase-margin corner was never sized. With a constant ``IBIAS`` the pair's gm is 1.7 times higher at -40 C than at 125 C, and with bcs capacitors the unity-gain frequency rises about 2.1 times from ss 125 C to ff -40 C while the non-dominant poles rise less. 60.5 deg at ss 125 C becomes 52 to 55 deg at ff -40 C.
      - medium
@@ -111,7 +111,7 @@ The third review read the changed OTA sections against the specification and sim
      - The low clamp conducts at the operating point. With its gate at VCM + 0.45 V, the kit's NMOS, whose threshold with body effect is 0.15 to 0.3 V below the value assumed, carries 0.4 to 3.7 uA at ff 125 C (W = 5 to 20 um, L = 0.5 um) with the folding node at 1.25 V, and more at 1.65 V. It trips at 1.22 to 1.30 V rather than 0.95 V, and its conductance shunts the folding source.
      - high
      - The trip level is set instead of the gate voltage. A diode-connected replica of the clamp carries about 1 uA with its source held at VCM - 0.1 V, and its gate drives the clamp's gate (1.1 to 1.35 V over the corners). The folding node then sits 0.25 V above the trip.
-     - Planned: the project's row "clamps idle" (``ota_op.clamp_current_ua`` at most 1 uA) at every corner, at 1.5 V and 1.65 V.
+     - The project's row "clamps idle" (``ota_op.clamp_current_ua`` at most 1 uA) at every corner, at 1.5 V and 1.65 V: on the schematic in ``signoff run`` at commit 9adf2ac, 0.19 uA at ff 125 C and 1.5 V is the largest of the 14 runs. Planned: the same row on the extracted netlist.
    * - 14
      - The clamp-current row cannot be read after extraction. A device current needs an ``@m`` name, and extraction renumbers the devices, so the run would stop with an error and the row would fail at every corner.
      - high

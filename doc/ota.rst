@@ -20,8 +20,7 @@ pin             direction description
 ``INP``, ``INN`` input    common mode equal to ``VCM``
 ``OUTP``        output    rises with ``INP``; common mode held at ``VCM``
 ``OUTN``        output    rises with ``INN``
-``VCM``         input     common-mode reference, 1.0 V; only gates and the base of a four-unit
-                          npn13G2 replica load it (base current below 0.1 uA)
+``VCM``         input     common-mode reference, 1.0 V; only MOS gates load it
 ``VDD_CLAMP``   supply    drains of the low clamps; tie to ``VDD``
 ``VSS_CLAMP``   supply    drains of the high clamps; tie to ``VSS``
 ``IBIAS``       input     10 uA into the pin, the gate and drain of the bias diode (about 0.45 V)
@@ -43,15 +42,17 @@ Circuit
 
 Input stage
    48 npn13G2 instances of Nx = 1 on each side, written one instance a unit so that each draws its
-   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors 10 uA at 14:1. Its reference
-   device has its drain held at the level of the pair's emitters by a cascode whose gate is set
-   by a diode on the emitter of a four-unit npn13G2 replica with its base at ``VCM``. A 90 kOhm
-   rppd between the cascode's drain and the mirror gate, with 5 uA drawn from the gate, gives the
-   cascode its headroom. A plain diode mirror gave up to 25 % more tail current at ff 125 C,
-   because the tail's drain sits at 0.23 V to 0.47 V over the corners.
+   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its 10.5 uA reference at
+   14:1. The reference device's drain is held at the level of the pair's emitters: a diode
+   (5/0.5 um, 2 uA) stands on the emitter node itself and sets the gate of a cascode over the
+   reference, so the reference's drain follows the emitters whatever the input common mode. A 90
+   kOhm rppd between the cascode's drain and the mirror gate, with 5 uA drawn from the gate, gives
+   the cascode its headroom, and a 0.6 pF cmim across it keeps the mirror's gate fast. A plain
+   diode mirror gave up to 25 % more tail current at ff 125 C, because the tail's drain sits at
+   0.23 V to 0.47 V over the corners.
 
 Folded cascode
-   PMOS folding sources (50/1 um) carry the pair's collector current plus about 33 uA into PMOS
+   PMOS folding sources (50/1 um) carry the pair's collector current plus about 32 uA into PMOS
    cascodes (48/0.3 um) and NMOS cascoded sinks (15/2 um under 30/0.3 um). The folding nodes sit
    at ``VCM`` + 0.15 V. A resistor string carrying 5 uA hangs from a PMOS replica of the cascode,
    and a servo amplifier sets the cascode gate so that the string's middle node equals ``VCM``.
@@ -64,140 +65,178 @@ Clamps
    ``VSS_CLAMP`` and ``VDD_CLAMP`` and nothing else, so ``ota_op`` reads their currents at the pins.
 
 Second stage
-   NMOS common source (105/0.25 um, 21 fingers) with PMOS loads of 300 uA fixed and 50 uA set by
-   the output loop. Cc = 1.70 pF (cmim, 33.6 um square) and Rz = 520 Ohm (rppd 2 x 3.97 um).
+   NMOS common source (105/0.25 um, 21 fingers) with a PMOS load (350/0.5 um) mirrored from the
+   bias family at 35:1, about 390 uA a side. Cc = 1.70 pF (cmim, 33.6 um square) and Rz = 520
+   Ohm (rppd 2 x 3.75 um), both read at tt with a probe deck.
 
 Common-mode loops
-   Both loops sense the output common mode through two 50 kOhm rppd resistors. The first-stage
-   loop sets the folding sources: an NMOS pair compares the sensed level with ``VCM`` and its
-   sensed side feeds the folding sources' diode at 5:1. The output loop trims the PMOS loads
-   through a second pair. The first-stage loop has full authority over the folding current, so a
-   start-up with the outputs at either rail cannot leave the first stage without current.
+   Both loops sense the output common mode ``CMS`` through two 50 kOhm rppd resistors.
+
+   The first-stage loop sets all of the folding current. An NMOS pair (4/1 um) compares ``CMS``
+   with the level ``VR`` that the output loop provides. Each device has its own 20 uA tail, and a
+   100 kOhm rppd joins the two sources, so the pair's transconductance is about 9 uS and the
+   loop crosses over near 5 MHz, well below the pole of the folding sources' gate (about 30
+   MHz). Two diode-connected NMOS across that resistor let the pair steer its whole tail once the
+   error passes about 0.4 V. The sensed side feeds the folding sources' diode (10/1 um, 5:1), so
+   at a large error, as at start-up with the outputs low, the folding current goes to zero and
+   the first stage cannot hold the outputs away from ``VCM``.
+
+   The output loop integrates. A five-transistor amplifier (NMOS pair 1/8 um, 0.5 uA tail)
+   compares ``CMS`` with ``VCM`` and drives ``VR``, which carries a 1.35 pF cmim to ``VDD``. Its
+   gain removes the first-stage loop's own offset, so the output common mode sits within 5 mV of
+   ``VCM`` at every corner, and it crosses over near 0.5 MHz, ten times below the first-stage
+   loop. Because the capacitor goes to ``VDD``, ``VR`` rises with the supply at start-up, which
+   holds the folding current off until the outputs come up.
 
 Hand calculation
 ----------------
 
-The figures below use the operating point printed by ``ota_op`` (collector current per side
-Ic = 66.2 uA at tt and 65.5 uA at ss 125 C, read with probe decks on the schematic at commit ``86f66c4``) and
-textbook relations. Each is set against the simulated figure of the same run.
+The figures below use the operating point of ``ota_op`` (collector current per side
+Ic = 69.7 uA at tt and 68.9 uA at ss 125 C, read with probe decks on the schematic at commit
+``9adf2ac``) and textbook relations. Each is set against the simulated figure of the same commit.
 
-============================================ ========================= ==================== =========
-quantity                                     relation                  hand                 simulated
-============================================ ========================= ==================== =========
-pair gm, tt (27 C)                           Ic / VT                   2.56 mS              2.56 mS
-pair gm, ss 125 C                            Ic / VT, VT = 34.3 mV     1.91 mS              1.91 mS
-UGF, tt                                      gm / (2 pi Cc), 1.70 pF   240 MHz              see table
-UGF, ss 125 C                                gm / (2 pi Cc), 1.87 pF   163 MHz              see table
-output pole, tt                              gm2 / (2 pi 2.3 pF)       460 MHz (gm2 6.7 mS)
-nulling zero, tt                             1 / (2 pi Cc (Rz - 1/gm2)) 250 MHz, left half
-folding-node pole, tt                        from the phase at F       about 400 MHz
-noise at 1 MHz, tt                           see below                 3.3 nV/sqrt(Hz)      4.28
-supply current, tt                           branch sum below          1.17 mA              1.16 mA
-============================================ ========================= ==================== =========
+================================= ========================== ==================== =========
+quantity                          relation                   hand                 simulated
+================================= ========================== ==================== =========
+pair gm, tt (27 C)                Ic / VT                    2.70 mS
+pair gm, ss 125 C                 Ic / VT, VT = 34.3 mV      2.01 mS
+UGF, tt                           gm / (2 pi Cc), 1.70 pF    253 MHz              249 MHz
+UGF, ss 125 C                     gm / (2 pi Cc), 1.87 pF    171 MHz              153 MHz
+output pole, tt                   gm2 / (2 pi 2.3 pF)        462 MHz (gm2 6.7 mS)
+nulling zero, tt                  1 / (2 pi Cc (Rz - 1/gm2)) 250 MHz, left half
+noise at 1 MHz, tt                see below                  3.2 nV/sqrt(Hz)      4.14
+supply current, tt                branch sum below           1.12 mA              1.124 mA
+first-stage CM loop crossover, tt k G / (2 pi Cc)            4.2 MHz              5.0 MHz
+folding sources' gate pole, tt    gm_d / (2 pi C_PF)         32 MHz
+output CM loop crossover, tt      gm_5T / (2 pi C_VR)        0.63 MHz             0.45 MHz
+================================= ========================== ==================== =========
 
-The UGF is measured higher than gm / (2 pi Cc) because the nulling zero lies below the output
-pole and lifts the gain near crossover. The simulated phase margin carries both.
+The UGF at tt lies within 2 % of gm / (2 pi Cc). At ss 125 C it is 10 % below, as in the earlier
+hand design; the hand figure takes Cc at the worst-case capacitor corner (1.87 pF) and leaves out
+the folding node's pole, which is lower at ss 125 C.
 
 Noise at 1 MHz, input-referred, differential, tt: the pair's collector shot noise is
-2 x 2 q Ic / gm^2 = (2.54 nV)^2. Each folding source adds 4 k T gamma gm_f / gm^2 with
-gm_f = 0.82 mS and gamma = 0.8, (1.82 nV)^2 for the two, and each sink adds the same with
-gm_s = 0.34 mS, (1.17 nV)^2 for the two. The white sum is 3.34 nV/sqrt(Hz). The sign-off run gives
-4.28 nV/sqrt(Hz). The remainder is the folding sources' flicker noise (the OTA's corner is near
-250 kHz) and the base and emitter resistances, which the hand figure leaves out.
+2 x 2 q Ic / gm^2 = (2.47 nV)^2. Each folding source adds 4 k T gamma gm_f / gm^2 with
+gm_f = 0.83 mS and gamma = 0.8, (1.74 nV)^2 for the two, and each sink adds the same with
+gm_s = 0.34 mS, (1.12 nV)^2 for the two. The white sum is 3.22 nV/sqrt(Hz), against 4.14
+nV/sqrt(Hz) simulated. The remainder is the folding sources' flicker noise (the OTA's corner is
+near 230 kHz) and the base and emitter resistances, which the hand figure leaves out.
 
-Current by branch at tt: folding sources 2 x 99 uA (the tail's 133 uA flows in them), second
-stage 2 x 390 uA (the PW mirror gives 13 % more than its 350 uA ratio), common-mode loops
-38 + 20 uA, and 105 uA of bias including ``IBIAS``. The sum is 1.17 mA, against 1.160 mA
-simulated.
+Current by branch at tt: folding sources 2 x 102 uA (the tail's 142 uA flows in them), second
+stage 2 x 394 uA (the load mirror gives 13 % more than its 350 uA ratio, because its diode
+carries 11 uA), common-mode loops 38 uA and 1 uA, and about 90 uA of bias including ``IBIAS``.
+The sum is 1.12 mA.
+
+Common-mode loops at tt. In the first-stage loop a change v of ``CMS`` reaches the folding
+sources' diode as G v, with G = 1 / (2 / gm_c + R) = 1 / (2 / 209 uS + 99 kOhm) = 9.1 uS, and
+the folding sources repeat it at k = gm_f / gm_d = 0.83 mS / 0.17 mS = 4.9 on each side. That
+current charges Cc, so the loop gain is k G / (2 pi f Cc) and crosses 1 at 4.2 MHz. The diode's
+node carries the gates of both folding sources (0.39 pF each by PSP ``cgg``) and its own, so
+its pole lies at 0.17 mS / (2 pi 0.85 pF) = 32 MHz, eight times above. The output loop's
+amplifier has gm_5T = 5.4 uS into ``VR`` (1.35 pF, with the first-stage loop closed the outputs
+follow ``VR``), so it crosses at 0.63 MHz. The second simulation is an AC break of the loop at
+the sense devices' gates in ``ota_op`` (a 1 GH inductor closes it for DC, 1 F couples the test
+source): 5.0 MHz with 76 deg of phase margin for both loops together, and 0.45 MHz with 85 deg
+for the output loop alone, at the same commit.
 
 Headroom
 --------
 
+Read with probe decks at commit ``9adf2ac`` (PSP ``vdss`` for the saturation voltages).
+
 ======================================== ============= ============= =========================
 node                                     ss -40 C      ff 125 C      needed
 ======================================== ============= ============= =========================
-tail drain (pair emitters)               231 mV        473 mV        above the tail's vdsat
-tail vdsat (PSP ``vdss``)                96 mV         155 mV        at most 80 mV at ss -40 C
-folding node                             1.17 V        1.16 V        ``VCM`` + 0.15 V
-folding source VDS                       0.33 V        0.34 V        above its vdsat
+tail drain (pair emitters)               230 mV        472 mV        above the tail's vdsat
+tail vdsat (PSP ``vdss``)                96 mV         156 mV        at most 80 mV at ss -40 C
+folding node                             1.15 V        1.14 V        ``VCM`` + 0.15 V
+folding source VDS                       0.35 V        0.36 V        above its vdsat (0.18, 0.26 V)
 first-stage output (second-stage gate)   0.45 V        0.23 V        sink and cascode in saturation
+sink VDS against its vdsat               131 / 147 mV  200 / 234 mV
+sink cascode VDS against its vdsat       319 / 95 mV   35 / 168 mV
 ======================================== ============= ============= =========================
 
 The first-stage output follows the second stage's VGS, which with the kit's low-threshold NMOS
-is only 0.23 V at ff 125 C. The NMOS cascoded sink then leaves saturation and the gain at that
-corner falls to about 60 dB. The tail's saturation voltage at ss -40 C is 96 mV, above the
-plan's 80 mV, so the tail needs about twice its width.
+is only 0.23 V at ff 125 C. The NMOS cascode then leaves saturation and the gain at that corner
+falls to about 65 dB. The sink itself sits 10 mV to 35 mV below its ``vdss`` at every corner,
+because the cascode bias leaves it too little; the cascode keeps the output resistance up
+everywhere but at ff 125 C. The tail's saturation voltage at ss -40 C is 96 mV, above the 80 mV
+that the issue asks for. Widening the tail to 400 um (vdss about 80 mV) was tried at this
+commit's topology: the tail current rose by 4 %, the phase margin at ff -40 C fell to 53.7 deg,
+and the start-up at ff -40 C and the common-mode steps at four corners failed. The sizing study
+takes the tail width up with the rest.
 
 Specification on the schematic
 ------------------------------
 
 Every OTA row on the schematic at the seven corners, from ``signoff run
-signoff/integrator.toml`` at commit ``c3418e9`` (spec group 101 s). The run takes its figures
-from the schematic because the layout is not drawn, and ends SIGNOFF OPEN.
+signoff/integrator.toml`` at commit ``9adf2ac`` (spec group 78 s; the figures per corner are
+those of ``build/signoff/integrator/spec/values.csv``). The run takes its figures from the
+schematic because the layout is not drawn, and ends SIGNOFF OPEN. Every binding row is met on
+the schematic at every corner; the flicker corner, a stretch row, is not.
 
-==================================== ====== ====== ======= ====== ====== ====== ======
-row                                  tt     ss 125 ss -40  ff 125 ff -40 sf     fs    
-==================================== ====== ====== ======= ====== ====== ====== ======
-DC gain (dB), min 50                 88.9   81.2   91.9    64.6   91.9   89.3   88.6  
-UGF (MHz), min 150                   246    149    395     170    380    244    248   
-phase margin (deg), min 55           66.5   70.3   58.6    58.5   56.9   66.8   66.4  
-noise at 1 MHz (nV/sqrt(Hz)), max 6  4.28   5.93   3.29    5.75   3.18   4.3    4.27  
-supply current (mA), max 1.2         1.16   1.09   1.15    1.16   1.21   1.16   1.16  
-start-up error (mV), max 10          45.2   80.7   302     24.9   308    42.1   44.5  
-flicker corner (kHz), stretch max 50 230    219    248     207    232    226    235   
-output swing (Vpp), stretch min 1.2  1.63   1.14   1.78    1.3    1.73   1.62   1.62  
-clamps idle, 1.5 V (uA), max 1       0.0487 0.0845 0.00764 0.192  0.036  0.0398 0.0589
-DC gain at 1.65 V (dB), min 50       89.8   82.2   92.9    65.3   92.8   90.2   89.5  
-CM overshoot (%), max 20             74.9   refused 66.4    88.0   101    79.6   73.1  
-==================================== ====== ====== ======= ====== ====== ====== ======
+====================================== ======= ======= ======= ======= ======= ======= =======
+row                                    tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
+====================================== ======= ======= ======= ======= ======= ======= =======
+DC gain (dB), min 50                   89.4    82.0    92.5    65.2    92.4    89.8    89.1   
+UGF (MHz), min 150                     249     153     390     174     378     247     251    
+phase margin (deg), min 55             64.3    68.5    58.1    56.6    55.3    64.6    64.3   
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.14    5.75    3.17    5.60    3.07    4.15    4.13   
+supply current (mA), max 1.2           1.124   1.098   1.100   1.147   1.162   1.124   1.124  
+CM overshoot (%), max 20               1.6e-03 9.3e-03 5.0e-03 2.1e-04 7.7e-05 2.3e-03 1.1e-03
+start-up error (mV), max 10            2.04    2.94    0.50    4.80    2.00    2.32    1.72   
+flicker corner (kHz), stretch max 50   233     221     250     209     234     228     237    
+output swing (Vpp), stretch min 1.2    1.49    1.37    1.55    1.35    1.53    1.49    1.48   
+DC gain at 1.65 V (dB), min 50         90.3    82.8    93.5    65.9    93.3    90.7    90.1   
+clamps idle, 1.5 V (uA), max 1         0.049   0.085   0.008   0.192   0.036   0.040   0.059  
+clamps idle, 1.65 V (uA), max 1        0.033   0.064   0.004   0.153   0.022   0.027   0.039  
+====================================== ======= ======= ======= ======= ======= ======= =======
 
 =================================================== =========================================
 row                                                 figure
 =================================================== =========================================
-offset, 3 sigma of 60 samples, tt                   1.78 mV (mean - 3 sigma -1.58 mV)
-offset, 3 sigma of 60 samples, ss 125 C             2.35 mV
-offset, 3 sigma of 60 samples, ff 125 C             2.36 mV (mean - 3 sigma -2.08 mV)
-clamps idle at 1.65 V, largest of the seven corners 0.153 uA at ff 125 C
+offset, 3 sigma of 60 samples, tt                   1.80 mV (mean - 3 sigma -1.60 mV)
+offset, 60 samples, ss 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
+offset, 60 samples, ff 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
 =================================================== =========================================
 
-The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. At ss 125 C
-the output common mode moved only 22.6 mV for the 50 mV step, and the script refused the run
-rather than print an overshoot.
+The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. The output
+common mode moves about three quarters of the 50 mV step within 50 ns, through the first-stage
+loop, and the output loop brings in the rest with a time constant near 0.4 us, so neither edge
+passes its final level.
 
 ``signoff sim signoff/integrator.toml ota_op --schematic --corner ss_cold --at vcm=0.95`` at
-commit ``86f66c4`` gives a tail VDS of 181 mV at 1.5 V and 180 mV at 1.65 V, against the tail's
+commit ``9adf2ac`` gives a tail VDS of 180 mV at 1.5 V and 179 mV at 1.65 V, against the tail's
 saturation voltage of 96 mV at ss -40 C (PSP ``vdss`` at ``VCM`` = 1.0 V, read with a probe deck
 at the same commit). The tail stays saturated with ``VCM`` 50 mV low. The output common mode
-was 901 mV in that run, 49 mV below ``VCM``.
+was 950.7 mV in that run.
 
 Known misses of the hand design
 -------------------------------
 
-The rows missed on the schematic stand in ``signoff/pending`` with their best figure, and the
-sizing study (issue 5) is to close them.
-
-* Unity-gain frequency at ss 125 C, 149.2 MHz against 150 MHz.
-* Supply current at ff -40 C, 1.212 mA against 1.2 mA.
-* Common-mode overshoot, 66 % to 101 %, and a refused run at ss 125 C. The first-stage loop
-  senses the output common mode and sets the folding sources through their diode, whose pole
-  (the folding sources' gate capacitance over 1/gm of a 20 uA diode) sits near the loop's
-  crossover.
-* Start-up error, 25 mV to 308 mV. The output common mode settles 35 mV to 60 mV below ``VCM``
-  at most corners because both common-mode loops have low DC gain, and at the cold corners the
-  loop is still moving 5 us after the ramp.
-* The stretch rows flicker corner (207 kHz to 248 kHz, the folding sources are 50/1 um) and
-  output swing at ss 125 C (1.14 Vpp).
+* The stretch row flicker corner, 209 kHz to 250 kHz against 50 kHz. The folding sources are
+  50/1 um; the sizing study holds their own corner below 150 kHz (finding 9).
+* The tail's saturation voltage at ss -40 C is 96 mV, above the 80 mV that issue 3 asks of the
+  tail's size (see Headroom).
+* The phase margin at ff -40 C (55.3 deg) and the unity-gain frequency at ss 125 C (153.2 MHz)
+  both sit within 3 % of their limits and inside the sizing study's 10 % guard. Moving Rz or
+  the tail current trades one against the other, because a constant ``IBIAS`` gives the pair
+  about 1.7 times the gm at -40 C that it has at 125 C (the ratio of the thermal voltages,
+  finding 7).
 
 Other weaknesses found and not mended:
 
-* The output common mode is held only to within about 60 mV of ``VCM``, which no row reads
-  directly.
-* The tail's saturation voltage at ss -40 C is 96 mV, above the 80 mV of the plan.
-* At ff 125 C the first-stage output sits at 0.23 V and the NMOS cascoded sink leaves
-  saturation, so the gain there is 64.6 dB against 81 dB to 92 dB elsewhere. The integrator
-  needs at least 66 dB of loaded gain at the hot corners.
-* With the outputs tied to the inputs (``ota_offset``, ``ota_cmstep``, ``ota_startup``), a DC
-  state with the pair cut off exists. The benches start from node sets near the operating
-  point, and ``ota_startup`` did not end in that state at any corner, but nothing rules it out.
-* The benches add ``.options rshunt=1e12`` because the operating point at fs and 1.65 V did not
+* At ff 125 C the first-stage output sits at 0.23 V and the NMOS sink cascode leaves
+  saturation, so the gain there is 65.2 dB against 82 dB to 92 dB elsewhere. The integrator
+  needs at least 66 dB of loaded gain at the hot corners. The sinks sit 10 mV to 35 mV below
+  their ``vdss`` at every corner.
+* The first-stage loop's pair needs its tail to match the folding sources' share of the
+  folding current: each 1 uA of difference moves ``VR`` by about 0.11 V (2 / gm_c + R). ``VR``
+  sat between 0.85 V and 0.95 V over the corners of the run; its range was not swept.
+* The benches start from node sets near the operating point that name nodes inside the cell
+  (``VR``, ``LD``, ``SFS``, ``SFR`` among them), so renaming those nodes can cost convergence.
+  They also add ``.options rshunt=1e12`` because the operating point at fs and 1.65 V did not
   converge without it.
+* The start-up rows show the outputs reaching ``VCM`` at every corner from a 1 us ramp. No state
+  with the pair cut off and the outputs held low was found in these runs; no run proves that
+  none exists.
