@@ -202,7 +202,8 @@ def test_mirror_just_over_10_um_is_split():
 
 def test_main_writes_the_netlist(tmp_path, capsys):
     out = tmp_path / "ota.spice"
-    assert netlist.main(["--sizes", str(SIZES), "--out", str(out)]) == 0
+    integrator = tmp_path / "integrator.spice"
+    assert netlist.main(["--sizes", str(SIZES), "--out", str(out), "--integrator-out", str(integrator)]) == 0
     assert out.read_text() == COMMITTED.read_text()
     assert capsys.readouterr() == ("", "")
 
@@ -218,7 +219,8 @@ def test_main_reports_a_bad_sizes_file(tmp_path, capsys, content, reason):
         path = tmp_path / "ota.json"
         path.write_text(content)
     out = tmp_path / "ota.spice"
-    assert netlist.main(["--sizes", str(path), "--out", str(out)]) == 1
+    integrator = tmp_path / "integrator.spice"
+    assert netlist.main(["--sizes", str(path), "--out", str(out), "--integrator-out", str(integrator)]) == 1
 
     stdout, stderr = capsys.readouterr()
     assert stdout == ""

@@ -1,0 +1,75 @@
+Integrator response: trim code chosen from replica units at the corner, 100 kHz to 2 MHz with the next stage's load
+
+.param vcm = 1.0
+.csparam vdd_v = {vdd}
+.csparam r_units = 4
+.csparam c_fixed_units = 24.65
+
+Xdut vdd 0 inp inn outp outn vgp vgn vcm ibias trimb0 trimb1 trimb2 trimb3 integrator
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Ibias vdd ibias 10u
+Vtrimb0 trimb0 0 dc 0
+Vtrimb1 trimb1 0 dc 0
+Vtrimb2 trimb2 0 dc 0
+Vtrimb3 trimb3 0 dc 0
+
+* second integrator's 15.625 kOhm in parallel with the 7.59 kOhm feedforward resistor
+Rloadp outp vcm 5.1k
+Rloadn outn vcm 5.1k
+
+* the servo sets the input's DC level so that the differential output sits at zero
+Esense sense 0 outp outn 1000
+Rservo sense servo 1G noisy=0
+Cservo servo 0 1
+Vsignal signal 0 dc 0 ac 1
+Edrive drive signal servo 0 1
+Einp inp vcm drive 0 0.5
+Einn inn vcm drive 0 -0.5
+
+* replica units of the input resistor and the trim capacitor, measured as the calibration would
+Vrunit runit 0 dc 0 ac 1
+XRunit runit 0 0 rppd w=2u l=29.95u
+Vcunit cunit 0 dc 0 ac 1
+XCunit cunit 0 cap_cmim w=4.57u l=4.57u
+
+.nodeset v(outp)=1 v(outn)=1 v(vgp)=1 v(vgn)=1 v(xdut.xota.e)=0.25 v(xdut.xota.fp)=1.15 v(xdut.xota.fn)=1.15 v(xdut.xota.o1p)=0.35 v(xdut.xota.o1n)=0.35 v(xdut.xota.pf)=0.9 v(xdut.xota.vcp)=0.65 v(xdut.xota.cms)=1 v(xdut.xota.vr)=1.05 v(xdut.xota.sfs)=0.5 v(xdut.xota.sfr)=0.5 v(xdut.xota.ld)=1.05
+
+* 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
+.options rshunt=1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+ac lin 1 1meg 1meg
+let r_unit = -1 / real(i(Vrunit))
+let c_unit = -imag(i(Vcunit)) / (2 * pi * real(frequency))
+wrdata integ_ac_replica.dat r_unit c_unit r_units c_fixed_units
+
+* every code of the trim bank, TRIMB low for a bit that is on
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let rest = $code
+  let on3 = rest >= 8
+  let rest = rest - 8 * on3
+  let on2 = rest >= 4
+  let rest = rest - 4 * on2
+  let on1 = rest >= 2
+  let on0 = rest - 2 * on1
+  let level0 = vdd_v * (1 - on0)
+  let level1 = vdd_v * (1 - on1)
+  let level2 = vdd_v * (1 - on2)
+  let level3 = vdd_v * (1 - on3)
+  alter Vtrimb0 dc = $&level0
+  alter Vtrimb1 dc = $&level1
+  alter Vtrimb2 dc = $&level2
+  alter Vtrimb3 dc = $&level3
+  ac dec 20 100k 2meg
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let h_re = real(h)
+  let h_im = imag(h)
+  wrdata integ_ac_code_{$code}.dat h_re h_im
+end
+.endc
+
+.end
