@@ -1,0 +1,123 @@
+First integrator datasheet (draft)
+==================================
+
+The first integrator of the modulator is an active-RC inverting integrator around the OTA of
+``doc/ota.rst``. Each side has an input resistor from its input pin to the virtual ground and a
+feedback capacitor from the virtual ground to the output of the same side. The OTA's inputs are
+crossed (``VGP`` drives its ``INN`` pin), so that each capacitor closes a negative loop, and the
+differential response is H(jw) = -1 / (jw R C). The capacitor is a fixed MIM part in parallel
+with a 4-bit binary trim bank, whose PMOS switches sit on the virtual-ground side. The netlist
+``cells/integrator.spice`` is written by ``python3 cells/netlist.py`` from
+``sizing/integrator.json``. Every figure below is from the schematic, because the layout is not
+drawn yet.
+
+Pins
+----
+
+======================== ========= ===================================================================
+pin                      direction description
+======================== ========= ===================================================================
+``VDD``, ``VSS``         supply    1.5 V and ground; also the clamp supplies of the OTA
+``VCM``                  input     common-mode reference, 1.0 V
+``IBIAS``                input     10 uA into the pin
+``INP``, ``INN``         input     signal inputs, through the input resistors; common mode ``VCM``
+``VGP``, ``VGN``         analog    virtual grounds, for the feedback DAC of the next release
+``OUTP``, ``OUTN``       output    ``OUTP`` integrates ``INP`` inverted
+``TRIMB0`` to ``TRIMB3`` input     trim code, active low (0 V adds the bit's capacitance, ``VDD`` removes it)
+======================== ========= ===================================================================
+
+Elements
+--------
+
+Values read at tt with a probe deck at commit ``12fad0a``.
+
+============================== =========================================== ==================
+element                        geometry                                    value at tt
+============================== =========================================== ==================
+input resistor, each side      4 rppd units in series, 2 x 29.95 um each   15.62 kOhm
+fixed capacitor, each side     cmim, 22.9 um square                        0.790 pF
+trim unit                      cmim, 4.57 um square                        32.06 fF
+trim bit k (k = 0 to 3)        2^k trim units and a PMOS switch 2^k um wide, L = 0.13 um
+capacitance range              code 0 to 15                                0.790 to 1.271 pF
+============================== =========================================== ==================
+
+At mid code (7) the capacitance is 1.01 pF and the unity-gain frequency 1 / (2 pi R C) is
+10.0 MHz, against 10.19 MHz with the nominal 15.625 kOhm and 1 pF. With fs = 128 MHz this is
+1 / (R C fs) = 0.5.
+
+The rppd sheet resistance and the MIM density move R C by up to 23 % over the corners. The
+trim covers 0.790 pF to 1.271 pF in steps of 32 fF (3.2 % at 1 pF). ``integ_ac`` picks the code
+as the modulator's RC calibration would: it measures a replica rppd unit and a replica trim unit
+at the corner, takes R as four units and C as 24.65 units plus the code (24.65 is the ratio of the fixed
+capacitor to a trim unit at tt, and 24.60 to 24.69 over the corners), and applies the code whose R C lies
+nearest to 15.625 ns. A target more than half a step outside the range fails the run. The OTA's
+own gain error is not calibrated.
+
+Error budget
+------------
+
+With the OTA's gain A(s) = A0 / (1 + s A0 / wt), the response is the ideal one divided by 1 + e,
+where e = 1/A0 + s/wt + 1/(s R C A0) + 1/(wt R C) plus the R C error left by the trim. The row's
+figure is the largest |e / (1 + e)| from 100 kHz to 2 MHz. The check of ``post_integ.py`` against
+this formula (A0 = 562, UGF = 165 MHz, 17.75 % at 100 kHz) is one of its tests.
+
+========================================== ============================ ===========================
+term at ss 125 C                           plan                         schematic, commit ``12fad0a``
+========================================== ============================ ===========================
+finite unity-gain frequency                6.0 % (UGF 170 MHz)          6.7 % (UGF 153 MHz, unloaded)
+finite gain at 100 kHz                     5.1 % (66 dB loaded)         not measured with the load
+trim residual, at most half a step         1.6 %                        1.2 % (R C 15.81 ns, code 1)
+figure                                     8.5 % at 100 kHz             8.93 % at 2 MHz
+========================================== ============================ ===========================
+
+At ff 125 C the figure is 11.0 %, with the worst point at 100 kHz. The OTA's gain there is only
+65 dB without a load (``doc/ota.rst``), because its first-stage output sits at 0.23 V and the
+sink cascode leaves saturation, and the 5.1 kOhm load lowers it further.
+
+Overload
+--------
+
+``integ_step`` applies a differential step of 1 V, twice the full-scale peak, from 1 us to 2 us,
+and the outputs saturate within 50 ns. A weak servo (1 % of the differential output, through a
+1 MHz pole) then brings the outputs back, and the bench prints its figures only when the outputs
+end within 10 mV of where they started.
+
+The largest VCE is set by the clamps. At ss -40 C it occurs 60 ns after the release: the
+off-side collector is held by the high clamp at 1.337 V, 67 mV above the string's top node
+(``VCM`` + 0.27 V), and the emitters sit one VBE (0.783 V) under the conducting base at 1.021 V,
+at 0.238 V. The hand figure 1.337 - 0.238 = 1.099 V equals the bench's ``vce_max_v`` of 1.0993 V
+(node voltages read with a probe deck at commit ``12fad0a``).
+
+Specification on the schematic
+------------------------------
+
+Every integrator row on the schematic, from ``signoff run signoff/integrator.toml`` at commit
+``12fad0a`` (spec group 279 s, per-corner figures from ``build/signoff/integrator/spec/values.csv``
+and the runs' logs). The run ends SIGNOFF OPEN, because no layout is drawn.
+
+======================================== ======= ======= ======= ======= ======= ======= =======
+row                                      tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
+======================================== ======= ======= ======= ======= ======= ======= =======
+response error (%), max 10               6.18    8.93    3.01    11.01   2.96    6.21    6.16   
+trim code                                7       1       1       13      14      7       7      
+R C at the code (ns)                     15.85   15.81   15.35   15.63   15.59   15.85   15.85  
+response error, VCM 0.95 V (%), max 10   6.18    8.89    3.01    10.70   2.96    6.21    6.15   
+response error, VCM 1.05 V (%), max 10   6.21    9.07    3.02    11.44   2.96    6.23    6.19   
+VCE (V), max 1.4                         0.949   0.919   1.099   0.758   0.974   0.969   0.926  
+VCE at 1.65 V (V), stretch max 1.4       1.016   0.985   1.143   0.833   0.982   1.024   1.004  
+virtual ground, 1.5 V (V), min 0.90      0.892   0.888   0.888   0.901   0.901   0.892   0.891  
+virtual ground, 1.65 V (V), min 0.90     0.905   0.914   0.900   0.912   0.910   0.905   0.904  
+tail VDS, lowest (V), for the record     0.292   0.404   0.178   0.462   0.226   0.294   0.290  
+======================================== ======= ======= ======= ======= ======= ======= =======
+
+Known misses
+------------
+
+* The response error at ff 125 C, 11.0 % (10.7 % and 11.4 % with ``VCM`` moved), against 10 %.
+  The OTA's gain with the load is too low there. The sizing study simulates ``integ_ac`` in
+  every trial.
+* The lowest virtual-ground common mode in overload at 1.5 V, 0.888 V to 0.892 V at five
+  corners, against 0.90 V. At 1.65 V every corner holds.
+* ``integ_step`` reads the VCE and the tail's VDS at nodes inside the OTA (``xdut.xota.fp``,
+  ``xdut.xota.fn``, ``xdut.xota.e``), which the extracted netlist must keep by name. Its node
+  sets name further internal nodes, as the OTA benches do.
