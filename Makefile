@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CONFIGS := primitives integrator
 TEST_CELLS = $(shell $(PYTHON) layout/primitives.py --list)
 
-.PHONY: all views gds netlists signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views gds netlists sizing signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
 
@@ -18,9 +18,15 @@ views: gds netlists
 gds:
 	$(PYTHON) layout/primitives.py --out build/gds
 
-# cells/ota.spice is committed; this only rewrites it from sizing/ota.json
+# cells/ota.spice and cells/integrator.spice are committed; this only rewrites them from sizing/
 netlists:
 	$(PYTHON) cells/netlist.py
+
+# the sizing study; run by hand, it rewrites sizing/ota.json only with WRITE=--write
+TRIALS ?= 60
+SEED ?= 1
+sizing:
+	$(PYTHON) sizing/ota.py --trials $(TRIALS) --seed $(SEED) $(WRITE)
 
 # a run passes here only when its last line is SIGNOFF PASS or SIGNOFF OPEN
 signoff: $(addprefix signoff-,$(CONFIGS))

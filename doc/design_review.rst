@@ -24,12 +24,12 @@ First review
      - The OTA rows do not carry the integrator row. At 100 kHz an OTA of 55 dB and 165 MHz gives a complex error of 17.8 %, and the 5.1 kOhm next-stage load lowers the second stage's gain, which ``ota_ac`` never sees.
      - high
      - Error budget with every term. At the hot corners the loaded gain must be at least 66 dB and the unity-gain frequency at least 170 MHz. The sizing study simulates ``integ_ac`` itself, and the wiring capacitance across the feedback capacitor is taken off its drawn fixed part.
-     - Planned: the post script of ``integ_ac`` tested against the hand value 17.8 % (A0 = 562, 165 MHz), and ``integ_ac`` at all seven corners on the extracted netlist.
+     - ``tests/test_post_integ.py`` checks ``post_integ.py`` against the hand value, 17.75 % at 100 kHz (A0 = 562, 165 MHz). ``integ_ac`` ran on the schematic at all seven corners in ``signoff run`` at commit 12fad0a (``doc/integrator.rst``), 2.96 % to 11.0 %. Planned: ``integ_ac`` on the extracted netlist.
    * - 3
      - Halving the emitter area cannot fail the noise row. At a fixed tail current gm and shot noise stay the same, and only the base and emitter resistance double. With 32 instances per side they are under 10 Ohm, so noise rises by about 1 % (5.40 to 5.44 nV/sqrt(Hz) at ss 125 C).
      - high
      - The ``[[fault]]`` entry on ``spec:input_noise`` stays, and its miss is listed with this calculation. A second entry with the same patch fails ``spec:offset``, where 3 sigma rises by sqrt(2).
-     - Planned: the hand calculation compared with the noise of the patched schematic at ss 125 C, and ``signoff run`` with both entries.
+     - The pair now has 48 instances per side. The kit's model card gives rbx = 37.5 Ohm, rbi = 118.9 Ohm and re = 32.2 Ohm for one Nx = 1 instance at 125 C with the wcs factors, 189 Ohm in all, so halving to 24 instances per side adds 7.9 Ohm in series with the differential input. Its 4 k T R = (0.42 nV)^2 takes the noise at 1 MHz from 5.745 to 5.760 nV/sqrt(Hz) (+0.26 %). ``ota_noise`` at ss 125 C on the schematic of commit 9adf2ac, run with a probe deck and the pair cut to 24 instances per side, gave 5.776 nV/sqrt(Hz) (+0.54 %), against 5.745 for the committed pair. The simulated rise is twice the hand figure, and both are far below what the row can see. Planned: ``signoff run`` with both fault entries on the extracted netlist.
    * - 4
      - A deleted guard ring passes DRC and LVS. The npn13G2 PCell draws its own Activ and pSD ring, which with the neighbouring rings meets LU.b, and LVS takes taps as wires while the substrate is still tied by the other rings.
      - high

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Sizing study of the OTA: differential evolution over batch ngspice runs at every corner.
+
+    python3 sizing/ota.py --trials 60 --seed 1 [--corners tt,ss_hot] [--workers 8] [--out build/sizing] [--write]
+"""
+
+import argparse
+import copy
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "cells"))
+import netlist  # noqa: E402
+
+MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+# process, temperature and passive corner, as the sign-off runs them
+CORNERS = {
+    "tt": ("tt", 27, "typ"),
+    "ss_hot": ("ss", 125, "wcs"),
+    "ss_cold": ("ss", -40, "wcs"),
+    "ff_hot": ("ff", 125, "bcs"),
+    "ff_cold": ("ff", -40, "bcs"),
+    "sf": ("sf", 27, "typ"),
+    "fs": ("fs", 27, "typ"),
+}
+
+BENCHES = {
+    "ota_ac": "post_ac.py",
+    "ota_noise": "post_noise.py",
+    "ota_op": None,
+    "integ_ac": "post_integ.py",
+}
+
+# binding rows with the 10 % guard band: figure, bound, sense
+GUARDED = {
+    "dc_gain_db": (55.0, "min"),
+    "ugf_mhz": (165.0, "min"),
+    "phase_margin_deg": (60.5, "min"),
+    "noise_1mhz_nv": (5.4, "max"),
+    "supply_current_ma": (1.08, "max"),
+    "response_error_pct": (9.0, "max"),
+}
+
+# the knobs of the study: (name, low, high)
+KNOBS = (
+    ("compensation_side_um", 30.0, 38.0),
+    ("nulling_length_um", 3.2, 4.6),
+    ("tail_ref_ua", 14.0, 18.0),
+    ("load_width_um", 300.0, 400.0),
+    ("second_stage_width_um", 80.0, 140.0),
+    ("sink_bias_ua", 8.0, 12.0),
+)
+
+PENALTY = 10.0
+FAILED = 1e3
+
+
+class StudyError(Exception):
+    pass
+
+
+class Budget(Exception):
+    pass
+
+
+def apply(base, point):
+    """Sizes of the OTA with the knobs of one point set."""
+    values = dict(zip((name for name, _, _ in KNOBS), point))
+    sizes = copy.deepcopy(base)
+    side = round(values["compensation_side_um"], 2)
+    sizes["compensation_cap"] = {"w": side, "l": side}
+    sizes["nulling_res"] = {"w": sizes["nulling_res"]["w"], "l": round(values["nulling_length_um"], 2)}
+    sizes["currents_ua"]["tail_ref"] = round(values["tail_ref_ua"], 2)
+    fingers = max(1, round(values["load_width_um"] / 10))
+    sizes["load_fixed"] = {"w": 10 * fingers, "l": sizes["load_fixed"]["l"], "ng": fingers}
+    fingers = max(1, round(values["second_stage_width_um"] / 5))
+    sizes["second_stage"] = {"w": 5 * fingers, "l": sizes["second_stage"]["l"], "ng": fingers}
+    sizes["currents_ua"]["sink_bias"] = round(values["sink_bias_ua"], 2)
+    return sizes
+
+
+def header(corner, vdd=1.5):
+    try:
+        process, temperature, passive = CORNERS[corner]
+    except KeyError:
+        raise StudyError(f"no corner {corner!r}, the corners are {', '.join(CORNERS)}") from None
+    diode = process if process in ("tt", "ss", "ff") else "tt"
+    return "\n".join([
+        f"* run at {corner}, {vdd} V, {temperature} C",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
+        f".lib {MODELS}/cornerDIO.lib dio_{diode}",
+        ".option seed=1",
+        f".temp {temperature}",
+        f".param vdd={vdd}",
+        ".include cells.spice",
+        "",
+    ])
+
+
+def figures_of(text, source):
+    """Every `name = number` line; a line that names a figure but holds no number fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S*)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise StudyError(f"{source}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise StudyError(f"{source}: {name} is {value}")
+        found[name] = number
+    return found
+
+
+def simulate(folder, cells, bench, corner, timeout_s=600):
+    """Figures of one bench at one corner, from its own run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    (folder / "run.sp").write_text(f"{bench}\n" + header(corner) + deck)
+    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / SPICEINIT, folder / ".spiceinit")
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    try:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             env=environment, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{bench} at {corner}: ngspice did not finish") from None
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise StudyError(f"{bench} at {corner}: ngspice exited with {run.returncode}")
+    found = figures_of(run.stdout, f"{bench} at {corner}")
+
+    post = BENCHES[bench]
+    if post:
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], capture_output=True, text=True,
+                                env=dict(environment, SIGNOFF_DIR=str(folder)), timeout=60)
+        (folder / "post.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise StudyError(f"{bench} at {corner}: {result.stderr.strip()}")
+        found.update(figures_of(result.stdout, f"{post} at {corner}"))
+    return found
+
+
+def evaluate(sizes, folder, corners, workers):
+    """Figures by corner; any failed simulation fails the whole point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = "\n".join([
+        netlist.write_subckt(folder / "ota.spice", "ota.json", "trial", "ota", netlist.PINS, netlist.build(sizes)),
+        (ROOT / "cells" / "integrator.spice").read_text(),
+    ])
+    jobs = [(bench, corner) for corner in corners for bench in BENCHES]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(
+            lambda job: (job, simulate(folder / job[0] / job[1], cells, *job)), jobs))
+    figures = {corner: {} for corner in corners}
+    for (bench, corner), found in results:
+        figures[corner].update(found)
+    for corner, found in figures.items():
+        missing = [name for name in GUARDED if name not in found]
+        if missing:
+            raise StudyError(f"no {', '.join(missing)} at {corner}")
+    return figures
+
+
+def worst(figures):
+    """Worst value of every guarded figure over the corners, with its corner."""
+    result = {}
+    for name, (_, sense) in GUARDED.items():
+        pick = min if sense == "min" else max
+        corner = pick(figures, key=lambda each: figures[each][name])
+        result[name] = (figures[corner][name], corner)
+    return result
+
+
+def shortfall(worsts):
+    """Sum of the relative shortfalls against the guarded bounds, zero when every row has its guard."""
+    total = 0.0
+    for name, (value, _) in worsts.items():
+        bound, sense = GUARDED[name]
+        gap = bound - value if sense == "min" else value - bound
+        total += max(0.0, gap / bound)
+    return total
+
+
+def cost(worsts):
+    return worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
+
+
+def optimise(function, bounds, seed, trials):
+    """Differential evolution stopped after a count of trials; the records of every trial.
+
+    function returns a cost, or None for a point that failed, which is never chosen.
+    """
+    from scipy.optimize import differential_evolution
+
+    if trials < 1:
+        raise StudyError("the budget must be at least one trial")
+    records = []
+
+    def counted(point):
+        if len(records) >= trials:
+            raise Budget
+        value = function(point)
+        records.append({"point": [float(each) for each in point], "cost": value})
+        return FAILED if value is None else value
+
+    try:
+        differential_evolution(counted, bounds, seed=seed, maxiter=10 ** 6, polish=False, tol=0, atol=0,
+                               init="latinhypercube", updating="immediate", workers=1)
+    except Budget:
+        pass
+    good = [record for record in records if record["cost"] is not None]
+    best = min(good, key=lambda record: record["cost"]) if good else None
+    return best, records
+
+
+def study(base, seed, trials, corners, workers, out):
+    out.mkdir(parents=True, exist_ok=True)
+    log = []
+
+    def trial(point):
+        index = len(log)
+        sizes = apply(base, point)
+        folder = out / f"trial_{index:04d}"
+        try:
+            figures = evaluate(sizes, folder, corners, workers)
+        except (StudyError, netlist.SizesError, OSError) as error:
+            log.append({"trial": index, "error": str(error)})
+            return None
+        worsts = worst(figures)
+        log.append({"trial": index, "figures": figures, "worst": worsts, "cost": cost(worsts)})
+        print(f"trial {index}: cost {cost(worsts):.4f}, " + ", ".join(
+            f"{name} {value:.4g} ({corner})" for name, (value, corner) in worsts.items()), flush=True)
+        return cost(worsts)
+
+    bounds = [(low, high) for _, low, high in KNOBS]
+    best, records = optimise(trial, bounds, seed, trials)
+    (out / "trials.json").write_text(json.dumps(log, indent=1))
+    if best is None:
+        raise StudyError(f"none of the {len(records)} trials simulated at every corner")
+    index = records.index(best)
+    return apply(base, best["point"]), log[index], len(records)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sizing study of the OTA")
+    parser.add_argument("--trials", type=int, required=True)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--sizes", default=str(ROOT / "sizing" / "ota.json"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
+    parser.add_argument("--write", action="store_true", help="write the chosen point to the sizes file")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = args.corners.split(",")
+        for corner in corners:
+            header(corner)
+        base = netlist.load_sizes(args.sizes)
+        sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out))
+    except (StudyError, netlist.SizesError, OSError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+
+    print(f"chosen: trial {record['trial']} of {count}, cost {record['cost']:.4f}")
+    if args.write:
+        sizes["source"] = "sizing study, python3 sizing/ota.py"
+        sizes["study"] = {"seed": args.seed, "budget": args.trials, "trials": count, "corners": corners,
+                          "trial": record["trial"], "figures": record["figures"]}
+        Path(args.sizes).write_text(json.dumps(sizes, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "sizing" / "ota.json"
+
+spec = importlib.util.spec_from_file_location("sizing_study", ROOT / "sizing" / "ota.py")
+study = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(study)
+
+BOUNDS = [(-1.0, 1.0), (-1.0, 1.0)]
+OPTIMUM = (0.3, -0.2)
+
+
+def bowl(point):
+    return (point[0] - OPTIMUM[0]) ** 2 + (point[1] - OPTIMUM[1]) ** 2
+
+
+def guarded_figures(**changes):
+    """Figures just inside every guard, with some changed."""
+    figures = {}
+    for name, (bound, sense) in study.GUARDED.items():
+        figures[name] = bound * (1.01 if sense == "min" else 0.99)
+    figures.update(changes)
+    return figures
+
+
+# the optimiser on a cheap function
+
+def test_finds_the_optimum_of_a_bowl():
+    best, records = study.optimise(bowl, BOUNDS, seed=3, trials=400)
+    assert len(records) == 400
+    assert best["cost"] < 1e-3
+    assert math.dist(best["point"], OPTIMUM) < 0.03
+
+
+def test_same_seed_same_result():
+    first = study.optimise(bowl, BOUNDS, seed=5, trials=60)
+    second = study.optimise(bowl, BOUNDS, seed=5, trials=60)
+    assert first == second
+    other = study.optimise(bowl, BOUNDS, seed=6, trials=60)
+    assert other[1] != first[1]
+
+
+def test_a_failed_point_is_never_chosen():
+    # the region round the optimum fails to simulate
+    def fails_near_optimum(point):
+        return None if point[0] > 0.1 else bowl(point)
+
+    best, records = study.optimise(fails_near_optimum, BOUNDS, seed=2, trials=200)
+    assert any(record["cost"] is None for record in records)
+    assert best["cost"] is not None and best["point"][0] <= 0.1
+
+
+def test_nothing_chosen_when_every_point_fails():
+    best, records = study.optimise(lambda point: None, BOUNDS, seed=1, trials=10)
+    assert best is None and len(records) == 10
+
+
+def test_budget_must_be_a_trial_at_least():
+    with pytest.raises(study.StudyError):
+        study.optimise(bowl, BOUNDS, seed=1, trials=0)
+
+
+# guards, worst corners and the cost
+
+@pytest.mark.parametrize("name", list(study.GUARDED))
+def test_just_past_each_guard_costs_and_just_inside_does_not(name):
+    bound, sense = study.GUARDED[name]
+    inside = {"tt": guarded_figures()}
+    past = {"tt": guarded_figures(**{name: bound * (0.99 if sense == "min" else 1.01)})}
+    assert study.shortfall(study.worst(inside)) == 0
+    assert study.shortfall(study.worst(past)) == pytest.approx(0.01, rel=1e-6)
+    assert study.cost(study.worst(past)) > study.cost(study.worst(inside))
+
+
+@pytest.mark.parametrize("name", list(study.GUARDED))
+def test_worst_corner_whichever_order(name):
+    bound, sense = study.GUARDED[name]
+    low, high = bound * 0.9, bound * 1.1
+    expected = low if sense == "min" else high
+    for first, second in ((low, high), (high, low)):
+        figures = {"tt": guarded_figures(**{name: first}), "ss_hot": guarded_figures(**{name: second})}
+        value, corner = study.worst(figures)[name]
+        assert value == expected
+        assert corner == ("tt" if first == expected else "ss_hot")
+
+
+# reading ngspice and the post scripts
+
+def test_figures_are_read():
+    found = study.figures_of("Note: nothing\nugf_mhz = 248.7\n dc_gain_db=89.39 \n", "test")
+    assert found == {"ugf_mhz": 248.7, "dc_gain_db": 89.39}
+
+
+@pytest.mark.parametrize("text", ["ugf_mhz = abc", "ugf_mhz = nan", "ugf_mhz = inf", "ugf_mhz = "])
+def test_garbled_figure_fails(text):
+    with pytest.raises(study.StudyError):
+        study.figures_of(text, "test")
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(study.StudyError, match="no corner"):
+        study.header("xx_cold")
+
+
+# the knobs
+
+def test_knobs_reach_the_sizes_and_keep_fingers_narrow():
+    base = json.loads(SIZES.read_text())
+    point = [high for _, _, high in study.KNOBS]
+    sizes = study.apply(base, point)
+    assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == 38.0
+    assert sizes["currents_ua"]["tail_ref"] == 18.0
+    assert sizes["load_fixed"]["w"] == 400 and sizes["load_fixed"]["ng"] == 40
+    assert sizes["second_stage"]["w"] == 140 and sizes["second_stage"]["ng"] == 28
+    assert base["load_fixed"]["w"] != 400, "the base must be left alone"
+    lines = study.netlist.build(sizes)
+    assert all(float(line.split("w=")[1].split("u")[0]) / int(line.split("ng=")[1]) <= 10
+               for line in lines if " ng=" in line)
+
+
+# a short real run: two trials at one corner
+
+def test_two_trials_at_one_corner(tmp_path):
+    out = tmp_path / "study"
+    assert study.main(["--trials", "2", "--seed", "1", "--corners", "tt", "--workers", "4",
+                       "--out", str(out)]) == 0
+    log = json.loads((out / "trials.json").read_text())
+    assert [record["trial"] for record in log] == [0, 1]
+    for record in log:
+        assert set(record["figures"]) == {"tt"}
+        assert set(study.GUARDED) <= set(record["figures"]["tt"])

@@ -26,7 +26,7 @@ make test
 
 The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 3.13.5 (`/usr/bin/python3`), and passed with both at commit c6559a4. Python 3.12 was not tried.
 
-`make test` runs pytest, writes every layout to `build/gds/`, rewrites `cells/ota.spice` from `sizing/ota.json`, and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the views and signs them off without pytest, and `make clean` removes `build/`. CI runs `.ci/run`, which does the same in a fresh virtual environment and prints `signoff/pending`.
+`make test` runs pytest, writes every layout to `build/gds/`, rewrites `cells/ota.spice` and `cells/integrator.spice` from `sizing/`, and runs `signoff run` on each configuration in `signoff/`. `make` alone builds the views and signs them off without pytest, and `make clean` removes `build/`. CI runs `.ci/run`, which does the same in a fresh virtual environment and prints `signoff/pending`. The sizing study is run by hand with `make sizing TRIALS=N` (seed `SEED`, default 1); it simulates every trial at the seven corners in `build/sizing/` and writes `sizing/ota.json` only with `WRITE=--write`.
 
 ## Layout of the repository
 
@@ -34,9 +34,9 @@ The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 
 |---|---|
 | `jointcells/` | the primitives library and the guard-ring check |
 | `layout/` | layout generators; `primitives.py` writes the primitive test cells |
-| `cells/` | schematic netlists: hand-written for the test cells, and `ota.spice`, written by `cells/netlist.py` from `sizing/ota.json` |
-| `sizing/` | the OTA's sizes (`ota.json`), at present the hand design of `doc/ota.rst` |
-| `benches/` | ngspice testbenches and their post scripts (`post_*.py`, standard library only) |
+| `cells/` | schematic netlists: hand-written for the test cells, and `ota.spice` and `integrator.spice`, written by `cells/netlist.py` from `sizing/` |
+| `sizing/` | the OTA's sizes (`ota.json`, at present the hand design of `doc/ota.rst`), the integrator's element values (`integrator.json`) and the sizing study (`ota.py`) |
+| `benches/` | ngspice testbenches and their post scripts (`post_*.py` and their reader `wrdata.py`, standard library only) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted-fault patches) |
 | `doc/` | the library manual, the design review and the datasheets |
