@@ -53,13 +53,14 @@ GUARDED = {
 
 # the knobs of the study: (name, low, high)
 KNOBS = (
-    ("compensation_side_um", 30.0, 38.0),
-    ("nulling_length_um", 3.2, 4.6),
-    ("tail_ref_ua", 14.0, 18.0),
-    ("load_width_um", 300.0, 400.0),
-    ("second_stage_width_um", 80.0, 140.0),
-    ("sink_bias_ua", 8.0, 12.0),
+    ("compensation_side_um", 31.0, 37.0),
+    ("nulling_length_um", 3.3, 4.3),
+    ("tail_ref_ua", 14.5, 17.0),
+    ("load_width_um", 320.0, 390.0),
+    ("second_stage_width_um", 85.0, 125.0),
+    ("sink_bias_ua", 8.5, 11.5),
 )
+POPULATION = 5
 
 PENALTY = 10.0
 FAILED = 1e3
@@ -71,6 +72,18 @@ class StudyError(Exception):
 
 class Budget(Exception):
     pass
+
+
+def knobs_of(sizes):
+    """The point of the knobs that a sizes file holds, the study's first trial."""
+    return [
+        sizes["compensation_cap"]["w"],
+        sizes["nulling_res"]["l"],
+        sizes["currents_ua"]["tail_ref"],
+        sizes["load_fixed"]["w"],
+        sizes["second_stage"]["w"],
+        sizes["currents_ua"]["sink_bias"],
+    ]
 
 
 def apply(base, point):
@@ -204,7 +217,7 @@ def cost(worsts):
     return worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
 
 
-def optimise(function, bounds, seed, trials):
+def optimise(function, bounds, seed, trials, start=None):
     """Differential evolution stopped after a count of trials; the records of every trial.
 
     function returns a cost, or None for a point that failed, which is never chosen.
@@ -223,8 +236,8 @@ def optimise(function, bounds, seed, trials):
         return FAILED if value is None else value
 
     try:
-        differential_evolution(counted, bounds, seed=seed, maxiter=10 ** 6, polish=False, tol=0, atol=0,
-                               init="latinhypercube", updating="immediate", workers=1)
+        differential_evolution(counted, bounds, seed=seed, maxiter=10 ** 6, popsize=POPULATION, polish=False,
+                               tol=0, atol=0, init="latinhypercube", updating="immediate", workers=1, x0=start)
     except Budget:
         pass
     good = [record for record in records if record["cost"] is not None]
@@ -252,7 +265,8 @@ def study(base, seed, trials, corners, workers, out):
         return cost(worsts)
 
     bounds = [(low, high) for _, low, high in KNOBS]
-    best, records = optimise(trial, bounds, seed, trials)
+    start = [min(max(value, low), high) for value, (low, high) in zip(knobs_of(base), bounds)]
+    best, records = optimise(trial, bounds, seed, trials, start)
     (out / "trials.json").write_text(json.dumps(log, indent=1))
     if best is None:
         raise StudyError(f"none of the {len(records)} trials simulated at every corner")

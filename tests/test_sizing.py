@@ -112,16 +112,24 @@ def test_unknown_corner_is_refused():
 
 def test_knobs_reach_the_sizes_and_keep_fingers_narrow():
     base = json.loads(SIZES.read_text())
-    point = [high for _, _, high in study.KNOBS]
-    sizes = study.apply(base, point)
-    assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == 38.0
-    assert sizes["currents_ua"]["tail_ref"] == 18.0
-    assert sizes["load_fixed"]["w"] == 400 and sizes["load_fixed"]["ng"] == 40
-    assert sizes["second_stage"]["w"] == 140 and sizes["second_stage"]["ng"] == 28
-    assert base["load_fixed"]["w"] != 400, "the base must be left alone"
+    highs = {name: high for name, _, high in study.KNOBS}
+    sizes = study.apply(base, list(highs.values()))
+    assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == highs["compensation_side_um"]
+    assert sizes["currents_ua"]["tail_ref"] == highs["tail_ref_ua"]
+    assert sizes["load_fixed"]["w"] == 10 * round(highs["load_width_um"] / 10)
+    assert sizes["second_stage"]["w"] == 5 * round(highs["second_stage_width_um"] / 5)
+    assert base["compensation_cap"]["w"] != highs["compensation_side_um"], "the base must be left alone"
     lines = study.netlist.build(sizes)
     assert all(float(line.split("w=")[1].split("u")[0]) / int(line.split("ng=")[1]) <= 10
                for line in lines if " ng=" in line)
+
+
+def test_the_sizes_file_is_a_point_of_the_knobs():
+    base = json.loads(SIZES.read_text())
+    point = study.knobs_of(base)
+    assert study.apply(base, point) == base
+    for value, (name, low, high) in zip(point, study.KNOBS):
+        assert low <= value <= high, name
 
 
 # a short real run: two trials at one corner
@@ -132,6 +140,8 @@ def test_two_trials_at_one_corner(tmp_path):
                        "--out", str(out)]) == 0
     log = json.loads((out / "trials.json").read_text())
     assert [record["trial"] for record in log] == [0, 1]
+    # the first trial is the committed design; 248.7 MHz is its figure in signoff run at 9adf2ac
+    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(248.7, abs=0.1)
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
