@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sizing study of the OTA: differential evolution over batch ngspice runs at every corner.
 
-    python3 sizing/ota.py --trials 60 --seed 1 [--corners tt,ss_hot] [--workers 8] [--out build/sizing] [--write]
+    python3 sizing/ota.py --trials 60 --seed 1 [--corners tt,ss_hot] [--workers 8] [--out build/sizing] [--accept] [--write]
 """
 
 import argparse
@@ -62,6 +62,9 @@ KNOBS = (
 )
 POPULATION = 5
 
+OFFSET_BUDGET_MV = 2.7
+ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
+ACCEPT_SETS = ((1, 60), (61, 60))
 PENALTY = 10.0
 FAILED = 1e3
 
@@ -102,21 +105,23 @@ def apply(base, point):
     return sizes
 
 
-def header(corner, vdd=1.5):
+def header(corner, vdd=1.5, seed=None):
+    """Models of a corner; with a seed, their mismatch variants and that seed's sample."""
     try:
         process, temperature, passive = CORNERS[corner]
     except KeyError:
         raise StudyError(f"no corner {corner!r}, the corners are {', '.join(CORNERS)}") from None
     diode = process if process in ("tt", "ss", "ff") else "tt"
+    mismatch = "" if seed is None else "_mismatch"
     return "\n".join([
         f"* run at {corner}, {vdd} V, {temperature} C",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{passive}",
-        f".lib {MODELS}/cornerCAP.lib cap_{passive}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{passive}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{mismatch}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{mismatch}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}{mismatch}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{passive}{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{diode}",
-        ".option seed=1",
+        f".option seed={1 if seed is None else seed}",
         f".temp {temperature}",
         f".param vdd={vdd}",
         ".include cells.spice",
@@ -142,12 +147,12 @@ def figures_of(text, source):
     return found
 
 
-def simulate(folder, cells, bench, corner, timeout_s=600):
+def simulate(folder, cells, bench, corner, seed=None, timeout_s=600):
     """Figures of one bench at one corner, from its own run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(f"{bench}\n" + header(corner) + deck)
+    (folder / "run.sp").write_text(f"{bench}\n" + header(corner, seed=seed) + deck)
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / SPICEINIT, folder / ".spiceinit")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
@@ -161,7 +166,7 @@ def simulate(folder, cells, bench, corner, timeout_s=600):
         raise StudyError(f"{bench} at {corner}: ngspice exited with {run.returncode}")
     found = figures_of(run.stdout, f"{bench} at {corner}")
 
-    post = BENCHES[bench]
+    post = BENCHES.get(bench)
     if post:
         result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], capture_output=True, text=True,
                                 env=dict(environment, SIGNOFF_DIR=str(folder)), timeout=60)
@@ -191,6 +196,39 @@ def evaluate(sizes, folder, corners, workers):
         if missing:
             raise StudyError(f"no {', '.join(missing)} at {corner}")
     return figures
+
+
+def spread(values):
+    """Mean minus and plus three standard deviations of the samples."""
+    if len(values) < 2:
+        raise StudyError(f"{len(values)} samples give no spread")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def offsets(sizes, folder, corner, seeds, workers):
+    """Offset of each mismatch sample, one seed a run, on the schematic."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = netlist.write_subckt(folder / "ota.spice", "ota.json", "trial", "ota", netlist.PINS, netlist.build(sizes))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(
+            lambda seed: simulate(folder / f"{corner}_seed_{seed}", cells, "ota_offset", corner, seed=seed), seeds))
+    try:
+        return [each["offset_mv"] for each in found]
+    except KeyError:
+        raise StudyError(f"ota_offset at {corner} printed no offset_mv") from None
+
+
+def accept(sizes, folder, corners, sets, workers):
+    """Offset spread for every corner and seed set, and whether all lie within the budget."""
+    results = {}
+    for corner in corners:
+        for first, count in sets:
+            low, high = spread(offsets(sizes, folder, corner, range(first, first + count), workers))
+            results[f"{corner} seeds {first} to {first + count - 1}"] = (low, high)
+    passed = all(-OFFSET_BUDGET_MV <= low and high <= OFFSET_BUDGET_MV for low, high in results.values())
+    return passed, results
 
 
 def worst(figures):
@@ -282,6 +320,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--sizes", default=str(ROOT / "sizing" / "ota.json"))
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
+    parser.add_argument("--accept", action="store_true", help="run the offset acceptance on the chosen point")
     parser.add_argument("--write", action="store_true", help="write the chosen point to the sizes file")
     args = parser.parse_args(argv)
 
@@ -296,10 +335,22 @@ def main(argv=None):
         return 1
 
     print(f"chosen: trial {record['trial']} of {count}, cost {record['cost']:.4f}")
+    acceptance = None
+    if args.accept:
+        try:
+            passed, results = accept(sizes, Path(args.out) / "accept", ACCEPT_CORNERS, ACCEPT_SETS, args.workers)
+        except (StudyError, OSError) as error:
+            print(f"sizing: acceptance: {error}", file=sys.stderr)
+            return 1
+        for name, (low, high) in results.items():
+            print(f"offset {name}: {low:.3f} to {high:.3f} mV")
+        print(f"acceptance {'passed' if passed else 'failed'} against {OFFSET_BUDGET_MV} mV")
+        acceptance = {"passed": passed, "budget_mv": OFFSET_BUDGET_MV,
+                      "offset_mv": {name: list(bounds) for name, bounds in results.items()}}
     if args.write:
         sizes["source"] = "sizing study, python3 sizing/ota.py"
         sizes["study"] = {"seed": args.seed, "budget": args.trials, "trials": count, "corners": corners,
-                          "trial": record["trial"], "figures": record["figures"]}
+                          "trial": record["trial"], "figures": record["figures"], "acceptance": acceptance}
         Path(args.sizes).write_text(json.dumps(sizes, indent=2) + "\n")
     return 0
 

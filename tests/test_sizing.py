@@ -145,3 +145,46 @@ def test_two_trials_at_one_corner(tmp_path):
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
+
+
+# offset acceptance
+
+def test_spread_of_samples():
+    low, high = study.spread([1.0, 2.0, 3.0])
+    assert (low, high) == pytest.approx((2.0 - 3.0, 2.0 + 3.0))
+    with pytest.raises(study.StudyError):
+        study.spread([1.0])
+
+
+def test_mismatch_header_names_the_seed():
+    text = study.header("ss_hot", seed=61)
+    assert ".option seed=61" in text
+    assert "mos_ss_mismatch" in text and "hbt_wcs_mismatch" in text and "res_wcs_mismatch" in text
+    assert "_mismatch" not in study.header("ss_hot")
+
+
+@pytest.mark.parametrize("samples, passed", [
+    ([0.0, 0.899, -0.899], True),     # mean 0, 3 sigma 2.697 mV
+    ([0.0, 0.901, -0.901], False),    # 3 sigma 2.703 mV
+    ([0.5, 1.233, -0.233], True),     # mean 0.5, high side 2.699 mV
+    ([-0.5, -1.235, 0.235], False),   # mean -0.5, low side -2.705 mV
+])
+def test_acceptance_just_inside_and_outside_the_budget(monkeypatch, tmp_path, samples, passed):
+    monkeypatch.setattr(study, "offsets", lambda *arguments: samples)
+    result, spreads = study.accept({}, tmp_path, ["tt"], [(1, 3)], 1)
+    assert result is passed
+    assert list(spreads) == ["tt seeds 1 to 3"]
+
+
+def test_acceptance_fails_on_any_corner(monkeypatch, tmp_path):
+    by_corner = {"tt": [0.0, 0.1, -0.1], "ss_hot": [0.0, 1.0, -1.0]}
+    monkeypatch.setattr(study, "offsets", lambda sizes, folder, corner, seeds, workers: by_corner[corner])
+    for corners in (["tt", "ss_hot"], ["ss_hot", "tt"]):
+        assert study.accept({}, tmp_path, corners, [(1, 3)], 1)[0] is False
+
+
+def test_offsets_of_two_real_samples(tmp_path):
+    base = json.loads(SIZES.read_text())
+    values = study.offsets(base, tmp_path, "tt", [1, 2], 2)
+    assert len(values) == 2 and values[0] != values[1]
+    assert all(abs(value) < 5 for value in values)
