@@ -64,7 +64,7 @@ this formula (A0 = 562, UGF = 165 MHz, 17.75 % at 100 kHz) is one of its tests.
 ========================================== ============================ ===========================
 term at ss 125 C                           plan                         schematic, commit ``12fad0a``
 ========================================== ============================ ===========================
-finite unity-gain frequency                6.0 % (UGF 170 MHz)          6.7 % (UGF 153 MHz, unloaded)
+finite unity-gain frequency                6.0 % (UGF 170 MHz)          6.6 % (UGF 153 MHz, unloaded)
 finite gain at 100 kHz                     5.1 % (66 dB loaded)         not measured with the load
 trim residual, at most half a step         1.6 %                        1.2 % (R C 15.81 ns, code 1)
 figure                                     8.5 % at 100 kHz             8.93 % at 2 MHz
@@ -78,7 +78,7 @@ Overload
 --------
 
 ``integ_step`` applies a differential step of 1 V, twice the full-scale peak, from 1 us to 2 us,
-and the outputs saturate within 50 ns. A weak servo (1 % of the differential output, through a
+and the outputs saturate within 50 ns (read with a probe deck). A weak servo (1 % of the differential output, through a
 1 MHz pole) then brings the outputs back, and the bench prints its figures only when the outputs
 end within 10 mV of where they started.
 
@@ -93,7 +93,8 @@ Specification on the schematic
 
 Every integrator row on the schematic, from ``signoff run signoff/integrator.toml`` at commit
 ``12fad0a`` (spec group 279 s, per-corner figures from ``build/signoff/integrator/spec/values.csv``
-and the runs' logs). The run ends SIGNOFF OPEN, because no layout is drawn.
+and the runs' logs). The run ends SIGNOFF OPEN, because no layout is drawn. The tail's VDS is
+printed for the record; at 1.65 V its lowest is 0.169 V, at ss -40 C.
 
 ======================================== ======= ======= ======= ======= ======= ======= =======
 row                                      tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
@@ -107,7 +108,7 @@ VCE (V), max 1.4                         0.949   0.919   1.099   0.758   0.974  
 VCE at 1.65 V (V), stretch max 1.4       1.016   0.985   1.143   0.833   0.982   1.024   1.004  
 virtual ground, 1.5 V (V), min 0.90      0.892   0.888   0.888   0.901   0.901   0.892   0.891  
 virtual ground, 1.65 V (V), min 0.90     0.905   0.914   0.900   0.912   0.910   0.905   0.904  
-tail VDS, lowest (V), for the record     0.292   0.404   0.178   0.462   0.226   0.294   0.290  
+tail VDS at 1.5 V, lowest (V)     0.292   0.404   0.178   0.462   0.226   0.294   0.290  
 ======================================== ======= ======= ======= ======= ======= ======= =======
 
 Known misses

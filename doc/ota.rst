@@ -42,8 +42,8 @@ Circuit
 
 Input stage
    48 npn13G2 instances of Nx = 1 on each side, written one instance a unit so that each draws its
-   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its 10.5 uA reference at
-   14:1. The reference device's drain is held at the level of the pair's emitters: a diode
+   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors a nominal 10.5 uA reference
+   at 14:1 (142 uA at tt). The reference device's drain is held at the level of the pair's emitters: a diode
    (5/0.5 um, 2 uA) stands on the emitter node itself and sets the gate of a cascode over the
    reference, so the reference's drain follows the emitters whatever the input common mode. A 90
    kOhm rppd between the cascode's drain and the mirror gate, with 5 uA drawn from the gate, gives
@@ -84,7 +84,7 @@ Common-mode loops
    The output loop integrates. A five-transistor amplifier (NMOS pair 1/8 um, 0.5 uA tail)
    compares ``CMS`` with ``VCM`` and drives ``VR``, which carries a 1.35 pF cmim to ``VDD``. Its
    gain removes the first-stage loop's own offset, so the output common mode sits within 5 mV of
-   ``VCM`` at every corner, and it crosses over near 0.5 MHz, ten times below the first-stage
+   ``VCM`` at every corner at 1.5 V (9 mV at 1.65 V), and it crosses over near 0.5 MHz, ten times below the first-stage
    loop. Because the capacitor goes to ``VDD``, ``VR`` rises with the supply at start-up, which
    holds the folding current off until the outputs come up.
 
@@ -100,15 +100,15 @@ quantity                          relation                   hand               
 ================================= ========================== ==================== =========
 pair gm, tt (27 C)                Ic / VT                    2.70 mS
 pair gm, ss 125 C                 Ic / VT, VT = 34.3 mV      2.01 mS
-UGF, tt                           gm / (2 pi Cc), 1.70 pF    253 MHz              249 MHz
+UGF, tt                           gm / (2 pi Cc), 1.70 pF    252 MHz              249 MHz
 UGF, ss 125 C                     gm / (2 pi Cc), 1.87 pF    171 MHz              153 MHz
-output pole, tt                   gm2 / (2 pi 2.3 pF)        462 MHz (gm2 6.7 mS)
-nulling zero, tt                  1 / (2 pi Cc (Rz - 1/gm2)) 250 MHz, left half
-noise at 1 MHz, tt                see below                  3.2 nV/sqrt(Hz)      4.14
+output pole, tt                   gm2 / (2 pi 2.3 pF)        464 MHz (gm2 6.7 mS)
+nulling zero, tt                  1 / (2 pi Cc (Rz - 1/gm2)) 252 MHz, left half
+noise at 1 MHz, tt                see below                  3.23 nV/sqrt(Hz)     4.14
 supply current, tt                branch sum below           1.12 mA              1.124 mA
 first-stage CM loop crossover, tt k G / (2 pi Cc)            4.2 MHz              5.0 MHz
 folding sources' gate pole, tt    gm_d / (2 pi C_PF)         32 MHz
-output CM loop crossover, tt      gm_5T / (2 pi C_VR)        0.63 MHz             0.45 MHz
+output CM loop crossover, tt      gm_5T / (2 pi C_VR)        0.64 MHz             0.45 MHz
 ================================= ========================== ==================== =========
 
 The UGF at tt lies within 2 % of gm / (2 pi Cc). At ss 125 C it is 10 % below, as in the earlier
@@ -116,9 +116,9 @@ hand design; the hand figure takes Cc at the worst-case capacitor corner (1.87 p
 the folding node's pole, which is lower at ss 125 C.
 
 Noise at 1 MHz, input-referred, differential, tt: the pair's collector shot noise is
-2 x 2 q Ic / gm^2 = (2.47 nV)^2. Each folding source adds 4 k T gamma gm_f / gm^2 with
+2 x 2 q Ic / gm^2 = (2.48 nV)^2. Each folding source adds 4 k T gamma gm_f / gm^2 with
 gm_f = 0.83 mS and gamma = 0.8, (1.74 nV)^2 for the two, and each sink adds the same with
-gm_s = 0.34 mS, (1.12 nV)^2 for the two. The white sum is 3.22 nV/sqrt(Hz), against 4.14
+gm_s = 0.34 mS, (1.11 nV)^2 for the two. The white sum is 3.23 nV/sqrt(Hz), against 4.14
 nV/sqrt(Hz) simulated. The remainder is the folding sources' flicker noise (the OTA's corner is
 near 230 kHz) and the base and emitter resistances, which the hand figure leaves out.
 
@@ -128,13 +128,13 @@ carries 11 uA), common-mode loops 38 uA and 1 uA, and about 90 uA of bias includ
 The sum is 1.12 mA.
 
 Common-mode loops at tt. In the first-stage loop a change v of ``CMS`` reaches the folding
-sources' diode as G v, with G = 1 / (2 / gm_c + R) = 1 / (2 / 209 uS + 99 kOhm) = 9.1 uS, and
+sources' diode as G v, with G = 1 / (2 / gm_c + R) = 1 / (2 / 209 uS + 99 kOhm) = 9.2 uS, and
 the folding sources repeat it at k = gm_f / gm_d = 0.83 mS / 0.17 mS = 4.9 on each side. That
 current charges Cc, so the loop gain is k G / (2 pi f Cc) and crosses 1 at 4.2 MHz. The diode's
 node carries the gates of both folding sources (0.39 pF each by PSP ``cgg``) and its own, so
 its pole lies at 0.17 mS / (2 pi 0.85 pF) = 32 MHz, eight times above. The output loop's
 amplifier has gm_5T = 5.4 uS into ``VR`` (1.35 pF, with the first-stage loop closed the outputs
-follow ``VR``), so it crosses at 0.63 MHz. The second simulation is an AC break of the loop at
+follow ``VR``), so it crosses at 0.64 MHz. The second simulation is an AC break of the loop at
 the sense devices' gates in ``ota_op`` (a 1 GH inductor closes it for DC, 1 F couples the test
 source): 5.0 MHz with 76 deg of phase margin for both loops together, and 0.45 MHz with 85 deg
 for the output loop alone, at the same commit.
@@ -195,15 +195,16 @@ clamps idle, 1.65 V (uA), max 1        0.033   0.064   0.004   0.153   0.022   0
 =================================================== =========================================
 row                                                 figure
 =================================================== =========================================
-offset, 3 sigma of 60 samples, tt                   1.80 mV (mean - 3 sigma -1.60 mV)
+offset, 60 samples, tt                              -1.60 mV to 1.80 mV (mean -/+ 3 sigma)
 offset, 60 samples, ss 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
 offset, 60 samples, ff 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
 =================================================== =========================================
 
 The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. The output
-common mode moves about three quarters of the 50 mV step within 50 ns, through the first-stage
-loop, and the output loop brings in the rest with a time constant near 0.4 us, so neither edge
-passes its final level.
+common mode moves one half to three quarters of the 50 mV step within 50 ns (64 % at tt),
+through the first-stage loop, and the output loop brings in the rest with time constants of
+0.2 us to 0.6 us over the corners (read from the runs' waveforms), so the overshoot stays below
+0.01 %.
 
 ``signoff sim signoff/integrator.toml ota_op --schematic --corner ss_cold --at vcm=0.95`` at
 commit ``9adf2ac`` gives a tail VDS of 180 mV at 1.5 V and 179 mV at 1.65 V, against the tail's
