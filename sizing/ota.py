@@ -41,7 +41,15 @@ BENCHES = {
     "integ_ac": "post_integ.py",
 }
 
-# binding rows with the 10 % guard band: figure, bound, sense
+# binding rows: their limits, and the same rows with the 10 % guard band
+LIMITS = {
+    "dc_gain_db": (50.0, "min"),
+    "ugf_mhz": (150.0, "min"),
+    "phase_margin_deg": (55.0, "min"),
+    "noise_1mhz_nv": (6.0, "max"),
+    "supply_current_ma": (1.2, "max"),
+    "response_error_pct": (10.0, "max"),
+}
 GUARDED = {
     "dc_gain_db": (55.0, "min"),
     "ugf_mhz": (165.0, "min"),
@@ -241,18 +249,20 @@ def worst(figures):
     return result
 
 
-def shortfall(worsts):
-    """Sum of the relative shortfalls against the guarded bounds, zero when every row has its guard."""
+def shortfall(worsts, bounds=GUARDED):
+    """Sum of the relative shortfalls against the bounds, zero when every row holds its bound."""
     total = 0.0
     for name, (value, _) in worsts.items():
-        bound, sense = GUARDED[name]
+        bound, sense = bounds[name]
         gap = bound - value if sense == "min" else value - bound
         total += max(0.0, gap / bound)
     return total
 
 
 def cost(worsts):
-    return worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
+    """Current, plus the guard shortfalls, plus ten times as much again for the limits themselves."""
+    return (worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
+            + 10 * PENALTY * shortfall(worsts, LIMITS))
 
 
 def optimise(function, bounds, seed, trials, start=None):

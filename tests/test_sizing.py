@@ -78,6 +78,19 @@ def test_just_past_each_guard_costs_and_just_inside_does_not(name):
     assert study.cost(study.worst(past)) > study.cost(study.worst(inside))
 
 
+@pytest.mark.parametrize("name", list(study.LIMITS))
+def test_a_missed_limit_costs_more_than_the_guard(name):
+    limit, sense = study.LIMITS[name]
+    guard, _ = study.GUARDED[name]
+    assert (guard > limit) if sense == "min" else (guard < limit)
+    at_limit = {"tt": guarded_figures(**{name: limit})}
+    past_limit = {"tt": guarded_figures(**{name: limit * (0.99 if sense == "min" else 1.01)})}
+    assert study.shortfall(study.worst(at_limit), study.LIMITS) == 0
+    assert study.shortfall(study.worst(past_limit), study.LIMITS) == pytest.approx(0.01, rel=1e-6)
+    step = study.cost(study.worst(past_limit)) - study.cost(study.worst(at_limit))
+    assert step > 10 * study.PENALTY * 0.0099
+
+
 @pytest.mark.parametrize("name", list(study.GUARDED))
 def test_worst_corner_whichever_order(name):
     bound, sense = study.GUARDED[name]
