@@ -301,15 +301,17 @@ def study(base, seed, trials, corners, workers, out):
         index = len(log)
         sizes = apply(base, point)
         folder = out / f"trial_{index:04d}"
+        knobs = {name: float(value) for (name, _, _), value in zip(KNOBS, point)}
         try:
             figures = evaluate(sizes, folder, corners, workers)
         except (StudyError, netlist.SizesError, OSError) as error:
-            log.append({"trial": index, "error": str(error)})
+            log.append({"trial": index, "knobs": knobs, "error": str(error)})
             return None
         worsts = worst(figures)
-        log.append({"trial": index, "figures": figures, "worst": worsts, "cost": cost(worsts)})
+        log.append({"trial": index, "knobs": knobs, "figures": figures, "worst": worsts, "cost": cost(worsts)})
         print(f"trial {index}: cost {cost(worsts):.4f}, " + ", ".join(
-            f"{name} {value:.4g} ({corner})" for name, (value, corner) in worsts.items()), flush=True)
+            f"{name} {value:.4g} ({corner})" for name, (value, corner) in worsts.items())
+            + "; knobs " + " ".join(f"{value:.4g}" for value in knobs.values()), flush=True)
         return cost(worsts)
 
     bounds = [(low, high) for _, low, high in KNOBS]

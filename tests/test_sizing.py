@@ -153,6 +153,8 @@ def test_two_trials_at_one_corner(tmp_path):
                        "--out", str(out)]) == 0
     log = json.loads((out / "trials.json").read_text())
     assert [record["trial"] for record in log] == [0, 1]
+    base = json.loads(SIZES.read_text())
+    assert list(log[0]["knobs"].values()) == study.knobs_of(base)
     # the first trial is the committed design; 248.7 MHz is its figure in signoff run at 9adf2ac
     assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(248.7, abs=0.1)
     for record in log:

@@ -1,0 +1,90 @@
+Sizing study
+============
+
+``sizing/ota.py`` sizes the OTA by differential evolution (SciPy, fixed seed) over batch ngspice
+runs. Each trial writes the OTA netlist for one point of the knobs below and simulates
+``ota_ac``, ``ota_noise``, ``ota_op`` and ``integ_ac`` (with the replica trim) on the schematic
+at all seven corners, each run in its own folder under ``build/sizing/`` on one ngspice thread,
+with as many runs at a time as there are cores. The run decks are the sign-off benches under the
+sign-off's corner headers. A run that fails, or a figure that is missing or not a number, makes
+the whole trial fail, and a failed trial is never chosen. The budget is a count of trials; the
+first trial is the committed design.
+
+Knobs
+-----
+
+============================== ============== =============================================
+knob                           range          sizes it sets
+============================== ============== =============================================
+Miller capacitor side          31 to 37 um    ``compensation_cap`` (square cmim)
+nulling resistor length        3.3 to 4.3 um  ``nulling_res`` (rppd, 2 um wide)
+tail reference current         14.5 to 17 uA  ``currents_ua.tail_ref``
+second-stage load width        320 to 390 um  ``load_fixed`` (10 um fingers, L = 0.5 um)
+second-stage width             85 to 125 um   ``second_stage`` (5 um fingers, L = 0.25 um)
+sink bias current              8.5 to 11.5 uA ``currents_ua.sink_bias``
+============================== ============== =============================================
+
+Cost and guard bands
+--------------------
+
+Every binding row carries a 10 % guard band at its worst corner:
+
+============================== =========================
+figure                         guarded bound
+============================== =========================
+DC gain                        at least 55 dB
+unity-gain frequency           at least 165 MHz
+phase margin                   at least 60.5 deg
+noise at 1 MHz                 at most 5.4 nV/sqrt(Hz)
+supply current                 at most 1.08 mA
+integrator response error      at most 9 %
+============================== =========================
+
+The cost of a trial is its largest supply current in mA plus 10 times the sum of the relative
+shortfalls against these bounds, so a point that holds every guard is ranked by its current
+alone, and where no point does, the study keeps the one with the least total shortfall rather
+than loosening a row.
+
+The chosen point is accepted only when the offset of two sets of 60 mismatch samples (seeds 1 to
+60 and 61 to 120) stays within -2.7 mV to 2.7 mV (mean -/+ 3 sigma) at tt, ss 125 C and ff 125 C
+(``--accept``). ``--write`` writes the chosen point to ``sizing/ota.json`` with the seed, the
+budget, the number of trials run, the figures at every corner and the acceptance.
+
+Agreement with sign-off
+-----------------------
+
+At the committed design (commit ``9adf2ac``), the study's own runs gave every one of the 42
+figures above (six figures at seven corners) equal to the four digits that ``signoff run`` at
+the same commit printed. The offset of seeds 1 to 60 at tt came out at -1.6009 mV to 1.7987 mV,
+as the sign-off's offset row. Both were read with the study's functions on the committed sizes.
+
+First run
+---------
+
+``python3 sizing/ota.py --trials 70 --seed 1 --workers 8`` at commit ``3788521`` ran 70 trials
+(30 in the initial population of 5 per knob, then 40 of the evolution), 1,960 simulations in
+about 70 minutes on 8 cores. One trial (22) failed: its ``ota_ac`` operating point at ss 125 C
+did not converge. No trial met every limit, let alone every guard band. The best two, and the
+committed design (trial 0), at their worst corners:
+
+============================== ============== ============== ==============
+figure                         trial 0        trial 14       trial 53
+============================== ============== ============== ==============
+DC gain (dB)                   65.2           69.4           70.0
+UGF (MHz)                      153.2          149.1          149.4
+phase margin (deg)             55.3           55.7           55.3
+noise (nV/sqrt(Hz))            5.75           5.43           5.53
+supply current (mA)            1.162          1.188          1.186
+integrator error (%)           11.0           9.08           8.99
+============================== ============== ============== ==============
+
+Trial 53 (Miller capacitor 34.42 um square, nulling resistor 3.65 um, tail reference 16.0 uA,
+load 360 um, second stage 85 um, sinks 8.98 uA) was chosen. It meets the integrator row at every
+corner, which the committed design misses at ff 125 C, and misses the unity-gain frequency at
+ss 125 C by 0.6 MHz, which the committed design meets. Neither is written to
+``sizing/ota.json``, so the committed design stands. The guard bands are out of reach with these
+knobs: the phase margin at ff -40 C and the unity-gain frequency at ss 125 C pull against each
+other, because a constant ``IBIAS`` gives the pair 1.7 times more gm at -40 C than at 125 C,
+and every point that gained on one lost on the other. The offset acceptance was not run, because
+no point was chosen to replace the committed one. The folding sources' own flicker corner
+(finding 9, below 150 kHz) is not yet a constraint of the study.
