@@ -20,8 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 import netlist  # noqa: E402
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+KIT = "ihp-sg13g2/libs.tech/ngspice"
 
 # process, temperature and passive corner, as the sign-off runs them
 CORNERS = {
@@ -113,6 +112,10 @@ def apply(base, point):
     return sizes
 
 
+def kit_path():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+
+
 def header(corner, vdd=1.5, seed=None):
     """Models of a corner; with a seed, their mismatch variants and that seed's sample."""
     try:
@@ -121,14 +124,15 @@ def header(corner, vdd=1.5, seed=None):
         raise StudyError(f"no corner {corner!r}, the corners are {', '.join(CORNERS)}") from None
     diode = process if process in ("tt", "ss", "ff") else "tt"
     mismatch = "" if seed is None else "_mismatch"
+    models = kit_path() / "models"
     return "\n".join([
         f"* run at {corner}, {vdd} V, {temperature} C",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{mismatch}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}{mismatch}",
-        f".lib {MODELS}/cornerRES.lib res_{passive}{mismatch}",
-        f".lib {MODELS}/cornerCAP.lib cap_{passive}{mismatch}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{passive}{mismatch}",
-        f".lib {MODELS}/cornerDIO.lib dio_{diode}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{mismatch}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{mismatch}",
+        f".lib {models}/cornerRES.lib res_{passive}{mismatch}",
+        f".lib {models}/cornerCAP.lib cap_{passive}{mismatch}",
+        f".lib {models}/cornerHBT.lib hbt_{passive}{mismatch}",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
         f".option seed={1 if seed is None else seed}",
         f".temp {temperature}",
         f".param vdd={vdd}",
@@ -161,7 +165,7 @@ def simulate(folder, cells, bench, corner, seed=None, timeout_s=600):
     (folder / "cells.spice").write_text(cells)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text(f"{bench}\n" + header(corner, seed=seed) + deck)
-    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / SPICEINIT, folder / ".spiceinit")
+    shutil.copy(kit_path() / ".spiceinit", folder / ".spiceinit")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
