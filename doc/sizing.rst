@@ -82,7 +82,10 @@ Trial 53 (Miller capacitor 34.42 um square, nulling resistor 3.65 um, tail refer
 load 360 um, second stage 85 um, sinks 8.98 uA) was chosen. It meets the integrator row at every
 corner, which the committed design misses at ff 125 C, and misses the unity-gain frequency at
 ss 125 C by 0.6 MHz, which the committed design meets. Neither is written to
-``sizing/ota.json``, so the committed design stands. The guard bands are out of reach with these
+``sizing/ota.json``, so the committed design stands. With trial 53's sizes in a copy of the
+project at commit ``f18695e``, ``signoff run signoff/integrator.toml`` printed all 42 of the
+study's figures for that trial to the digits it prints, so the study's figures at its chosen
+point are the sign-off's. The guard bands are out of reach with these
 knobs: the phase margin at ff -40 C and the unity-gain frequency at ss 125 C pull against each
 other, because a constant ``IBIAS`` gives the pair 1.7 times more gm at -40 C than at 125 C,
 and every point that gained on one lost on the other. The offset acceptance was not run, because
