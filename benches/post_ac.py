@@ -14,7 +14,7 @@ PHASE_STEP_LIMIT_DEG = 180.0
 
 # the shared reader sits beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import DataError, read_columns  # noqa: E402
+from wrdata import DataError, read_columns, report_lines  # noqa: E402
 import wrdata  # noqa: E402
 
 
@@ -59,13 +59,6 @@ def open_loop(frequency, gain_db, phase_deg):
     ugf = 10 ** (low + fraction * (high - low))
     phase = phase_deg[below - 1] + fraction * (phase_deg[below] - phase_deg[below - 1])
     return {"ugf_mhz": ugf / 1e6, "phase_margin_deg": 180 + phase}
-
-
-def report_lines(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} comes out as {value}")
-    return [f"{name} = {float(f'{value:.6g}')}" for name, value in figures.items()]
 
 
 def main(arguments=None):

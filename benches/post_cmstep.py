@@ -18,7 +18,7 @@ SETTLE_SHARE = 0.02
 
 # the shared reader sits beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import DataError, read_columns  # noqa: E402
+from wrdata import DataError, read_columns, report_lines  # noqa: E402
 import wrdata  # noqa: E402
 
 
@@ -143,13 +143,6 @@ def steps(time, vcm_in, vcm_out):
         "cm_overshoot_down_pct": figures["down"],
         "cm_overshoot_pct": max(figures["up"], figures["down"]),
     }
-
-
-def report_lines(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} comes out as {value}")
-    return [f"{name} = {float(f'{value:.6g}')}" for name, value in figures.items()]
 
 
 def main(arguments=None):

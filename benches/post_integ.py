@@ -21,7 +21,7 @@ ROUNDING_MARGIN = 1e-9
 
 # the shared reader sits beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import DataError, read_columns  # noqa: E402
+from wrdata import DataError, read_columns, report_lines  # noqa: E402
 
 
 def code_file(code):
@@ -104,13 +104,6 @@ def largest_deviation(points):
         ideal = -1 / (2j * math.pi * frequency * NOMINAL_R_OHM * NOMINAL_C_F)
         deviations.append((abs(response / ideal - 1), frequency))
     return max(deviations, key=lambda pair: pair[0])
-
-
-def report_lines(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} comes out as {value}")
-    return [f"{name} = {value if isinstance(value, int) else float(f'{value:.6g}')}" for name, value in figures.items()]
 
 
 def main(arguments=None):

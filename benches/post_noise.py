@@ -15,7 +15,7 @@ BELOW_SWEEP_NOTE = "corner below the sweep, lowest frequency printed as its boun
 
 # the shared reader sits beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wrdata import DataError, read_columns  # noqa: E402
+from wrdata import DataError, read_columns, report_lines  # noqa: E402
 import wrdata  # noqa: E402
 
 
@@ -61,13 +61,6 @@ def noise(frequency, density):
         corner = frequency[0]
         notes.append(BELOW_SWEEP_NOTE)
     return {"noise_1mhz_nv": spot * 1e9, "flicker_corner_khz": corner / 1e3}, notes
-
-
-def report_lines(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} comes out as {value}")
-    return [f"{name} = {float(f'{value:.6g}')}" for name, value in figures.items()]
 
 
 def main(arguments=None):

@@ -77,3 +77,11 @@ def read_columns(path, names, least_rows=2):
                 f"{names[0]} does not increase at line {numbers[index]} of {path} "
                 f"({scale[index]:g} after {scale[index - 1]:g})")
     return columns
+
+
+def report_lines(figures):
+    """One `name = value` line a figure, six digits, a whole count printed as one."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DataError(f"{name} comes out as {value}")
+    return [f"{name} = {value if isinstance(value, int) else float(f'{value:.6g}')}" for name, value in figures.items()]

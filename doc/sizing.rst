@@ -27,7 +27,9 @@ sink bias current              8.5 to 11.5 uA ``currents_ua.sink_bias``
 Cost and guard bands
 --------------------
 
-Every binding row carries a 10 % guard band at its worst corner:
+The study reads the corners and the limits of these rows from
+``signoff/integrator.limits.toml``, and every binding row carries a 10 % guard band at its
+worst corner:
 
 ============================== =========================
 figure                         guarded bound

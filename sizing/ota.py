@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,17 +23,6 @@ import netlist  # noqa: E402
 
 KIT = "ihp-sg13g2/libs.tech/ngspice"
 
-# process, temperature and passive corner, as the sign-off runs them
-CORNERS = {
-    "tt": ("tt", 27, "typ"),
-    "ss_hot": ("ss", 125, "wcs"),
-    "ss_cold": ("ss", -40, "wcs"),
-    "ff_hot": ("ff", 125, "bcs"),
-    "ff_cold": ("ff", -40, "bcs"),
-    "sf": ("sf", 27, "typ"),
-    "fs": ("fs", 27, "typ"),
-}
-
 BENCHES = {
     "ota_ac": "post_ac.py",
     "ota_noise": "post_noise.py",
@@ -40,22 +30,54 @@ BENCHES = {
     "integ_ac": "post_integ.py",
 }
 
-# binding rows: their limits, and the same rows with the 10 % guard band
-LIMITS = {
-    "dc_gain_db": (50.0, "min"),
-    "ugf_mhz": (150.0, "min"),
-    "phase_margin_deg": (55.0, "min"),
-    "noise_1mhz_nv": (6.0, "max"),
-    "supply_current_ma": (1.2, "max"),
-    "response_error_pct": (10.0, "max"),
+LIMITS_FILE = ROOT / "signoff" / "integrator.limits.toml"
+
+# figures of the study and the binding rows of the specification that judge them
+ROWS = {
+    "dc_gain_db": "dc_gain",
+    "ugf_mhz": "unity_gain_frequency",
+    "phase_margin_deg": "phase_margin",
+    "noise_1mhz_nv": "input_noise",
+    "supply_current_ma": "supply_current",
+    "response_error_pct": "integrator_response",
 }
+
+
+class StudyError(Exception):
+    pass
+
+
+def specification(path):
+    """Corners and the limits of the binding rows, from the locked limits file."""
+    try:
+        locked = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    try:
+        corners = {
+            corner["name"]: (corner["process"], corner["temp"], corner["res"], corner["cap"], corner["hbt"])
+            for corner in locked["corner"]}
+        rows = {row["name"]: row for row in locked["spec"]}
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"{path} lacks {error}") from None
+
+    limits = {}
+    for figure, name in ROWS.items():
+        row = rows.get(name)
+        if row is None:
+            raise StudyError(f"{path} has no row {name}")
+        bounds = [(row[sense], sense) for sense in ("min", "max") if sense in row]
+        if len(bounds) != 1 or not row["figure"].endswith("." + figure):
+            raise StudyError(f"{path}: row {name} must bound {figure} on one side")
+        limits[figure] = (float(bounds[0][0]), bounds[0][1])
+    return corners, limits
+
+
+CORNERS, LIMITS = specification(LIMITS_FILE)
+GUARD_BAND = 0.1
 GUARDED = {
-    "dc_gain_db": (55.0, "min"),
-    "ugf_mhz": (165.0, "min"),
-    "phase_margin_deg": (60.5, "min"),
-    "noise_1mhz_nv": (5.4, "max"),
-    "supply_current_ma": (1.08, "max"),
-    "response_error_pct": (9.0, "max"),
+    name: (round(limit * (1 + GUARD_BAND if sense == "min" else 1 - GUARD_BAND), 6), sense)
+    for name, (limit, sense) in LIMITS.items()
 }
 
 # the knobs of the study: (name, low, high)
@@ -74,10 +96,6 @@ ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
 ACCEPT_SETS = ((1, 60), (61, 60))
 PENALTY = 10.0
 FAILED = 1e3
-
-
-class StudyError(Exception):
-    pass
 
 
 class Budget(Exception):
@@ -119,7 +137,7 @@ def kit_path():
 def header(corner, vdd=1.5, seed=None):
     """Models of a corner; with a seed, their mismatch variants and that seed's sample."""
     try:
-        process, temperature, passive = CORNERS[corner]
+        process, temperature, resistor, capacitor, bipolar = CORNERS[corner]
     except KeyError:
         raise StudyError(f"no corner {corner!r}, the corners are {', '.join(CORNERS)}") from None
     diode = process if process in ("tt", "ss", "ff") else "tt"
@@ -129,9 +147,9 @@ def header(corner, vdd=1.5, seed=None):
         f"* run at {corner}, {vdd} V, {temperature} C",
         f".lib {models}/cornerMOSlv.lib mos_{process}{mismatch}",
         f".lib {models}/cornerMOShv.lib mos_{process}{mismatch}",
-        f".lib {models}/cornerRES.lib res_{passive}{mismatch}",
-        f".lib {models}/cornerCAP.lib cap_{passive}{mismatch}",
-        f".lib {models}/cornerHBT.lib hbt_{passive}{mismatch}",
+        f".lib {models}/cornerRES.lib res_{resistor}{mismatch}",
+        f".lib {models}/cornerCAP.lib cap_{capacitor}{mismatch}",
+        f".lib {models}/cornerHBT.lib hbt_{bipolar}{mismatch}",
         f".lib {models}/cornerDIO.lib dio_{diode}",
         f".option seed={1 if seed is None else seed}",
         f".temp {temperature}",

@@ -203,3 +203,40 @@ def test_offsets_of_two_real_samples(tmp_path):
     values = study.offsets(base, tmp_path, "tt", [1, 2], 2)
     assert len(values) == 2 and values[0] != values[1]
     assert all(abs(value) < 5 for value in values)
+
+
+# the specification the study reads
+
+def test_guards_are_the_limits_with_ten_percent():
+    assert study.GUARDED == {
+        "dc_gain_db": (55.0, "min"), "ugf_mhz": (165.0, "min"), "phase_margin_deg": (60.5, "min"),
+        "noise_1mhz_nv": (5.4, "max"), "supply_current_ma": (1.08, "max"), "response_error_pct": (9.0, "max"),
+    }
+    assert list(study.CORNERS) == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf", "fs"]
+
+
+def locked_text(**changes):
+    text = study.LIMITS_FILE.read_text()
+    for old, new in changes.values():
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"row": ('name = "phase_margin"', 'name = "phase_margins"')}, "no row phase_margin"),
+    ({"bound": ('figure = "ota_ac.dc_gain_db"\nmin = 50', 'figure = "ota_ac.dc_gain_db"\nmin = 50\nmax = 120')},
+     "one side"),
+    ({"garbled": ("[[corner]]", "[[corner]")}, "cannot read"),
+    ({"corner": ('res = "typ"', 'resistor = "typ"')}, "lacks"),
+])
+def test_a_wrong_limits_file_is_refused(tmp_path, changes, message):
+    path = tmp_path / "integrator.limits.toml"
+    path.write_text(locked_text(**changes))
+    with pytest.raises(study.StudyError, match=message):
+        study.specification(path)
+
+
+def test_a_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(study.StudyError, match="cannot read"):
+        study.specification(tmp_path / "absent.toml")
