@@ -45,6 +45,14 @@ def open_loop(frequency, gain_db, phase_deg):
             f"gain falls through 0 dB {len(crossings)} times, near {frequency[below]:g} Hz and again near "
             f"{frequency[crossings[1]]:g} Hz, so no single phase margin describes the loop")
 
+    # a gain that climbs back above 0 dB after the first crossing leaves the loop with gain at a later phase
+    climbs = next((index for index in range(below + 1, len(gain_db))
+                   if gain_db[index - 1] <= 0 < gain_db[index]), None)
+    if climbs is not None:
+        raise DataError(
+            f"gain falls through 0 dB near {frequency[below]:g} Hz and climbs back above 0 dB near "
+            f"{frequency[climbs]:g} Hz, so no single phase margin describes the loop")
+
     # refuse a jump of more than 180 deg between neighbours, as a wrapped phase moves the margin by 360 deg
     for index in range(1, below + 1):
         step = phase_deg[index] - phase_deg[index - 1]

@@ -10,6 +10,10 @@ DEFAULT_FILE = "ota_noise.dat"
 COLUMNS = ("frequency", "inoise_spectrum")
 SPOT_HZ = 1e6
 CORNER_RATIO = math.sqrt(2)
+# the white floor is fitted as density^2 = white^2 + b / f over the sweep's upper decade
+FIT_DECADES = 1.0
+FIT_POINTS = 3
+FIT_RESIDUAL = 0.02
 BELOW_SWEEP_NOTE = "corner below the sweep, lowest frequency printed as its bound"
 
 
@@ -30,6 +34,33 @@ def log_crossing(frequency, density, index, level):
     return math.exp(low + fraction * (high - low))
 
 
+def white_floor(frequency, density):
+    """White level of a least-squares fit of density^2 = white^2 + b / f over the upper decade."""
+    bottom = frequency[-1] / 10 ** FIT_DECADES * (1 - 1e-9)
+    points = [(1 / f, d * d) for f, d in zip(frequency, density) if f >= bottom]
+    if len(points) < FIT_POINTS:
+        raise DataError(
+            f"the upper decade from {bottom:g} Hz holds {len(points)} points, the white floor needs {FIT_POINTS}")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise DataError(f"the upper decade from {bottom:g} Hz holds one frequency {count} times")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    white = mean_y - slope * mean_x
+    if white <= 0:
+        raise DataError("the fit of the upper decade gives no positive white floor")
+    if slope < -1e-9 * white * frequency[-1]:
+        raise DataError(
+            f"the density rises through the upper decade from {bottom:g} Hz, so it holds no white floor")
+    residual = max(abs(math.sqrt(max(white + slope * x, 0.0) / y) - 1) for x, y in points)
+    if residual > FIT_RESIDUAL:
+        raise DataError(
+            f"white plus 1/f misses the upper decade by {100 * residual:.1f} %, more than {100 * FIT_RESIDUAL:g} %")
+    return math.sqrt(white)
+
+
 def noise(frequency, density):
     """Figures and notes of a noise sweep."""
     if frequency[0] <= 0:
@@ -48,12 +79,16 @@ def noise(frequency, density):
         slope = math.log(density[above] / density[above - 1]) / math.log(frequency[above] / frequency[above - 1])
         spot = density[above - 1] * (SPOT_HZ / frequency[above - 1]) ** slope
 
-    # flicker corner
-    floor = min(range(len(density)), key=density.__getitem__)
-    level = CORNER_RATIO * density[floor]
+    # flicker corner: the highest frequency where the density is CORNER_RATIO times the fitted floor
+    floor = white_floor(frequency, density)
+    level = CORNER_RATIO * floor
+    if density[-1] >= level:
+        raise DataError(
+            f"the density at {frequency[-1]:g} Hz is {density[-1] / floor:.3f} times the fitted floor, "
+            f"so the flicker corner lies above the sweep")
     notes = []
     corner = None
-    for index in range(floor, 0, -1):
+    for index in range(len(density) - 1, 0, -1):
         if density[index - 1] >= level:
             corner = log_crossing(frequency, density, index, level)
             break

@@ -42,10 +42,21 @@ supply current                 at most 1.08 mA
 integrator response error      at most 9 %
 ============================== =========================
 
-The cost of a trial is its largest supply current in mA plus 10 times the sum of the relative
-shortfalls against these bounds, so a point that holds every guard is ranked by its current
-alone, and where no point does, the study keeps the one with the least total shortfall rather
-than loosening a row.
+The cost of a trial has three parts:
+
+- its largest supply current in mA;
+- 10 times the sum of the relative shortfalls against the guarded bounds above;
+- for a point short of any limit, 100 plus 100 times the sum of the relative shortfalls against
+  the limits themselves.
+
+A point that holds every limit costs at most 7.3 (1.2 mA, and every row on its limit, a guard
+shortfall of at most 0.09 or 0.11 a row), so every point short of a limit costs more than every
+point that holds them all. A trial whose simulation or post script fails, or does not finish,
+costs infinity, more than any trial that ran, and is never chosen. So a point that holds every
+guard is ranked by its current alone, and where no point does, the study keeps the one with the
+least shortfall rather than loosening a row. The figures of the first run below were costed
+before the fixed 100 for a missed limit and the infinite cost of a failed trial came in (issue
+19); the order of the points in its table is the same under both.
 
 The chosen point is accepted only when the offset of two sets of 60 mismatch samples (seeds 1 to
 60 and 61 to 120) stays within -2.7 mV to 2.7 mV (mean -/+ 3 sigma) at tt, ss 125 C and ff 125 C

@@ -95,7 +95,12 @@ OFFSET_BUDGET_MV = 2.7
 ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
 ACCEPT_SETS = ((1, 60), (61, 60))
 PENALTY = 10.0
-FAILED = 1e3
+# a point short of any limit costs at least this much more than it would otherwise; a feasible point
+# costs at most its current plus PENALTY times its guard shortfalls, below 10 (a test checks it)
+INFEASIBLE = 100.0
+# a trial whose simulation fails costs more than any real one
+FAILED = math.inf
+POST_TIMEOUT_S = 60
 
 
 class Budget(Exception):
@@ -198,8 +203,11 @@ def simulate(folder, cells, bench, corner, seed=None, timeout_s=600):
 
     post = BENCHES.get(bench)
     if post:
-        result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], capture_output=True, text=True,
-                                env=dict(environment, SIGNOFF_DIR=str(folder)), timeout=60)
+        try:
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], capture_output=True, text=True,
+                                    env=dict(environment, SIGNOFF_DIR=str(folder)), timeout=POST_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{bench} at {corner}: {post} did not finish in {POST_TIMEOUT_S} s") from None
         (folder / "post.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise StudyError(f"{bench} at {corner}: {result.stderr.strip()}")
@@ -282,9 +290,11 @@ def shortfall(worsts, bounds=GUARDED):
 
 
 def cost(worsts):
-    """Current, plus the guard shortfalls, plus ten times as much again for the limits themselves."""
+    """Current, plus the guard shortfalls; a point short of a limit adds INFEASIBLE and ten times as much
+    again for its shortfalls against the limits themselves."""
+    missed = shortfall(worsts, LIMITS)
     return (worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
-            + 10 * PENALTY * shortfall(worsts, LIMITS))
+            + (INFEASIBLE + 10 * PENALTY * missed if missed > 0 else 0.0))
 
 
 def optimise(function, bounds, seed, trials, start=None):
@@ -338,8 +348,11 @@ def study(base, seed, trials, corners, workers, out):
 
     bounds = [(low, high) for _, low, high in KNOBS]
     start = [min(max(value, low), high) for value, (low, high) in zip(knobs_of(base), bounds)]
-    best, records = optimise(trial, bounds, seed, trials, start)
-    (out / "trials.json").write_text(json.dumps(log, indent=1))
+    try:
+        best, records = optimise(trial, bounds, seed, trials, start)
+    finally:
+        # the records of the trials already run are kept whatever stops the study
+        (out / "trials.json").write_text(json.dumps(log, indent=1))
     if best is None:
         raise StudyError(f"none of the {len(records)} trials simulated at every corner")
     index = records.index(best)

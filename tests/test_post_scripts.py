@@ -186,6 +186,15 @@ def test_ac_gain_that_returns_to_0_db_without_recrossing_is_accepted(tmp_path):
     assert found["phase_margin_deg"] == pytest.approx(180 - 20 * (first - 1), abs=0.01)
 
 
+@pytest.mark.parametrize("last_gain_db", [5.0, 0.01])
+def test_ac_gain_that_climbs_back_above_0_db_is_refused(tmp_path, last_gain_db):
+    # the sweep of the repair issue: 60 dB down to -10 dB by 100 kHz, flat to 10 MHz, then up to +5 dB
+    # from 100 MHz to 1 GHz, with the phase falling from 0 to -300 deg; the loop has gain at -270 deg
+    path = cases.bode(tmp_path / "ac.dat", [(1, 60), (5, -10), (7, -10), (8, last_gain_db), (9, last_gain_db)],
+                      [(1, 0), (9, -300)])
+    refused("post_ac", path, reason="climbs back above 0 dB")
+
+
 def test_ac_complex_gain_column_is_refused(tmp_path):
     path = rewrite(good_file("post_ac", tmp_path), lambda lines: [lines[0] + " gain_db"] + [
         line + " 0.0" for line in lines[1:]])
@@ -198,37 +207,45 @@ def test_noise_flicker_model_matches_hand_calculation(tmp_path):
     white_nv, corner_hz = 4.0, 20e3
     found = figures("post_noise", cases.flicker(tmp_path / "noise.dat", white_nv, corner_hz))
     assert found["noise_1mhz_nv"] == pytest.approx(white_nv * math.sqrt(1 + corner_hz / 1e6), rel=1e-4)
-    assert found["flicker_corner_khz"] == pytest.approx(corner_hz / 1e3, rel=0.01)
+    # the fitted floor is the white level itself, so the corner is the model's
+    assert found["flicker_corner_khz"] == pytest.approx(corner_hz / 1e3, rel=1e-3)
 
-    # the floor is taken at 10 MHz, where the 1/f part still adds 0.1 %
-    assert found["flicker_corner_khz"] == pytest.approx(corner_hz / (1 + 2 * corner_hz / 1e7) / 1e3, rel=1e-3)
+
+def test_noise_floor_still_falling_at_10_mhz_is_fitted(tmp_path):
+    # the repair issue's curve: 3.716 nV/sqrt(Hz) with a 240 kHz corner, 1 kHz to 10 MHz; the least density
+    # of the sweep (3.760 nV at 10 MHz) as the floor gave 229.1 kHz
+    found = figures("post_noise", cases.flicker(tmp_path / "noise.dat", 3.716, 240e3))
+    assert found["flicker_corner_khz"] == pytest.approx(240.0, rel=2e-3)
 
 
 def test_noise_at_1_mhz_is_interpolated_log_log(tmp_path):
-    frequency = [10 ** (2.5 + decade) for decade in range(6)]
-    found = figures("post_noise", cases.power_law(tmp_path / "noise.dat", frequency, 5.0, -0.3))
+    # slope -0.3 through 5 nV at 1 MHz on a coarse grid up to 10 ** 6.5 Hz, then flat to 10 ** 7.5 Hz
+    frequency = [10 ** (2.5 + decade) for decade in range(5)] + [10 ** 7, 10 ** 7.25, 10 ** 7.5]
+    density = [5.0 * min(f, 10 ** 6.5) ** -0.3 / 1e6 ** -0.3 for f in frequency]
+    found = figures("post_noise", cases.write_table(tmp_path / "noise.dat", {
+        "frequency": frequency, "inoise_spectrum": [value * 1e-9 for value in density]}))
     assert found["noise_1mhz_nv"] == pytest.approx(5.0, rel=1e-5)
-    corner_log = 7.5 - math.log10(math.sqrt(2)) / 0.3
+    corner_log = 6.5 - math.log10(math.sqrt(2)) / 0.3
     assert found["flicker_corner_khz"] == pytest.approx(10 ** corner_log / 1e3, rel=1e-4)
 
 
 @pytest.mark.parametrize("knots, corner_log", [
-    # rising above the floor at 10 MHz
-    ([(3, 40), (4.5, 8), (6, 4), (7, 10)], 5.25),
-    # the deeper of two dips at the higher frequency
-    ([(3, 40), (4, 5), (5, 8), (6, 4), (7, 4.4)], 5.5),
-    # the deeper of two dips at the lower frequency
-    ([(3, 40), (4, 3.9), (5, 8), (6, 4), (7, 4.4)], 3 + math.log10(40 / 3.9 / math.sqrt(2)) / math.log10(40 / 3.9)),
+    # one crossing
+    ([(3, 40), (4.5, 8), (6, 4), (7, 4)], 5.25),
+    # a dip below the floor at a lower frequency: the highest crossing counts
+    ([(3, 40), (4, 3.9), (5, 8), (6, 4), (7, 4)], 5.5),
+    # the same dip at the higher frequency
+    ([(3, 40), (4, 8), (5, 3.9), (6, 4), (7, 4)], 4 + math.log10(8 / (4 * math.sqrt(2))) / math.log10(8 / 3.9)),
 ])
-def test_noise_corner_walks_down_from_the_minimum(tmp_path, knots, corner_log):
+def test_noise_corner_is_the_highest_crossing(tmp_path, knots, corner_log):
     found = figures("post_noise", cases.noise_knots(tmp_path / "noise.dat", knots))
     assert found["noise_1mhz_nv"] == pytest.approx(4.0, rel=1e-5)
     assert found["flicker_corner_khz"] == pytest.approx(10 ** corner_log / 1e3, rel=1e-4)
 
 
 @pytest.mark.parametrize("knots", [
-    [(3, 3), (7, 30)],
-    [(3, 5.5), (5, 4), (7, 4.2)],
+    [(3, 4), (7, 4)],
+    [(3, 5.5), (5, 4), (7, 4)],
 ])
 def test_noise_corner_below_the_sweep_prints_the_lowest_frequency(tmp_path, knots):
     path = cases.noise_knots(tmp_path / "noise.dat", knots)
@@ -238,7 +255,7 @@ def test_noise_corner_below_the_sweep_prints_the_lowest_frequency(tmp_path, knot
 
 @pytest.mark.parametrize("ratio", [1.01, 0.99])
 def test_noise_corner_limit_at_the_lowest_frequency(tmp_path, ratio):
-    path = cases.noise_knots(tmp_path / "noise.dat", [(3, 4 * math.sqrt(2) * ratio), (5, 4), (7, 4.2)])
+    path = cases.noise_knots(tmp_path / "noise.dat", [(3, 4 * math.sqrt(2) * ratio), (5, 4), (7, 4)])
     if ratio > 1:
         corner_log = 3 + 2 * math.log10(ratio) / math.log10(ratio * math.sqrt(2))
         found = figures("post_noise", path)
@@ -247,6 +264,32 @@ def test_noise_corner_limit_at_the_lowest_frequency(tmp_path, ratio):
     else:
         found = figures("post_noise", path, notes=BELOW_SWEEP_NOTE)
         assert found["flicker_corner_khz"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("knots, reason", [
+    ([(3, 40), (4.5, 8), (6, 4), (7, 10)], "rises through the upper decade"),
+    ([(3, 3), (7, 30)], "rises through the upper decade"),
+    # slope -0.3 over the upper decade is no white plus 1/f curve
+    ([(3, 40), (6, 8), (7, 8 * 10 ** -0.3)], "misses the upper decade"),
+])
+def test_noise_upper_decade_without_a_white_floor_is_refused(tmp_path, knots, reason):
+    refused("post_noise", cases.noise_knots(tmp_path / "noise.dat", knots), reason=reason)
+
+
+@pytest.mark.parametrize("corner_hz, accepted", [(9.9e6, True), (10.1e6, False)])
+def test_noise_corner_near_the_top_of_the_sweep(tmp_path, corner_hz, accepted):
+    # the density at 10 MHz reaches sqrt(2) times the floor when the corner is at 10 MHz
+    path = cases.flicker(tmp_path / "noise.dat", 4.0, corner_hz)
+    if accepted:
+        assert figures("post_noise", path)["flicker_corner_khz"] == pytest.approx(corner_hz / 1e3, rel=0.01)
+    else:
+        refused("post_noise", path, reason="lies above the sweep")
+
+
+def test_noise_upper_decade_with_too_few_points_is_refused(tmp_path):
+    path = cases.write_table(tmp_path / "noise.dat", {
+        "frequency": [1e3, 1e4, 1e5, 1e6, 1e7], "inoise_spectrum": [4e-8, 1e-8, 5e-9, 4e-9, 4e-9]})
+    refused("post_noise", path, reason="holds 2 points")
 
 
 @pytest.mark.parametrize("first, last, accepted", [

@@ -91,6 +91,39 @@ def test_a_missed_limit_costs_more_than_the_guard(name):
     assert step > 10 * study.PENALTY * 0.0099
 
 
+def at_limits(**changes):
+    """Figures on every limit, the worst a feasible point can be, with some changed."""
+    figures = {name: limit for name, (limit, _) in study.LIMITS.items()}
+    figures.update(changes)
+    return figures
+
+
+@pytest.mark.parametrize("name", list(study.LIMITS))
+def test_just_past_a_limit_costs_more_than_any_feasible_point(name):
+    limit, sense = study.LIMITS[name]
+    feasible = study.cost(study.worst({"tt": at_limits()}))
+    # a point that holds every guard but one limit, missed by 0.1 %, at the least current
+    past = guarded_figures(**{name: limit * (0.999 if sense == "min" else 1.001)})
+    if name != "supply_current_ma":
+        past["supply_current_ma"] = 0.1
+    assert study.cost(study.worst({"tt": past})) > feasible
+
+
+def test_a_failed_trial_costs_more_than_the_worst_real_one():
+    # a 120 % integrator error and every other row far off
+    awful = {"tt": at_limits(response_error_pct=120.0, ugf_mhz=1.0, phase_margin_deg=1.0, dc_gain_db=1.0,
+                             noise_1mhz_nv=100.0, supply_current_ma=10.0)}
+    assert study.FAILED > study.cost(study.worst(awful))
+    seen = []
+
+    def failing_then_awful(point):
+        seen.append(point)
+        return None if len(seen) % 2 else study.cost(study.worst(awful))
+
+    best, records = study.optimise(failing_then_awful, BOUNDS, seed=1, trials=20)
+    assert best["cost"] == study.cost(study.worst(awful))
+
+
 @pytest.mark.parametrize("name", list(study.GUARDED))
 def test_worst_corner_whichever_order(name):
     bound, sense = study.GUARDED[name]
@@ -160,6 +193,22 @@ def test_two_trials_at_one_corner(tmp_path):
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
+
+
+def test_a_post_script_past_its_time_out_fails_the_trial_and_keeps_the_records(monkeypatch, tmp_path):
+    # ngspice "runs" at once and prints nothing; every post script passes its time-out
+    def fake_run(command, **options):
+        if command[0] == study.sys.executable:
+            raise study.subprocess.TimeoutExpired(command, options.get("timeout"))
+        return study.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(study.subprocess, "run", fake_run)
+    base = json.loads(SIZES.read_text())
+    with pytest.raises(study.StudyError, match="none of the 3 trials"):
+        study.study(base, 1, 3, ["tt"], 2, tmp_path / "study")
+    log = json.loads((tmp_path / "study" / "trials.json").read_text())
+    assert [record["trial"] for record in log] == [0, 1, 2]
+    assert all("did not finish" in record["error"] for record in log)
 
 
 # offset acceptance
