@@ -173,7 +173,11 @@ Every OTA row on the schematic at the seven corners, from ``signoff run
 signoff/integrator.toml`` at commit ``9adf2ac`` (spec group 78 s; the figures per corner are
 those of ``build/signoff/integrator/spec/values.csv``). The run takes its figures from the
 schematic because the layout is not drawn, and ends SIGNOFF OPEN. Every binding row is met on
-the schematic at every corner; the flicker corner, a stretch row, is not.
+the schematic at every corner; the flicker corner, a stretch row, is not. The flicker corner row
+is from ``signoff sim signoff/integrator.toml ota_noise --schematic -j 7`` at commit ``ad32541``,
+where ``post_noise.py`` first took the white floor from a white plus 1/f fit of the sweep's upper
+decade (issue 19); the least density of the sweep, which ``9adf2ac`` used, is still falling at
+10 MHz and gave 209 kHz to 250 kHz.
 
 ====================================== ======= ======= ======= ======= ======= ======= =======
 row                                    tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
@@ -185,7 +189,7 @@ noise at 1 MHz (nV/sqrt(Hz)), max 6    4.14    5.75    3.17    5.60    3.07    4
 supply current (mA), max 1.2           1.124   1.098   1.100   1.147   1.162   1.124   1.124  
 CM overshoot (%), max 20               1.6e-03 9.3e-03 5.0e-03 2.1e-04 7.7e-05 2.3e-03 1.1e-03
 start-up error (mV), max 10            2.04    2.94    0.50    4.80    2.00    2.32    1.72   
-flicker corner (kHz), stretch max 50   233     221     250     209     234     228     237    
+flicker corner (kHz), stretch max 50   245     233     264     219     246     240     250    
 output swing (Vpp), stretch min 1.2    1.49    1.37    1.55    1.35    1.53    1.49    1.48   
 DC gain at 1.65 V (dB), min 50         90.3    82.8    93.5    65.9    93.3    90.7    90.1   
 clamps idle, 1.5 V (uA), max 1         0.049   0.085   0.008   0.192   0.036   0.040   0.059  
@@ -215,7 +219,7 @@ was 950.7 mV in that run.
 Known misses of the hand design
 -------------------------------
 
-* The stretch row flicker corner, 209 kHz to 250 kHz against 50 kHz. The folding sources are
+* The stretch row flicker corner, 219 kHz to 264 kHz against 50 kHz. The folding sources are
   50/1 um; the sizing study holds their own corner below 150 kHz (finding 9).
 * The tail's saturation voltage at ss -40 C is 96 mV, above the 80 mV that issue 3 asks of the
   tail's size (see Headroom).
