@@ -46,8 +46,8 @@ The cost of a trial has three parts:
 
 - its largest supply current in mA;
 - 10 times the sum of the relative shortfalls against the guarded bounds above;
-- for a point short of any limit, 100 plus 100 times the sum of the relative shortfalls against
-  the limits themselves.
+- for a point short of any limit or breaking any constraint of the second round (below), 100 plus
+  100 times the sum of the relative shortfalls against the limits and the constraint bounds.
 
 A point that holds every limit costs at most 7.3 (1.2 mA, and every row on its limit, a guard
 shortfall of at most 0.09 or 0.11 a row), so every point short of a limit costs more than every
@@ -103,4 +103,81 @@ knobs: the phase margin at ff -40 C and the unity-gain frequency at ss 125 C pul
 other, because a constant ``IBIAS`` gives the pair 1.7 times more gm at -40 C than at 125 C,
 and every point that gained on one lost on the other. The offset acceptance was not run, because
 no point was chosen to replace the committed one. The folding sources' own flicker corner
-(finding 9, below 150 kHz) is not yet a constraint of the study.
+(finding 9, below 150 kHz) was not a constraint of that run.
+
+Second round: constraints
+-------------------------
+
+In the second round every trial also checks the constraints below, each read from the trial's
+own runs. A trial that breaks one is infeasible and is costed like a point short of a limit, with
+each constraint's shortfall taken relative to the size of its bound. A run that fails, or a
+constraint figure that is missing or not a number, fails the whole trial. The bounds are held in
+the ``CONSTRAINTS`` table of ``sizing/ota.py``, and every row runs at 1.5 V unless a supply is
+given.
+
+==================== ======================================= ================ =====================
+constraint           figure                                  bound            corners
+==================== ======================================= ================ =====================
+tail_margin          ``ota_margins.margin_tail_mv``          at least 50 mV   all
+fold_source_margin   ``ota_margins.margin_fold_source_mv``   at least 50 mV   all
+fold_cascode_margin  ``ota_margins.margin_fold_cascode_mv``  at least 50 mV   all
+sink_margin          ``ota_margins.margin_sink_mv``          at least 50 mV   all
+sink_cascode_margin  ``ota_margins.margin_sink_cascode_mv``  at least 50 mV   all
+second_stage_margin  ``ota_margins.margin_second_stage_mv``  at least 50 mV   all
+load_margin          ``ota_margins.margin_load_mv``          at least 50 mV   all
+output_cm_low        ``ota_margins.output_cm_offset_mv``     at least -9 mV   all
+output_cm_high       ``ota_margins.output_cm_offset_mv``     at most 9 mV     all
+fold_flicker         ``fold_flicker.fold_flicker_khz``       at most 150 kHz  all
+response_error       ``integ_ac.response_error_pct``         at most 9 %      all
+supply_current       ``ota_op.supply_current_ma``            at most 1.2 mA   all
+settle_error         ``ota_startup.settle_error_mv``         at most 9 mV     ss 125 C, ff 125 C
+vg_cm_min            ``integ_step.vg_cm_min_v``              at least 0.91 V  ss 125 C, ff 125 C,
+                                                                              1.5 V and 1.65 V
+==================== ======================================= ================ =====================
+
+The saturation margins come from ``benches/ota_margins.sp``, a study-only bench that servoes the
+OTA's differential output to zero and prints, for every current source and cascode of the signal
+path, the VDS beyond the PSP model's ``vdss``, the lesser of the two sides. It names the
+schematic's devices, so sign-off does not run it. The same bench prints the output common mode,
+and the study subtracts the bench's ``VCM`` of 1000 mV to give ``output_cm_offset_mv``, which must
+stay within 9 mV of zero.
+
+The folding source's own flicker corner is read from a deck that the study writes for each corner
+after that corner's ``ota_margins`` run, in ``fold_flicker/<corner>``. It holds one
+``sg13_lv_pmos`` with the trial's ``fold_source`` sizes, its gate and drain held at the VGS and
+VDS that ``ota_margins`` printed for ``XMFSP``. A current-controlled source turns the drain current
+into the output voltage, and the noise is referred to the gate's source ``Vg``.
+``benches/post_noise.py`` reads the written spectrum and its ``flicker_corner_khz`` becomes
+``fold_flicker_khz``.
+
+The response error and the supply current are read from the same ``integ_ac`` and ``ota_op`` runs
+as the guarded figures. The response error keeps its 9 % guard band in the cost as well, and
+beyond 9 % the trial is now infeasible rather than only penalized. ``ota_startup`` and
+``integ_step`` are sign-off benches that run only at ss 125 C and ff 125 C, and only when the
+trial's ``--corners`` include those corners. ``integ_step`` runs at 1.5 V and 1.65 V, the latter in
+its own folder (``integ_step/ss_hot_1.65v``), and prints no ``vg_cm_min_v`` when its outputs do not
+return after the step, which fails the trial.
+
+At all seven corners a trial makes 48 runs: the four benches above at every corner,
+``ota_margins`` and the flicker deck at every corner, ``ota_startup`` twice and ``integ_step`` four
+times. Each entry of ``trials.json`` records the figure of every constraint by corner
+(``constraints``) and the names of those it broke (``broken``), and the printed line of each trial
+ends with the broken constraints at their worst corner.
+
+The committed design was run as one trial at the seven corners with
+``.venv/bin/python sizing/ota.py --trials 1 --seed 1 --workers 4 --out /tmp/sizing_one``, on
+uncommitted work on top of commit ``fdc8f3c``. The trial took 90 s and broke five constraints,
+here at their worst corners:
+
+==================== ============== ==================
+constraint           worst          corner
+==================== ============== ==================
+sink_margin          -34.2 mV       ff 125 C
+sink_cascode_margin  -133.5 mV      ff 125 C
+fold_flicker         598 kHz        ss -40 C
+response_error       11.0 %         ff 125 C
+vg_cm_min            0.888 V        ss 125 C, 1.5 V
+==================== ============== ==================
+
+The folding source's flicker corner ranged from 448 kHz (ff 125 C) to 598 kHz (ss -40 C), and
+was 523 kHz at tt.

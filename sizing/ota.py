@@ -14,6 +14,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -80,6 +81,34 @@ GUARDED = {
     for name, (limit, sense) in LIMITS.items()
 }
 
+NOMINAL_VDD = 1.5
+# .param vcm of ota_margins
+VCM_MV = 1000.0
+# the folding source's flicker deck is written by the study and runs after its corner's ota_margins
+FOLD_FLICKER = "fold_flicker"
+
+# constraints of the second round: a point that breaks one is infeasible
+Constraint = namedtuple("Constraint", "name figure bound sense corners supplies")
+EVERY = tuple(CORNERS)
+HOT = ("ss_hot", "ff_hot")
+NOMINAL = (NOMINAL_VDD,)
+CONSTRAINTS = tuple(Constraint(*row) for row in (
+    ("tail_margin", "ota_margins.margin_tail_mv", 50.0, "min", EVERY, NOMINAL),
+    ("fold_source_margin", "ota_margins.margin_fold_source_mv", 50.0, "min", EVERY, NOMINAL),
+    ("fold_cascode_margin", "ota_margins.margin_fold_cascode_mv", 50.0, "min", EVERY, NOMINAL),
+    ("sink_margin", "ota_margins.margin_sink_mv", 50.0, "min", EVERY, NOMINAL),
+    ("sink_cascode_margin", "ota_margins.margin_sink_cascode_mv", 50.0, "min", EVERY, NOMINAL),
+    ("second_stage_margin", "ota_margins.margin_second_stage_mv", 50.0, "min", EVERY, NOMINAL),
+    ("load_margin", "ota_margins.margin_load_mv", 50.0, "min", EVERY, NOMINAL),
+    ("output_cm_low", "ota_margins.output_cm_offset_mv", -9.0, "min", EVERY, NOMINAL),
+    ("output_cm_high", "ota_margins.output_cm_offset_mv", 9.0, "max", EVERY, NOMINAL),
+    ("fold_flicker", "fold_flicker.fold_flicker_khz", 150.0, "max", EVERY, NOMINAL),
+    ("response_error", "integ_ac.response_error_pct", 9.0, "max", EVERY, NOMINAL),
+    ("supply_current", "ota_op.supply_current_ma", 1.2, "max", EVERY, NOMINAL),
+    ("settle_error", "ota_startup.settle_error_mv", 9.0, "max", HOT, NOMINAL),
+    ("vg_cm_min", "integ_step.vg_cm_min_v", 0.91, "min", HOT, (NOMINAL_VDD, 1.65)),
+))
+
 # the knobs of the study: (name, low, high)
 KNOBS = (
     ("compensation_side_um", 31.0, 37.0),
@@ -95,8 +124,8 @@ OFFSET_BUDGET_MV = 2.7
 ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
 ACCEPT_SETS = ((1, 60), (61, 60))
 PENALTY = 10.0
-# a point short of any limit costs at least this much more than it would otherwise; a feasible point
-# costs at most its current plus PENALTY times its guard shortfalls, below 10 (a test checks it)
+# a point short of any limit or breaking a constraint costs at least this much more than it would otherwise;
+# a feasible point costs at most its current plus PENALTY times its guard shortfalls, below 10 (a test checks it)
 INFEASIBLE = 100.0
 # a trial whose simulation fails costs more than any real one
 FAILED = math.inf
@@ -182,58 +211,172 @@ def figures_of(text, source):
     return found
 
 
-def simulate(folder, cells, bench, corner, seed=None, timeout_s=600):
-    """Figures of one bench at one corner, from its own run folder."""
+def where(corner, vdd=NOMINAL_VDD):
+    """Name of a corner and supply, for run folders and the log."""
+    return corner if vdd == NOMINAL_VDD else f"{corner}_{vdd:g}v"
+
+
+def environment():
+    return dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+
+
+def spice(folder, cells, deck, source, timeout_s=600):
+    """Figures that ngspice prints for a deck, run in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(f"{bench}\n" + header(corner, seed=seed) + deck)
+    (folder / "run.sp").write_text(deck)
     shutil.copy(kit_path() / ".spiceinit", folder / ".spiceinit")
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                             env=environment, timeout=timeout_s)
+                             env=environment(), timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise StudyError(f"{bench} at {corner}: ngspice did not finish") from None
+        raise StudyError(f"{source}: ngspice did not finish") from None
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise StudyError(f"{bench} at {corner}: ngspice exited with {run.returncode}")
-    found = figures_of(run.stdout, f"{bench} at {corner}")
+        raise StudyError(f"{source}: ngspice exited with {run.returncode}")
+    return figures_of(run.stdout, source)
 
-    post = BENCHES.get(bench)
-    if post:
-        try:
-            result = subprocess.run([sys.executable, str(ROOT / "benches" / post)], capture_output=True, text=True,
-                                    env=dict(environment, SIGNOFF_DIR=str(folder)), timeout=POST_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{bench} at {corner}: {post} did not finish in {POST_TIMEOUT_S} s") from None
-        (folder / "post.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise StudyError(f"{bench} at {corner}: {result.stderr.strip()}")
-        found.update(figures_of(result.stdout, f"{post} at {corner}"))
+
+def post(folder, script, arguments, source):
+    """Figures that a post script prints for a run folder."""
+    try:
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True,
+                                text=True, env=dict(environment(), SIGNOFF_DIR=str(folder)), timeout=POST_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{source}: {script} did not finish in {POST_TIMEOUT_S} s") from None
+    (folder / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StudyError(f"{source}: {result.stderr.strip()}")
+    return figures_of(result.stdout, f"{source}, {script}")
+
+
+def simulate(folder, cells, bench, corner, seed=None, vdd=NOMINAL_VDD, timeout_s=600):
+    """Figures of one bench at one corner and supply, from its own run folder."""
+    source = f"{bench} at {where(corner, vdd)}"
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    found = spice(folder, cells, f"{bench}\n" + header(corner, vdd=vdd, seed=seed) + deck, source, timeout_s)
+    script = BENCHES.get(bench)
+    if script:
+        found.update(post(folder, script, [], source))
     return found
 
 
-def evaluate(sizes, folder, corners, workers):
-    """Figures by corner; any failed simulation fails the whole point."""
+def fold_flicker(folder, cells, device, corner, operating):
+    """Flicker corner of one folding source alone, at the bias that ota_margins found for it."""
+    source = f"{FOLD_FLICKER} at {corner}"
+    missing = [name for name in ("fold_vgs_v", "fold_vds_v") if name not in operating]
+    if missing:
+        raise StudyError(f"ota_margins at {corner} printed no {', '.join(missing)}")
+    try:
+        width, length, fingers = device["w"], device["l"], int(device["ng"])
+    except (KeyError, TypeError, ValueError):
+        raise StudyError(f"{source}: sizes fold_source must hold w, l and ng, not {device!r}") from None
+    vgs, vds = operating["fold_vgs_v"], operating["fold_vds_v"]
+    deck = "\n".join([
+        "OTA folding source alone at its bias in the OTA, gate-referred noise",
+        header(corner),
+        "Vdd vdd 0 {vdd}",
+        f"Vg vdd g dc {vgs} ac 1",
+        f"Vd d 0 {{vdd - {vds}}}",
+        "* the current through the held drain is the output, 1 V per A",
+        "Hout out 0 Vd 1",
+        f"XMfold d g vdd vdd sg13_lv_pmos w={width:g}u l={length:g}u ng={fingers}",
+        "",
+        ".control",
+        "op",
+        "let drain_ua = i(Vd) * 1e6",
+        'echo "drain_ua = $&drain_ua"',
+        "noise v(out) Vg dec 20 1k 10meg",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata fold_flicker.dat inoise_spectrum",
+        ".endc",
+        "",
+        ".end",
+        "",
+    ])
+    found = spice(folder, cells, deck, source)
+    noise = post(folder, "post_noise.py", [str(folder / "fold_flicker.dat")], source)
+    if "flicker_corner_khz" not in noise:
+        raise StudyError(f"{source}: post_noise.py printed no flicker_corner_khz")
+    return dict(found, fold_flicker_khz=noise["flicker_corner_khz"])
+
+
+def margins(folder, cells, sizes, corner):
+    """ota_margins at one corner, then the flicker deck of its folding source."""
+    found = simulate(folder / "ota_margins" / corner, cells, "ota_margins", corner)
+    if "output_cm_mv" not in found:
+        raise StudyError(f"ota_margins at {corner} printed no output_cm_mv")
+    found["output_cm_offset_mv"] = round(found["output_cm_mv"] - VCM_MV, 6)
+    flicker = fold_flicker(folder / FOLD_FLICKER / corner, cells, sizes.get("fold_source"), corner, found)
+    return {("ota_margins", corner, NOMINAL_VDD): found, (FOLD_FLICKER, corner, NOMINAL_VDD): flicker}
+
+
+def jobs_of(corners):
+    """Bench, corner and supply of every job of a trial, the sign-off benches first."""
+    jobs = [(bench, corner, NOMINAL_VDD) for corner in corners for bench in BENCHES]
+    for row in CONSTRAINTS:
+        bench = row.figure.split(".")[0]
+        bench = "ota_margins" if bench == FOLD_FLICKER else bench
+        for corner in corners:
+            for vdd in row.supplies if corner in row.corners else ():
+                if (bench, corner, vdd) not in jobs:
+                    jobs.append((bench, corner, vdd))
+    return jobs
+
+
+def job(folder, cells, sizes, bench, corner, vdd):
+    if bench == "ota_margins":
+        return margins(folder, cells, sizes, corner)
+    return {(bench, corner, vdd): simulate(folder / bench / where(corner, vdd), cells, bench, corner, vdd=vdd)}
+
+
+def cells_of(sizes, folder):
+    """The OTA of a point and the committed integrator, as the runs include them."""
     folder.mkdir(parents=True, exist_ok=True)
-    cells = "\n".join([
+    return "\n".join([
         netlist.write_subckt(folder / "ota.spice", "ota.json", "trial", "ota", netlist.PINS, netlist.build(sizes)),
         (ROOT / "cells" / "integrator.spice").read_text(),
     ])
-    jobs = [(bench, corner) for corner in corners for bench in BENCHES]
+
+
+def evaluate(sizes, folder, corners, workers):
+    """Figures of the sign-off benches by corner, and the readings of the constraints; any failed
+    simulation fails the whole point."""
+    cells = cells_of(sizes, folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(
-            lambda job: (job, simulate(folder / job[0] / job[1], cells, *job)), jobs))
+        results = list(pool.map(lambda each: job(folder, cells, sizes, *each), jobs_of(corners)))
+    runs = {}
+    for found in results:
+        runs.update(found)
+
     figures = {corner: {} for corner in corners}
-    for (bench, corner), found in results:
-        figures[corner].update(found)
+    for (bench, corner, _), found in runs.items():
+        if bench in BENCHES:
+            figures[corner].update(found)
     for corner, found in figures.items():
         missing = [name for name in GUARDED if name not in found]
         if missing:
             raise StudyError(f"no {', '.join(missing)} at {corner}")
-    return figures
+    return figures, readings(runs, corners)
+
+
+def readings(runs, corners):
+    """Figure of every constraint at each of the trial's corners and supplies that it binds."""
+    result = {}
+    for row in CONSTRAINTS:
+        bench, figure = row.figure.split(".")
+        values = {}
+        for corner in corners:
+            for vdd in row.supplies if corner in row.corners else ():
+                try:
+                    values[where(corner, vdd)] = runs[(bench, corner, vdd)][figure]
+                except KeyError:
+                    raise StudyError(f"{bench} at {where(corner, vdd)} printed no {figure}") from None
+        if values:
+            result[row.name] = values
+    return result
 
 
 def spread(values):
@@ -289,10 +432,34 @@ def shortfall(worsts, bounds=GUARDED):
     return total
 
 
-def cost(worsts):
-    """Current, plus the guard shortfalls; a point short of a limit adds INFEASIBLE and ten times as much
-    again for its shortfalls against the limits themselves."""
-    missed = shortfall(worsts, LIMITS)
+def constraint_worst(found):
+    """Worst reading of every constraint, with where it was read."""
+    result = {}
+    for row in CONSTRAINTS:
+        if row.name in found:
+            values = found[row.name]
+            pick = min if row.sense == "min" else max
+            place = pick(values, key=values.get)
+            result[row.name] = (values[place], place)
+    return result
+
+
+def breaches(worsts):
+    """Relative shortfall of every broken constraint, against the size of its bound."""
+    result = {}
+    for row in CONSTRAINTS:
+        if row.name in worsts:
+            value = worsts[row.name][0]
+            gap = row.bound - value if row.sense == "min" else value - row.bound
+            if gap > 0:
+                result[row.name] = gap / abs(row.bound)
+    return result
+
+
+def cost(worsts, constraint_worsts=None):
+    """Current, plus the guard shortfalls; a point short of a limit or breaking a constraint adds INFEASIBLE
+    and ten times as much again for its shortfalls against the limits and the constraint bounds."""
+    missed = shortfall(worsts, LIMITS) + sum(breaches(constraint_worsts or {}).values())
     return (worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
             + (INFEASIBLE + 10 * PENALTY * missed if missed > 0 else 0.0))
 
@@ -335,16 +502,27 @@ def study(base, seed, trials, corners, workers, out):
         folder = out / f"trial_{index:04d}"
         knobs = {name: float(value) for (name, _, _), value in zip(KNOBS, point)}
         try:
-            figures = evaluate(sizes, folder, corners, workers)
+            figures, constraint_figures = evaluate(sizes, folder, corners, workers)
         except (StudyError, netlist.SizesError, OSError) as error:
             log.append({"trial": index, "knobs": knobs, "error": str(error)})
             return None
         worsts = worst(figures)
-        log.append({"trial": index, "knobs": knobs, "figures": figures, "worst": worsts, "cost": cost(worsts)})
-        print(f"trial {index}: cost {cost(worsts):.4f}, " + ", ".join(
-            f"{name} {value:.4g} ({corner})" for name, (value, corner) in worsts.items())
-            + "; knobs " + " ".join(f"{value:.4g}" for value in knobs.values()), flush=True)
-        return cost(worsts)
+        constraint_worsts = constraint_worst(constraint_figures)
+        broken = list(breaches(constraint_worsts))
+        value = cost(worsts, constraint_worsts)
+        log.append({"trial": index, "knobs": knobs, "figures": figures, "worst": worsts,
+                    "constraints": constraint_figures, "broken": broken, "cost": value})
+
+        line = f"trial {index}: cost {value:.4f}, " + ", ".join(
+            f"{name} {figure:.4g} ({corner})" for name, (figure, corner) in worsts.items())
+        line += "; knobs " + " ".join(f"{knob:.4g}" for knob in knobs.values())
+        if broken:
+            line += "; broken " + ", ".join(
+                f"{name} {constraint_worsts[name][0]:.4g} ({constraint_worsts[name][1]})" for name in broken)
+        else:
+            line += "; constraints held"
+        print(line, flush=True)
+        return value
 
     bounds = [(low, high) for _, low, high in KNOBS]
     start = [min(max(value, low), high) for value, (low, high) in zip(knobs_of(base), bounds)]
@@ -397,7 +575,8 @@ def main(argv=None):
     if args.write:
         sizes["source"] = "sizing study, python3 sizing/ota.py"
         sizes["study"] = {"seed": args.seed, "budget": args.trials, "trials": count, "corners": corners,
-                          "trial": record["trial"], "figures": record["figures"], "acceptance": acceptance}
+                          "trial": record["trial"], "figures": record["figures"],
+                          "constraints": record["constraints"], "broken": record["broken"], "acceptance": acceptance}
         Path(args.sizes).write_text(json.dumps(sizes, indent=2) + "\n")
     return 0
 

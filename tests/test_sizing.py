@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -136,6 +137,205 @@ def test_worst_corner_whichever_order(name):
         assert corner == ("tt" if first == expected else "ss_hot")
 
 
+# constraints of the second round
+
+def readings_inside(**changes):
+    """Readings 1 % inside every constraint at tt, with some changed."""
+    readings = {}
+    for row in study.CONSTRAINTS:
+        step = 0.01 * abs(row.bound)
+        readings[row.name] = {"tt": row.bound + (step if row.sense == "min" else -step)}
+    readings.update(changes)
+    return readings
+
+
+def past(row, fraction):
+    """A reading beyond a constraint's bound by a fraction of its size."""
+    step = fraction * abs(row.bound)
+    return row.bound - step if row.sense == "min" else row.bound + step
+
+
+@pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
+def test_just_past_each_constraint_breaks_it_and_just_inside_does_not(row):
+    for inside in (row.bound, past(row, -0.001)):
+        worsts = study.constraint_worst(readings_inside(**{row.name: {"tt": inside}}))
+        assert study.breaches(worsts) == {}
+    worsts = study.constraint_worst(readings_inside(**{row.name: {"tt": past(row, 0.001)}}))
+    broken = study.breaches(worsts)
+    assert list(broken) == [row.name]
+    assert broken[row.name] == pytest.approx(0.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
+def test_worst_reading_whichever_order(row):
+    low, high = row.bound - 0.1 * abs(row.bound), row.bound + 0.1 * abs(row.bound)
+    expected = low if row.sense == "min" else high
+    for first, second in ((low, high), (high, low)):
+        readings = readings_inside(**{row.name: {"ss_hot": first, "ss_hot_1.65v": second}})
+        value, place = study.constraint_worst(readings)[row.name]
+        assert value == expected
+        assert place == ("ss_hot" if first == expected else "ss_hot_1.65v")
+
+
+def feasible_worst():
+    """Cost of the worst feasible point: every limit and every constraint on its bound."""
+    on_bounds = {row.name: {"tt": row.bound} for row in study.CONSTRAINTS}
+    worsts = study.worst({"tt": at_limits(response_error_pct=9.0)})
+    return study.cost(worsts, study.constraint_worst(on_bounds))
+
+
+@pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
+def test_breaking_a_constraint_costs_more_than_any_feasible_point(row):
+    assert feasible_worst() < 10
+    # every guard held at the least current, one constraint missed by 0.1 %
+    worsts = study.worst({"tt": guarded_figures(supply_current_ma=0.1)})
+    readings = readings_inside(**{row.name: {"tt": past(row, 0.001)}})
+    assert study.cost(worsts, study.constraint_worst(readings)) > feasible_worst()
+
+
+@pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
+def test_a_wider_miss_of_a_constraint_costs_more(row):
+    worsts = study.worst({"tt": guarded_figures()})
+    costs = [study.cost(worsts, study.constraint_worst(readings_inside(**{row.name: {"tt": past(row, fraction)}})))
+             for fraction in (0.01, 0.02)]
+    assert costs[1] - costs[0] == pytest.approx(10 * study.PENALTY * 0.01, rel=1e-6)
+
+
+def test_constraints_name_known_corners_and_the_bench_vcm():
+    for row in study.CONSTRAINTS:
+        assert row.sense in ("min", "max"), row.name
+        assert set(row.corners) <= set(study.CORNERS), row.name
+    assert [row.name for row in study.CONSTRAINTS if row.corners != tuple(study.CORNERS)] == [
+        "settle_error", "vg_cm_min"]
+    assert ".param vcm = 1.0\n" in (ROOT / "benches" / "ota_margins.sp").read_text()
+    assert study.VCM_MV == 1000.0
+
+
+def test_the_doc_lists_every_constraint():
+    text = (ROOT / "doc" / "sizing.rst").read_text()
+    for row in study.CONSTRAINTS:
+        words = "at least" if row.sense == "min" else "at most"
+        line = rf"^{row.name} +``{re.escape(row.figure)}`` +{words} {row.bound:g} "
+        assert re.search(line, text, re.MULTILINE), row.name
+
+
+# the runs of a trial, on canned ngspice and post script output
+
+MARGINS = {
+    "margin_tail_mv": 200.0, "margin_fold_source_mv": 130.0, "margin_fold_cascode_mv": 600.0,
+    "margin_sink_mv": 80.0, "margin_sink_cascode_mv": 70.0, "margin_second_stage_mv": 800.0,
+    "margin_load_mv": 300.0, "fold_vgs_v": 0.5739, "fold_vds_v": 0.3534, "fold_ua": 101.7, "output_cm_mv": 1002.0,
+}
+
+
+def printed(figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
+
+
+class Canned:
+    """ngspice and the post scripts, replaced by fixed figures for each bench and run folder."""
+
+    def __init__(self, **margins):
+        self.margins = printed(dict(MARGINS, **margins))
+        self.runs = []
+        self.posts = []
+
+    def __call__(self, command, cwd=None, **options):
+        if command[0] == "ngspice":
+            bench, place = Path(cwd).parent.name, Path(cwd).name
+            self.runs.append((bench, place))
+            # every sign-off bench prints every guarded figure
+            text = {
+                **{name: printed(guarded_figures()) for name in study.BENCHES},
+                "ota_margins": self.margins,
+                "ota_startup": "settle_error_mv = 3.0\n",
+                "integ_step": "return_mv = 0.2\nvg_cm_min_v = 1.0\n",
+                study.FOLD_FLICKER: "drain_ua = 101.7\n",
+            }.get(bench, "")
+        else:
+            self.posts.append(command[1:])
+            text = "noise_1mhz_nv = 6.7\nflicker_corner_khz = 100.0\n" if len(command) > 2 else ""
+        return study.subprocess.CompletedProcess(command, 0, text, "")
+
+
+def canned_trial(monkeypatch, tmp_path, corners=("tt",), **margins):
+    canned = Canned(**margins)
+    monkeypatch.setattr(study.subprocess, "run", canned)
+    base = json.loads(SIZES.read_text())
+    figures, readings = study.evaluate(base, tmp_path, list(corners), 2)
+    return canned, figures, readings
+
+
+def test_hot_benches_run_only_at_the_hot_corners(monkeypatch, tmp_path):
+    canned, _, readings = canned_trial(monkeypatch, tmp_path / "tt")
+    assert sorted(canned.runs) == sorted(
+        [(bench, "tt") for bench in study.BENCHES] + [("ota_margins", "tt"), (study.FOLD_FLICKER, "tt")])
+    assert "settle_error" not in readings and "vg_cm_min" not in readings
+
+    canned, _, readings = canned_trial(monkeypatch, tmp_path / "three", ("tt", "ss_hot", "ff_hot"))
+    assert len(canned.runs) == 3 * 6 + 2 + 4
+    assert sorted(place for bench, place in canned.runs if bench == "ota_startup") == ["ff_hot", "ss_hot"]
+    assert sorted(place for bench, place in canned.runs if bench == "integ_step") == [
+        "ff_hot", "ff_hot_1.65v", "ss_hot", "ss_hot_1.65v"]
+    assert readings["vg_cm_min"] == {place: 1.0 for place in ("ss_hot", "ss_hot_1.65v", "ff_hot", "ff_hot_1.65v")}
+    assert set(readings["fold_flicker"]) == {"tt", "ss_hot", "ff_hot"}
+
+
+def test_fold_flicker_deck_holds_the_fold_source_at_its_bias(monkeypatch, tmp_path):
+    canned, _, readings = canned_trial(monkeypatch, tmp_path)
+    deck = (tmp_path / study.FOLD_FLICKER / "tt" / "run.sp").read_text()
+    assert "XMfold d g vdd vdd sg13_lv_pmos w=50u l=1u ng=5\n" in deck
+    assert "Vg vdd g dc 0.5739 ac 1\n" in deck and "Vd d 0 {vdd - 0.3534}\n" in deck
+    assert "Hout out 0 Vd 1\n" in deck and "noise v(out) Vg dec 20 1k 10meg\n" in deck
+    assert study.header("tt") in deck
+    flicker_post = [arguments for arguments in canned.posts if len(arguments) == 2]
+    assert flicker_post == [[str(ROOT / "benches" / "post_noise.py"),
+                             str(tmp_path / study.FOLD_FLICKER / "tt" / "fold_flicker.dat")]]
+    assert readings["fold_flicker"] == {"tt": 100.0}
+    assert readings["sink_margin"] == {"tt": 80.0}
+    assert readings["output_cm_low"] == readings["output_cm_high"] == {"tt": 2.0}
+
+
+@pytest.mark.parametrize("output_cm_mv, broken", [
+    (991.0, []), (1009.0, []), (990.9, ["output_cm_low"]), (1009.1, ["output_cm_high"]),
+])
+def test_output_common_mode_within_9_mv_of_vcm(monkeypatch, tmp_path, output_cm_mv, broken):
+    _, _, readings = canned_trial(monkeypatch, tmp_path, output_cm_mv=output_cm_mv)
+    assert list(study.breaches(study.constraint_worst(readings))) == broken
+
+
+@pytest.mark.parametrize("margins, message", [
+    ({"margin_sink_mv": None}, "ota_margins at tt printed no margin_sink_mv"),
+    ({"margin_sink_mv": "nan"}, "margin_sink_mv is nan"),
+    ({"margin_sink_mv": "abc"}, "margin_sink_mv = 'abc' is not a number"),
+    ({"fold_vds_v": None}, "printed no fold_vds_v"),
+    ({"output_cm_mv": None}, "printed no output_cm_mv"),
+])
+def test_a_missing_or_garbled_margins_line_fails(monkeypatch, tmp_path, margins, message):
+    with pytest.raises(study.StudyError, match=message):
+        canned_trial(monkeypatch, tmp_path, **margins)
+
+
+def test_a_garbled_margins_line_fails_the_trial(monkeypatch, tmp_path):
+    monkeypatch.setattr(study.subprocess, "run", Canned(margin_sink_mv="abc"))
+    base = json.loads(SIZES.read_text())
+    with pytest.raises(study.StudyError, match="none of the 1 trials"):
+        study.study(base, 1, 1, ["tt"], 2, tmp_path / "study")
+    log = json.loads((tmp_path / "study" / "trials.json").read_text())
+    assert "margin_sink_mv" in log[0]["error"] and "cost" not in log[0]
+
+
+def test_constraints_of_a_canned_trial_are_logged(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(study.subprocess, "run", Canned(margin_sink_mv=49.9))
+    base = json.loads(SIZES.read_text())
+    _, record, _ = study.study(base, 1, 1, ["tt", "ss_hot"], 2, tmp_path / "study")
+    assert record["broken"] == ["sink_margin"]
+    assert record["constraints"]["sink_margin"] == {"tt": 49.9, "ss_hot": 49.9}
+    assert record["constraints"]["vg_cm_min"] == {"ss_hot": 1.0, "ss_hot_1.65v": 1.0}
+    assert record["cost"] > study.INFEASIBLE
+    assert "; broken sink_margin 49.9 (tt)" in capsys.readouterr().out
+
+
 # reading ngspice and the post scripts
 
 def test_figures_are_read():
@@ -193,6 +393,35 @@ def test_two_trials_at_one_corner(tmp_path):
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
+
+
+def test_margins_and_fold_flicker_of_the_committed_design_at_tt(monkeypatch, tmp_path, capsys):
+    # the sign-off benches are canned within their guards; ota_margins and the flicker deck run
+    real_job = study.job
+
+    def margins_only(folder, cells, sizes, bench, corner, vdd):
+        if bench in study.BENCHES:
+            return {(bench, corner, vdd): guarded_figures()}
+        return real_job(folder, cells, sizes, bench, corner, vdd)
+
+    monkeypatch.setattr(study, "job", margins_only)
+    base = json.loads(SIZES.read_text())
+    _, record, _ = study.study(base, 1, 1, ["tt"], 2, tmp_path)
+    trial = tmp_path / "trial_0000"
+    body = (ROOT / "cells" / "ota.spice").read_text().split(".subckt", 1)[1]
+    assert (trial / "ota.spice").read_text().split(".subckt", 1)[1] == body
+
+    constraints = record["constraints"]
+    assert {row.name for row in study.CONSTRAINTS if row.corners != ("ss_hot", "ff_hot")} == set(constraints)
+    assert all(set(values) == {"tt"} for values in constraints.values())
+    # 523 kHz from a hand run of the same deck at tt, 50u/1u ng=5 at vgs 0.5739 V and vds 0.3534 V
+    assert constraints["fold_flicker"]["tt"] == pytest.approx(523, rel=0.05)
+    margins = study.figures_of((trial / "ota_margins" / "tt" / "run.log").read_text(), "ota_margins")
+    deck = study.figures_of((trial / study.FOLD_FLICKER / "tt" / "run.log").read_text(), "fold flicker deck")
+    assert deck["drain_ua"] == pytest.approx(margins["fold_ua"], rel=0.01)
+    assert record["broken"] == ["sink_margin", "fold_flicker"]
+    assert record["cost"] > study.INFEASIBLE
+    assert "; broken sink_margin" in capsys.readouterr().out
 
 
 def test_a_post_script_past_its_time_out_fails_the_trial_and_keeps_the_records(monkeypatch, tmp_path):
