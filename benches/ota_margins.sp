@@ -17,16 +17,18 @@ Cservo servo 0 1
 Einp inp vcm servo 0 0.5
 Einn inn vcm servo 0 -0.5
 
-.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.35 v(xdut.o1n)=0.35 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1 v(xdut.vr)=1.05 v(xdut.sfs)=0.5 v(xdut.sfr)=0.5 v(xdut.ld)=1.05
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1 v(xdut.vr)=0.9 v(xdut.sfs)=0.5 v(xdut.sfr)=0.5 v(xdut.ld)=1.05 v(xdut.os)=0.21 v(xdut.gd)=0.95 v(xdut.g1)=0.2 v(xdut.np)=0.33 v(xdut.sg)=0.11 v(xdut.vcn)=0.49 v(xdut.sp)=0.18 v(xdut.sn)=0.18
 
 * 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
 .options rshunt=1e12
 
 .control
 op
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmtail.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmtail.nsg13_lv_nmos[vdss])) * 1e3
 let margin = m0
 echo "margin_tail_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmfsp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmfsp.nsg13_lv_pmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmfsn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmfsn.nsg13_lv_pmos[vdss])) * 1e3
 let margin = m0
@@ -34,6 +36,7 @@ if m1 < m0
   let margin = m1
 end
 echo "margin_fold_source_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmfcp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmfcp.nsg13_lv_pmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmfcn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmfcn.nsg13_lv_pmos[vdss])) * 1e3
 let margin = m0
@@ -41,6 +44,7 @@ if m1 < m0
   let margin = m1
 end
 echo "margin_fold_cascode_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmsfp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsfp.nsg13_lv_nmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmsfn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmsfn.nsg13_lv_nmos[vdss])) * 1e3
 let margin = m0
@@ -48,6 +52,7 @@ if m1 < m0
   let margin = m1
 end
 echo "margin_sink_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmscp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmscp.nsg13_lv_nmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmscn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmscn.nsg13_lv_nmos[vdss])) * 1e3
 let margin = m0
@@ -55,6 +60,7 @@ if m1 < m0
   let margin = m1
 end
 echo "margin_sink_cascode_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmosp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmosp.nsg13_lv_nmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmosn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmosn.nsg13_lv_nmos[vdss])) * 1e3
 let margin = m0
@@ -62,6 +68,7 @@ if m1 < m0
   let margin = m1
 end
 echo "margin_second_stage_mv = $&margin"
+unlet m0 m1 margin
 let m0 = (abs(@n.xdut.xmolp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmolp.nsg13_lv_pmos[vdss])) * 1e3
 let m1 = (abs(@n.xdut.xmoln.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmoln.nsg13_lv_pmos[vdss])) * 1e3
 let margin = m0

@@ -53,8 +53,17 @@ class Netlist:
         )
 
     def mirror(self, name, kind, drain, gate, current, unit):
-        """A source or sink of the bias families: width scales with its current."""
+        """A source or sink of the bias families: width scales with its current.
+
+        A unit that names the current of one finger ("ua") builds every device of its family from that same
+        finger, so that diode and outputs share one finger width and the ratio holds at every corner."""
         width, length = self.size(unit, "w", "l")
+        per_finger = self.sizes[unit].get("ua")
+        if per_finger is not None:
+            ng = max(1, round(self.current(current) / per_finger))
+            rail, bulk = ("VSS", "VSS") if kind == "n" else ("VDD", "VDD")
+            self.mos(name, kind, drain, gate, rail, bulk, w=width * ng, l=length, ng=ng)
+            return
         w = width * self.current(current)
         ng = max(1, math.ceil(w / MAX_FINGER_UM - 1e-9))
         rail, bulk = ("VSS", "VSS") if kind == "n" else ("VDD", "VDD")
@@ -110,13 +119,29 @@ def build(sizes):
     net.mirror("TSS", "n", "GT", "NL", "tail_shift", "nmos_weak_unit")
     net.mos("TLEV", "n", "VBT", "VBT", "E", "VSS", "tail_level")
     net.mirror("TREFS", "p", "XT", "PB", "tail_ref", "pmos_unit")
+    net.mirror("TREFT", "p", "XT", "GD", "tail_ptat", "pmos_ptat_unit")
     net.mirror("TLEVS", "p", "VBT", "PB", "tail_level", "pmos_unit")
+
+    # I1 from IBIAS into a diode G1 of width w, and a device K times wider over rppd R: in weak inversion
+    # I2 R = n VT ln(K I1 / I2), so I2 rises with temperature by an exponent L / (1 + L), L = ln(K I1 / I2)
+    net.comment("temperature-shaped share: IBIAS-fed weak-inversion generator, mirrored up from GD")
+    ratio = net.count("ptat_ratio", "k")
+    w, l, ng = net.size("ptat_unit", "w", "l", "ng")
+    net.mirror("GI", "p", "G1", "PB", "ptat_in", "pmos_unit")
+    net.mos("G1", "n", "G1", "G1", "VSS", "VSS", w=w, l=l, ng=ng)
+    net.mos("G2", "n", "GD", "G1", "SG", "VSS", w=w * ratio, l=l, ng=ng * ratio)
+    net.res("G", "SG", "VSS", "ptat_res")
+    net.mirror("GD", "p", "GD", "GD", "ptat_branch", "pmos_ptat_unit")
+    net.mirror("GPS", "p", "NP", "GD", "ptat_sink", "pmos_ptat_unit")
+    net.mirror("GND", "n", "NP", "NP", "ptat_sink", "nmos_ptat_unit")
 
     net.comment("bias families from IBIAS")
     net.mirror("NB", "n", "IBIAS", "IBIAS", "ibias", "nmos_unit")
     net.mirror("PBS", "n", "PB", "IBIAS", "pbias", "nmos_unit")
     net.mirror("PBD", "p", "PB", "PB", "pbias", "pmos_unit")
-    net.mirror("PWS", "n", "PW", "IBIAS", "pbias_wide", "nmos_unit")
+    # the wide family's sink sits at a higher VDS than the IBIAS diode and gives more than its ratio, so it is
+    # sized for the current that puts pbias_wide into the diode
+    net.mirror("PWS", "n", "PW", "IBIAS", "pbias_wide_sink", "nmos_unit")
     net.mirror("PWD", "p", "PW", "PW", "pbias_wide", "pmos_wide_unit")
     net.mirror("NLS", "p", "NL", "PB", "weak_bias", "pmos_unit")
     net.mirror("NLD", "n", "NL", "NL", "weak_bias", "nmos_weak_unit")
@@ -134,10 +159,14 @@ def build(sizes):
 
     net.comment("second stage and compensation")
     for side, _, out in SIDES:
-        net.mos(f"OS{side}", "n", out, f"O1{side}", "VSS", "VSS", "second_stage")
+        net.mos(f"OS{side}", "n", out, f"O1{side}", "OS", "VSS", "second_stage")
         net.mos(f"OL{side}", "p", out, "PW", "VDD", "VDD", "load_fixed")
         net.res(f"Z{side}", f"O1{side}", f"Z{side}", "nulling_res")
         net.cap(f"C{side}", f"Z{side}", out, "compensation_cap")
+
+    # the two sources meet on one node, an AC ground for the differential signal; its resistor lifts the
+    # first-stage output by the second stage's current times R, room for the sink and its cascode
+    net.res("OS", "OS", "VSS", "second_stage_source")
 
     net.comment("common-mode loops, both sensing the outputs")
     for side, _, out in SIDES:
@@ -150,8 +179,12 @@ def build(sizes):
     # diodes across the degeneration let the pair steer its whole tail on a large error (start-up)
     net.mos("CFBS", "n", "SFR", "SFR", "SFS", "VSS", "cmfb_fold_bypass")
     net.mos("CFBR", "n", "SFS", "SFS", "SFR", "VSS", "cmfb_fold_bypass")
+    # each tail has a constant share and a share with the tail's temperature shape, so that five times the
+    # tail equals the folding current at every temperature and the loop only trims mismatch
     net.mirror("CFTS", "n", "SFS", "IBIAS", "cmfb_fold_tail", "nmos_unit")
     net.mirror("CFTR", "n", "SFR", "IBIAS", "cmfb_fold_tail", "nmos_unit")
+    net.mirror("CFPS", "n", "SFS", "NP", "cmfb_fold_tail_ptat", "nmos_ptat_unit")
+    net.mirror("CFPR", "n", "SFR", "NP", "cmfb_fold_tail_ptat", "nmos_ptat_unit")
     net.mos("FBD", "p", "PF", "PF", "VDD", "VDD", "fold_bias")
 
     net.comment("output loop: integrates the outputs against VCM into VR")

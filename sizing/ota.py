@@ -111,14 +111,31 @@ CONSTRAINTS = tuple(Constraint(*row) for row in (
 
 # the knobs of the study: (name, low, high)
 KNOBS = (
-    ("compensation_side_um", 31.0, 37.0),
-    ("nulling_length_um", 3.3, 4.3),
-    ("tail_ref_ua", 14.5, 17.0),
-    ("load_width_um", 320.0, 390.0),
-    ("second_stage_width_um", 85.0, 125.0),
-    ("sink_bias_ua", 8.5, 11.5),
+    ("compensation_side_um", 34.0, 39.0),
+    ("nulling_length_um", 3.2, 4.6),
+    ("tail_ua", 9.0, 11.5),
+    ("tail_share", 0.5, 1.0),
+    ("generator_ratio", 12.0, 30.0),
+    ("second_stage_width_um", 90.0, 135.0),
+    ("second_stage_source_um", 9.0, 15.0),
+    ("sink_width_um", 50.0, 100.0),
+    ("sink_cascode_bias_width_um", 0.7, 2.0),
+    ("fold_width_um", 90.0, 130.0),
+    ("low_clamp_trip_um", 55.0, 95.0),
 )
-POPULATION = 5
+POPULATION = 2
+
+# feed-forward of the first-stage common-mode loop's two tails (finding 18): each tail is the folding
+# current over FOLD_BIAS_RATIO, its temperature-shaped part from the tail's share and its constant part
+# from the tail's constant share and the sinks; the factors were fitted at tt, ss and ff, -40 C and
+# 125 C, on the point of the second round's start (the output common mode then within 6 mV of VCM)
+FOLD_BIAS_RATIO = 2.5
+LOOP_FROM_SHARE = 3.30
+LOOP_FROM_CONSTANT = 1.71
+LOOP_FROM_SINK = 0.73
+# the generator's resistor keeps its own branch near 2 uA at 27 C: length 200 um at K = 20, and in
+# proportion to ln(0.95 K) (runs of K = 20 to 48 at tt gave 2.02 to 2.15 uA)
+GENERATOR_LENGTH_AT_20_UM = 200.0
 
 OFFSET_BUDGET_MV = 2.7
 ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
@@ -138,29 +155,71 @@ class Budget(Exception):
 
 def knobs_of(sizes):
     """The point of the knobs that a sizes file holds, the study's first trial."""
+    currents = sizes["currents_ua"]
+    tail = currents["tail_ptat"] + currents["tail_ref"] - currents["tail_shift"]
     return [
         sizes["compensation_cap"]["w"],
         sizes["nulling_res"]["l"],
-        sizes["currents_ua"]["tail_ref"],
-        sizes["load_fixed"]["w"],
+        round(tail, 6),
+        round(currents["tail_ptat"] / tail, 6),
+        sizes["ptat_ratio"]["k"],
         sizes["second_stage"]["w"],
-        sizes["currents_ua"]["sink_bias"],
+        sizes["second_stage_source"]["l"],
+        sizes["sink_fixed"]["w"],
+        sizes["sink_cascode_bias"]["w"],
+        sizes["fold_source"]["w"],
+        sizes["string_lower"]["l"],
     ]
 
 
+def fingers_of(width, finger):
+    return max(1, round(width / finger))
+
+
 def apply(base, point):
-    """Sizes of the OTA with the knobs of one point set."""
+    """Sizes of the OTA with the knobs of one point set, and the sizes that follow from them."""
     values = dict(zip((name for name, _, _ in KNOBS), point))
     sizes = copy.deepcopy(base)
+    currents = sizes["currents_ua"]
     side = round(values["compensation_side_um"], 2)
     sizes["compensation_cap"] = {"w": side, "l": side}
     sizes["nulling_res"] = {"w": sizes["nulling_res"]["w"], "l": round(values["nulling_length_um"], 2)}
-    sizes["currents_ua"]["tail_ref"] = round(values["tail_ref_ua"], 2)
-    fingers = max(1, round(values["load_width_um"] / 10))
-    sizes["load_fixed"] = {"w": 10 * fingers, "l": sizes["load_fixed"]["l"], "ng": fingers}
-    fingers = max(1, round(values["second_stage_width_um"] / 5))
+
+    # the tail's reference: a share from the generator, the rest constant from IBIAS
+    tail, share = values["tail_ua"], values["tail_share"]
+    currents["tail_ptat"] = round(tail * share, 2)
+    currents["tail_ref"] = round(tail - currents["tail_ptat"] + currents["tail_shift"], 2)
+    ratio = round(values["generator_ratio"])
+    sizes["ptat_ratio"] = {"k": ratio}
+    length = GENERATOR_LENGTH_AT_20_UM * math.log(0.95 * ratio) / math.log(0.95 * 20)
+    sizes["ptat_res"] = {"w": sizes["ptat_res"]["w"], "l": round(length, 1)}
+
+    fingers = fingers_of(values["second_stage_width_um"], 5)
     sizes["second_stage"] = {"w": 5 * fingers, "l": sizes["second_stage"]["l"], "ng": fingers}
-    sizes["currents_ua"]["sink_bias"] = round(values["sink_bias_ua"], 2)
+    sizes["second_stage_source"] = {"w": sizes["second_stage_source"]["w"],
+                                    "l": round(values["second_stage_source_um"], 2)}
+
+    # sinks of 10 um fingers; their diode a third as wide, for a third of the current
+    fingers = fingers_of(values["sink_width_um"], 10)
+    sizes["sink_fixed"] = {"w": 10 * fingers, "l": sizes["sink_fixed"]["l"], "ng": fingers}
+    diode = round(10 * fingers / 3, 2)
+    sizes["sink_bias"] = {"w": diode, "l": sizes["sink_bias"]["l"], "ng": math.ceil(diode / 10 - 1e-9)}
+    sizes["sink_cascode_bias"] = {"w": round(values["sink_cascode_bias_width_um"], 2),
+                                  "l": sizes["sink_cascode_bias"]["l"], "ng": 1}
+
+    # folding sources of 10 um fingers, and their diode FOLD_BIAS_RATIO times narrower
+    fingers = fingers_of(values["fold_width_um"], 10)
+    length = sizes["fold_source"]["l"]
+    sizes["fold_source"] = {"w": 10 * fingers, "l": length, "ng": fingers}
+    diode = round(10 * fingers / FOLD_BIAS_RATIO, 2)
+    sizes["fold_bias"] = {"w": diode, "l": length, "ng": math.ceil(diode / 10 - 1e-9)}
+
+    sizes["string_lower"] = {"w": sizes["string_lower"]["w"], "l": round(values["low_clamp_trip_um"], 1)}
+
+    # the first-stage loop's tails follow the folding current
+    currents["cmfb_fold_tail_ptat"] = round(LOOP_FROM_SHARE * currents["tail_ptat"], 2)
+    currents["cmfb_fold_tail"] = round(
+        LOOP_FROM_CONSTANT * (currents["tail_ref"] - currents["tail_shift"]) + LOOP_FROM_SINK * currents["sink_bias"], 2)
     return sizes
 
 

@@ -284,7 +284,8 @@ def test_hot_benches_run_only_at_the_hot_corners(monkeypatch, tmp_path):
 def test_fold_flicker_deck_holds_the_fold_source_at_its_bias(monkeypatch, tmp_path):
     canned, _, readings = canned_trial(monkeypatch, tmp_path)
     deck = (tmp_path / study.FOLD_FLICKER / "tt" / "run.sp").read_text()
-    assert "XMfold d g vdd vdd sg13_lv_pmos w=50u l=1u ng=5\n" in deck
+    fold = json.loads(SIZES.read_text())["fold_source"]
+    assert f"XMfold d g vdd vdd sg13_lv_pmos w={fold['w']:g}u l={fold['l']:g}u ng={fold['ng']}\n" in deck
     assert "Vg vdd g dc 0.5739 ac 1\n" in deck and "Vd d 0 {vdd - 0.3534}\n" in deck
     assert "Hout out 0 Vd 1\n" in deck and "noise v(out) Vg dec 20 1k 10meg\n" in deck
     assert study.header("tt") in deck
@@ -356,18 +357,44 @@ def test_unknown_corner_is_refused():
 
 # the knobs
 
-def test_knobs_reach_the_sizes_and_keep_fingers_narrow():
+@pytest.mark.parametrize("end", [1, 2], ids=["lows", "highs"])
+def test_knobs_reach_the_sizes_and_keep_fingers_narrow(end):
     base = json.loads(SIZES.read_text())
-    highs = {name: high for name, _, high in study.KNOBS}
-    sizes = study.apply(base, list(highs.values()))
-    assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == highs["compensation_side_um"]
-    assert sizes["currents_ua"]["tail_ref"] == highs["tail_ref_ua"]
-    assert sizes["load_fixed"]["w"] == 10 * round(highs["load_width_um"] / 10)
-    assert sizes["second_stage"]["w"] == 5 * round(highs["second_stage_width_um"] / 5)
-    assert base["compensation_cap"]["w"] != highs["compensation_side_um"], "the base must be left alone"
+    ends = {knob[0]: knob[end] for knob in study.KNOBS}
+    sizes = study.apply(base, list(ends.values()))
+    currents = sizes["currents_ua"]
+    assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == ends["compensation_side_um"]
+    assert sizes["nulling_res"]["l"] == ends["nulling_length_um"]
+    tail = currents["tail_ptat"] + currents["tail_ref"] - currents["tail_shift"]
+    assert tail == pytest.approx(ends["tail_ua"], abs=0.011)
+    assert currents["tail_ptat"] == pytest.approx(ends["tail_ua"] * ends["tail_share"], abs=0.006)
+    assert sizes["ptat_ratio"]["k"] == round(ends["generator_ratio"])
+    assert sizes["second_stage"]["w"] == 5 * round(ends["second_stage_width_um"] / 5)
+    assert sizes["sink_fixed"]["w"] == 10 * round(ends["sink_width_um"] / 10)
+    assert sizes["sink_bias"]["w"] == pytest.approx(sizes["sink_fixed"]["w"] / 3, abs=0.01)
+    assert sizes["fold_bias"]["w"] == pytest.approx(sizes["fold_source"]["w"] / study.FOLD_BIAS_RATIO, abs=0.01)
+    assert sizes["string_lower"]["l"] == ends["low_clamp_trip_um"]
+    # the loop's tails follow the tail's two shares and the sinks
+    assert currents["cmfb_fold_tail_ptat"] == pytest.approx(study.LOOP_FROM_SHARE * currents["tail_ptat"], abs=0.006)
+    assert currents["cmfb_fold_tail"] == pytest.approx(
+        study.LOOP_FROM_CONSTANT * (currents["tail_ref"] - currents["tail_shift"])
+        + study.LOOP_FROM_SINK * currents["sink_bias"], abs=0.006)
+    assert base["compensation_cap"]["w"] != ends["compensation_side_um"], "the base must be left alone"
     lines = study.netlist.build(sizes)
     assert all(float(line.split("w=")[1].split("u")[0]) / int(line.split("ng=")[1]) <= 10
                for line in lines if " ng=" in line)
+
+
+def test_generator_resistor_follows_its_ratio():
+    base = json.loads(SIZES.read_text())
+    point = study.knobs_of(base)
+    names = [knob[0] for knob in study.KNOBS]
+    lengths = []
+    for ratio in (10, 20, 30):
+        point[names.index("generator_ratio")] = ratio
+        lengths.append(study.apply(base, point)["ptat_res"]["l"])
+    assert lengths[1] == study.GENERATOR_LENGTH_AT_20_UM
+    assert lengths[0] < lengths[1] < lengths[2]
 
 
 def test_the_sizes_file_is_a_point_of_the_knobs():
@@ -388,8 +415,9 @@ def test_two_trials_at_one_corner(tmp_path):
     assert [record["trial"] for record in log] == [0, 1]
     base = json.loads(SIZES.read_text())
     assert list(log[0]["knobs"].values()) == study.knobs_of(base)
-    # the first trial is the committed design; 248.7 MHz is its figure in signoff run at 9adf2ac
-    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(248.7, abs=0.1)
+    # the first trial is the committed design; 227.4 MHz is its tt figure in the hand point's table of
+    # doc/sizing.rst (second round)
+    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(227.4, abs=0.1)
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
@@ -414,14 +442,16 @@ def test_margins_and_fold_flicker_of_the_committed_design_at_tt(monkeypatch, tmp
     constraints = record["constraints"]
     assert {row.name for row in study.CONSTRAINTS if row.corners != ("ss_hot", "ff_hot")} == set(constraints)
     assert all(set(values) == {"tt"} for values in constraints.values())
-    # 523 kHz from a hand run of the same deck at tt, 50u/1u ng=5 at vgs 0.5739 V and vds 0.3534 V
-    assert constraints["fold_flicker"]["tt"] == pytest.approx(523, rel=0.05)
+    # 136.7 kHz and 105.17 uA from a hand run of the same deck at tt, 100u/2u ng=10 at vgs 0.57096 V and
+    # vds 0.33819 V (the second round's hand point)
+    assert constraints["fold_flicker"]["tt"] == pytest.approx(136.7, rel=0.05)
     margins = study.figures_of((trial / "ota_margins" / "tt" / "run.log").read_text(), "ota_margins")
     deck = study.figures_of((trial / study.FOLD_FLICKER / "tt" / "run.log").read_text(), "fold flicker deck")
     assert deck["drain_ua"] == pytest.approx(margins["fold_ua"], rel=0.01)
-    assert record["broken"] == ["sink_margin", "fold_flicker"]
-    assert record["cost"] > study.INFEASIBLE
-    assert "; broken sink_margin" in capsys.readouterr().out
+    # at tt the hand point holds every constraint that binds there (its sink margin is 52.5 mV)
+    assert record["broken"] == []
+    assert record["cost"] < study.INFEASIBLE
+    assert "; constraints held" in capsys.readouterr().out
 
 
 def test_a_post_script_past_its_time_out_fails_the_trial_and_keeps_the_records(monkeypatch, tmp_path):
