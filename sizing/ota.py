@@ -111,8 +111,8 @@ CONSTRAINTS = tuple(Constraint(*row) for row in (
 
 # the knobs of the study: (name, low, high)
 KNOBS = (
-    ("compensation_side_um", 34.0, 39.0),
-    ("nulling_length_um", 3.2, 4.6),
+    ("compensation_side_um", 34.0, 41.0),
+    ("nulling_length_um", 3.5, 6.0),
     ("tail_ua", 9.0, 11.5),
     ("tail_share", 0.5, 1.0),
     ("generator_ratio", 12.0, 30.0),
