@@ -415,9 +415,9 @@ def test_two_trials_at_one_corner(tmp_path):
     assert [record["trial"] for record in log] == [0, 1]
     base = json.loads(SIZES.read_text())
     assert list(log[0]["knobs"].values()) == study.knobs_of(base)
-    # the first trial is the committed design; 227.4 MHz is its tt figure in the hand point's table of
+    # the first trial is the committed design; 266.7 MHz is its tt figure in the hand point's table of
     # doc/sizing.rst (second round)
-    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(227.4, abs=0.1)
+    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(266.7, abs=0.1)
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
