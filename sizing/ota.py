@@ -147,6 +147,9 @@ INFEASIBLE = 100.0
 # a trial whose simulation fails costs more than any real one
 FAILED = math.inf
 POST_TIMEOUT_S = 60
+# a run that takes longer than the sign-off's limit of its benches (minutes = 4 in signoff/integrator.toml)
+# fails, as it would fail the sign-off
+SPICE_TIMEOUT_S = 240
 
 
 class Budget(Exception):
@@ -279,8 +282,9 @@ def environment():
     return dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
 
 
-def spice(folder, cells, deck, source, timeout_s=600):
+def spice(folder, cells, deck, source, timeout_s=None):
     """Figures that ngspice prints for a deck, run in its own folder."""
+    timeout_s = SPICE_TIMEOUT_S if timeout_s is None else timeout_s
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
@@ -289,7 +293,7 @@ def spice(folder, cells, deck, source, timeout_s=600):
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                              env=environment(), timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise StudyError(f"{source}: ngspice did not finish") from None
+        raise StudyError(f"{source}: ngspice did not finish in {timeout_s} s") from None
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise StudyError(f"{source}: ngspice exited with {run.returncode}")
@@ -309,7 +313,7 @@ def post(folder, script, arguments, source):
     return figures_of(result.stdout, f"{source}, {script}")
 
 
-def simulate(folder, cells, bench, corner, seed=None, vdd=NOMINAL_VDD, timeout_s=600):
+def simulate(folder, cells, bench, corner, seed=None, vdd=NOMINAL_VDD, timeout_s=None):
     """Figures of one bench at one corner and supply, from its own run folder."""
     source = f"{bench} at {where(corner, vdd)}"
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
@@ -564,6 +568,8 @@ def study(base, seed, trials, corners, workers, out):
             figures, constraint_figures = evaluate(sizes, folder, corners, workers)
         except (StudyError, netlist.SizesError, OSError) as error:
             log.append({"trial": index, "knobs": knobs, "error": str(error)})
+            print(f"trial {index}: failed: {error}; knobs " + " ".join(f"{knob:.4g}" for knob in knobs.values()),
+                  flush=True)
             return None
         worsts = worst(figures)
         constraint_worsts = constraint_worst(constraint_figures)
