@@ -139,7 +139,7 @@ GENERATOR_LENGTH_AT_20_UM = 200.0
 
 OFFSET_BUDGET_MV = 2.7
 ACCEPT_CORNERS = ("tt", "ss_hot", "ff_hot")
-ACCEPT_SETS = ((1, 60), (61, 60))
+ACCEPT_SETS = ((1, 300),)
 PENALTY = 10.0
 # a point short of any limit or breaking a constraint costs at least this much more than it would otherwise;
 # a feasible point costs at most its current plus PENALTY times its guard shortfalls, below 10 (a test checks it)
@@ -602,6 +602,25 @@ def study(base, seed, trials, corners, workers, out):
     return apply(base, best["point"]), log[index], len(records)
 
 
+def chosen_from(records_path, base):
+    """The least-cost trial of a finished study's records, and its sizes."""
+    try:
+        log = json.loads(Path(records_path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read the records {records_path}: {error}") from None
+    if not isinstance(log, list):
+        raise StudyError(f"{records_path} holds no list of trials")
+    ran = [record for record in log if isinstance(record, dict) and "cost" in record]
+    if not ran:
+        raise StudyError(f"none of the {len(log)} trials in {records_path} simulated at every corner")
+    record = min(ran, key=lambda each: each["cost"])
+    names = [name for name, _, _ in KNOBS]
+    if list(record.get("knobs", {})) != names:
+        raise StudyError(f"trial {record.get('trial')} of {records_path} has knobs {list(record.get('knobs', {}))}, "
+                         f"not the study's {names}")
+    return apply(base, [record["knobs"][name] for name in names]), record, len(log)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizing study of the OTA")
     parser.add_argument("--trials", type=int, required=True)
@@ -612,6 +631,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
     parser.add_argument("--accept", action="store_true", help="run the offset acceptance on the chosen point")
     parser.add_argument("--write", action="store_true", help="write the chosen point to the sizes file")
+    parser.add_argument("--records", help="choose from the trials.json of a finished run of this seed and budget "
+                                          "instead of running the study again")
     args = parser.parse_args(argv)
 
     try:
@@ -619,7 +640,10 @@ def main(argv=None):
         for corner in corners:
             header(corner)
         base = netlist.load_sizes(args.sizes)
-        sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out))
+        if args.records:
+            sizes, record, count = chosen_from(args.records, base)
+        else:
+            sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out))
     except (StudyError, netlist.SizesError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -548,3 +548,40 @@ def test_a_wrong_limits_file_is_refused(tmp_path, changes, message):
 def test_a_missing_limits_file_is_refused(tmp_path):
     with pytest.raises(study.StudyError, match="cannot read"):
         study.specification(tmp_path / "absent.toml")
+
+
+# choosing from the records of a finished run
+
+def record_of(trial, cost, knobs=None):
+    base = json.loads(SIZES.read_text())
+    names = [name for name, _, _ in study.KNOBS]
+    values = knobs or dict(zip(names, study.knobs_of(base)))
+    entry = {"trial": trial, "knobs": values}
+    if cost is not None:
+        entry.update(cost=cost, figures={}, constraints={}, broken=[])
+    else:
+        entry["error"] = "ngspice exited with 1"
+    return entry
+
+
+@pytest.mark.parametrize("costs, chosen", [((5.0, 3.0), 1), ((3.0, 5.0), 0), ((None, 150.0), 1)])
+def test_the_least_cost_trial_is_chosen_from_records(tmp_path, costs, chosen):
+    path = tmp_path / "trials.json"
+    path.write_text(json.dumps([record_of(index, cost) for index, cost in enumerate(costs)]))
+    base = json.loads(SIZES.read_text())
+    sizes, record, count = study.chosen_from(path, base)
+    assert record["trial"] == chosen and count == 2
+    assert sizes == study.apply(base, study.knobs_of(base))
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read"), ("{not json", "cannot read"), ("{}", "no list"),
+    (json.dumps([{"trial": 0, "error": "x"}]), "none of the 1 trials"),
+    (json.dumps([{"trial": 0, "cost": 1.0, "knobs": {"compensation_side_um": 36}}]), "not the study's"),
+])
+def test_garbled_or_failed_records_are_refused(tmp_path, content, message):
+    path = tmp_path / "trials.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(study.StudyError, match=message):
+        study.chosen_from(path, json.loads(SIZES.read_text()))
