@@ -181,3 +181,65 @@ vg_cm_min            0.888 V        ss 125 C, 1.5 V
 
 The folding source's flicker corner ranged from 448 kHz (ff 125 C) to 598 kHz (ss -40 C), and
 was 523 kHz at tt.
+
+
+Second round: the circuit it sizes
+-----------------------------------
+
+The second round sizes the OTA of issue 16, whose changes from the hand design are these (all in
+``cells/netlist.py``, from ``sizing/ota.json``):
+
+* The tail's reference branch takes a share of its current from a generator whose current rises
+  with temperature. ``IBIAS`` feeds ``I1`` (2 uA nominal) into a diode ``G1`` (10/1 um); ``G2``,
+  ``K`` times as wide, stands on an rppd resistor ``R`` and carries ``I2``, so that
+  ``I2 R = n VT ln(K I1 / I2)``. Its own branch carries about 2 uA, and a PMOS mirror of 1/2 um
+  fingers scales it up into the tail's reference. The rest of the reference comes from ``IBIAS``
+  as before.
+* The two tails of the first-stage common-mode loop each have a constant part from ``IBIAS`` and a
+  part mirrored from the generator, in the proportions that make each tail follow the folding
+  current over ``FOLD_BIAS_RATIO`` (2.5) at every corner (finding 18). The factors
+  ``LOOP_FROM_SHARE``, ``LOOP_FROM_CONSTANT`` and ``LOOP_FROM_SINK`` of ``sizing/ota.py`` were
+  fitted by least squares to the folding diode's current at tt, ss -40 C, ss 125 C, ff -40 C and
+  ff 125 C on the hand point; with them the output common mode sat within 6 mV of ``VCM`` at the
+  seven corners.
+* The folding sources are 100/2 um, for their own flicker corner (finding 9), and their diode is
+  2.5 times narrower, so that the loop's pole on ``PF`` stays above its crossover. With the
+  folding diode at one fifth, the larger gate capacitance of ``PF`` stopped ``ota_startup`` at
+  ff 125 C with the outputs at a rail.
+* The second stage's two sources meet on node ``OS``, which an rppd resistor takes to ``VSS``. The
+  node is an AC ground for the differential signal, and it lifts the first-stage output by the
+  second stage's current times the resistor, the room the sink and its cascode need at
+  ff 125 C. A thick-oxide second stage would also raise the first-stage output, but in a hand run
+  at ff 125 C a 200/0.45 um ``sg13_hv_nmos`` gave 43.5 deg of phase margin against 54.5 deg for the
+  105/0.25 um thin-oxide stage, the other sizes equal.
+* The sinks are wider (60/2 um at the hand point), for their saturation margin.
+* The wide-swing family's sink carries 8.93 uA rather than 10 uA, so that its diode, and with it
+  the second stage's load mirror, carries its ratio (finding 21): 348 uA per side at tt rather than
+  394 uA.
+* Every bench's node set names the new nodes, and every bench runs with ``gmin`` of 1e-11 S. With
+  the generator the operating point at ff 125 C and 1.65 V took 90 s of gmin stepping, and with the
+  node sets alone ``integ_ac`` at ss 125 C did not converge for one trim code.
+
+Second round: knobs
+-------------------
+
+=============================== ================ ==================================================
+knob                            range            sizes it sets
+=============================== ================ ==================================================
+Miller capacitor side           34 to 41 um      ``compensation_cap`` (square cmim)
+nulling resistor length         3.5 to 6 um      ``nulling_res`` (rppd, 2 um wide)
+tail reference current          9 to 11.5 uA     ``currents_ua.tail_ptat`` + ``tail_ref`` - ``tail_shift``
+share from the generator        0.5 to 1         ``currents_ua.tail_ptat`` over the above
+generator ratio K               12 to 30         ``ptat_ratio.k``; ``ptat_res`` from ln(0.95 K)
+second-stage width              90 to 135 um     ``second_stage`` (5 um fingers, L = 0.25 um)
+second-stage source resistor    9 to 15 um       ``second_stage_source`` (rppd, 10 um wide)
+sink width                      50 to 100 um     ``sink_fixed`` and its diode ``sink_bias``
+sink cascode bias width         0.4 to 1.2 um    ``sink_cascode_bias`` (L = 2 um, 5 uA)
+folding source width            90 to 130 um     ``fold_source`` and ``fold_bias`` (L = 2 um)
+low clamp trip                  55 to 95 um      ``string_lower`` (rppd, 1 um wide)
+=============================== ================ ==================================================
+
+The loop's tail currents follow from the tail's two shares and the sinks, and the generator's
+resistor from ``K``, so these are not knobs. The share's exponent is set by ``K``. The output
+stage has no clipping element whose level could be a knob; its clipping is the load's, and
+``integ_step`` at the hot corners checks the overload's virtual ground in every trial.

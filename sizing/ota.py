@@ -119,7 +119,7 @@ KNOBS = (
     ("second_stage_width_um", 90.0, 135.0),
     ("second_stage_source_um", 9.0, 15.0),
     ("sink_width_um", 50.0, 100.0),
-    ("sink_cascode_bias_width_um", 0.7, 2.0),
+    ("sink_cascode_bias_width_um", 0.4, 1.2),
     ("fold_width_um", 90.0, 130.0),
     ("low_clamp_trip_um", 55.0, 95.0),
 )
