@@ -243,3 +243,67 @@ The loop's tail currents follow from the tail's two shares and the sinks, and th
 resistor from ``K``, so these are not knobs. The share's exponent is set by ``K``. The output
 stage has no clipping element whose level could be a knob; its clipping is the load's, and
 ``integ_step`` at the hot corners checks the overload's virtual ground in every trial.
+
+Second round: runs
+------------------
+
+Three launches were stopped before their budgets ended, and none was used to choose a point:
+
+* with the Miller capacitor at 34 to 39 um and the nulling resistor at 3.2 to 4.6 um, after 4
+  trials, when hand runs at ff 125 C showed a longer nulling resistor raising both the phase
+  margin there and the unity-gain frequency at ss 125 C (4.5 um: 55.0 deg and 173 MHz, against
+  51.2 deg and 152 MHz at 3.75 um);
+* with the ranges above but without the benches' ``gmin``, after 12 trials, all infeasible, when
+  ``integ_step`` at ff 125 C and 1.65 V on the hand point was found to spend 90 s in its
+  operating point and to run past the study's time-out, so that the search would have been
+  steered away from the generator's share by the simulator's speed alone;
+* with 80 trials, after 1, when 80 trials at about 2.5 minutes each would not have ended within
+  the session.
+
+Attempt 1 (the run that counts), ``.venv/bin/python sizing/ota.py --trials 30 --seed 2 --workers 7
+--out build/sizing2/attempt1`` at commit ``b3b6781``: 30 trials (22 in the initial population of
+2 per knob, then 8 of the evolution), 1,440 runs, 71 minutes on 8 cores. One trial (6) failed:
+``integ_step`` at ff 125 C and 1.65 V ran past 240 s. No trial was feasible. The constraints
+broken, counted over the 29 trials that ran: ``vg_cm_min`` 24, ``sink_cascode_margin`` 20,
+``response_error`` 19, ``supply_current`` 14, ``settle_error`` 11, ``sink_margin`` 9,
+``output_cm_high`` 9, ``fold_source_margin`` 7, ``fold_flicker`` 3.
+
+The least cost was trial 8 (113.8), against 135.3 for the hand point (trial 0):
+
+=============================== ================== ==================
+figure, worst corner            trial 0            trial 8
+=============================== ================== ==================
+DC gain (dB)                    88.6 (ss 125 C)    86.9 (ss 125 C)
+UGF (MHz)                       168.6 (ss 125 C)   159.9 (ss 125 C)
+phase margin (deg)              56.5 (ff -40 C)    60.0 (ff -40 C)
+noise at 1 MHz (nV/sqrt(Hz))    4.89 (ss 125 C)    5.38 (ss 125 C)
+supply current (mA)             1.192 (ff 125 C)   1.180 (ff 125 C)
+integrator error (%)            9.84 (ss 125 C)    9.90 (ss 125 C)
+sink margin (mV)                39.5 (ss -40 C)    50.8 (ss -40 C)
+sink cascode margin (mV)        58.2 (ff 125 C)    54.3 (ff 125 C)
+folding source margin (mV)      53.4 (ss 125 C)    66.9 (ss 125 C)
+output common mode less VCM     0.9 to 5.9 mV      -5.4 to -3.3 mV
+folding sources' flicker        140.6 kHz (fs)     122.4 kHz (fs)
+start-up error (mV)             5.95 (ss 125 C)    4.67 (ff 125 C)
+virtual ground in overload (V)  0.899 (ff 125 C)   0.907 (ss 125 C)
+=============================== ================== ==================
+
+Trial 8 meets every limit that the study reads, and every constraint but two: the integrator
+error is 9.90 % at ss 125 C against the 9 % constraint (the row's limit is 10 %), and the
+overload's virtual ground is 0.907 V at ss 125 C and 1.5 V against 0.91 V (the row's limit is
+0.90 V). Its knobs are a Miller capacitor of 36.23 um, a nulling resistor of 4.74 um, 9.50 uA of
+tail reference with 0.885 from the generator, K = 28, a second stage of 112.5 um on an 11.9 um
+source resistor, sinks of 88.3 um, a sink cascode bias of 0.95 um, folding sources of 105.7 um
+and the low clamp's string at 69.9 um.
+
+Trial 8 was written to ``sizing/ota.json`` with ``.venv/bin/python sizing/ota.py --trials 30
+--seed 2 --workers 8 --out build/sizing2/attempt1 --records build/sizing2/attempt1/trials.json
+--accept --write``, which chose it again from the run's records and ran the offset acceptance.
+The study is not done: its chosen point breaks two of the plan's constraints, so it is recorded
+with its shortfall, and the next attempt must change knobs or ranges. What the runs show: the
+integrator error at ss 125 C follows the loop's bandwidth there. The ten trials that brought it
+under 9 % (3, 5, 10, 11, 12, 17, 23, 25, 27 and 29) all fell under the 55 deg phase-margin limit,
+at ff -40 C or ff 125 C, 51.2 deg at best (trial 5). On the hand point the tail current at 125 C
+is about a fifth higher at ff than at ss (200 against 165 uA), largely through the rppd corner of
+the generator's resistor, so a bandwidth that is enough at ss costs phase at ff. Nine of the ten
+also drew more than 1.2 mA.
