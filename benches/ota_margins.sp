@@ -17,10 +17,10 @@ Cservo servo 0 1
 Einp inp vcm servo 0 0.5
 Einn inn vcm servo 0 -0.5
 
-.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.25 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.pf)=0.9 v(xdut.vcp)=0.65 v(xdut.cms)=1 v(xdut.vr)=0.9 v(xdut.sfs)=0.5 v(xdut.sfr)=0.5 v(xdut.ld)=1.05 v(xdut.os)=0.21 v(xdut.gd)=0.95 v(xdut.g1)=0.2 v(xdut.np)=0.33 v(xdut.sg)=0.11 v(xdut.vcn)=0.49 v(xdut.sp)=0.18 v(xdut.sn)=0.18
+.nodeset v(outp)=1 v(outn)=1 v(xdut.e)=0.4 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6 v(xdut.pf)={vdd-0.55} v(xdut.vcp)=0.65 v(xdut.cms)=1 v(xdut.vr)=1.0 v(xdut.sfs)=0.5 v(xdut.sfr)=0.5 v(xdut.ld)={vdd-0.5} v(xdut.os)=0.23 v(xdut.gd)={vdd-0.55} v(xdut.g1)=0.2 v(xdut.np)=0.33 v(xdut.sg)=0.11 v(xdut.vcn)=0.52 v(xdut.sp)=0.22 v(xdut.sn)=0.22
 
 * 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
-.options rshunt=1e12 gmin=1e-11
+.options rshunt=1e12
 
 .control
 op

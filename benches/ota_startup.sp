@@ -9,7 +9,7 @@ Ibias vdd ibias pwl(0 0 1u 10u)
 Cload outp outn 1p
 
 * 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
-.options rshunt=1e12 gmin=1e-11
+.options rshunt=1e12
 
 .control
 tran 2n 6u 0 5n uic

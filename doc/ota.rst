@@ -42,8 +42,8 @@ Circuit
 
 Input stage
    48 npn13G2 instances of Nx = 1 on each side, written one instance a unit so that each draws its
-   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its reference at 14:1 (152
-   uA at tt, 132 uA at -40 C and 181 uA at 125 C). Part of the reference rises with temperature
+   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its reference at 14:1 (133
+   uA at tt, 112 uA at -40 C and 162 uA at 125 C). Part of the reference rises with temperature
    (Temperature-shaped tail, below). The reference device's drain is held at the level of the pair's emitters: a diode
    (5/0.5 um, 2 uA) stands on the emitter node itself and sets the gate of a cascode over the
    reference, so the reference's drain follows the emitters whatever the input common mode. A 90
@@ -53,8 +53,8 @@ Input stage
    0.23 V to 0.47 V over the corners.
 
 Folded cascode
-   PMOS folding sources (100/2 um, for their own flicker corner) carry the pair's collector
-   current plus about 30 uA into PMOS cascodes (48/0.3 um) and NMOS cascoded sinks (60/2 um under
+   PMOS folding sources (110/2 um, for their own flicker corner) carry the pair's collector
+   current plus about 30 uA into PMOS cascodes (48/0.3 um) and NMOS cascoded sinks (90/2 um under
    30/0.3 um). The folding nodes sit
    at ``VCM`` + 0.15 V. A resistor string carrying 5 uA hangs from a PMOS replica of the cascode,
    and a servo amplifier sets the cascode gate so that the string's middle node equals ``VCM``.
@@ -67,13 +67,13 @@ Clamps
    ``VSS_CLAMP`` and ``VDD_CLAMP`` and nothing else, so ``ota_op`` reads their currents at the pins.
 
 Second stage
-   NMOS common source (105/0.25 um, 21 fingers) with a PMOS load (350/0.5 um) mirrored from the
-   wide-swing bias family at 35:1, 348 uA a side at tt. The family's sink is sized for 8.93 uA, so
+   NMOS common source (115/0.25 um, 23 fingers) with a PMOS load (350/0.5 um) mirrored from the
+   wide-swing bias family at 35:1, 349 uA a side at tt. The family's sink is sized for 8.93 uA, so
    that its diode carries its 10 uA ratio; with a 10 uA sink the diode carried 11.2 uA and the
-   loads 394 uA. The two sources meet on node ``OS``, which an rppd resistor (10 x 11.5 um, about
+   loads 394 uA. The two sources meet on node ``OS``, which an rppd resistor (10 x 11.9 um, about
    300 Ohm) takes to ``VSS``: an AC ground for the differential signal, it lifts the first-stage
-   output by about 0.2 V, the room the sink and its cascode need at ff 125 C. Cc is a 38 um square
-   cmim and Rz an rppd of 2 x 4.6 um.
+   output by about 0.2 V, the room the sink and its cascode need at ff 125 C. Cc is a 36.23 um
+   square cmim and Rz an rppd of 2 x 4.74 um.
 
 Common-mode loops
    Both loops sense the output common mode ``CMS`` through two 50 kOhm rppd resistors.
@@ -83,7 +83,7 @@ Common-mode loops
    tail of about 40 uA, whose constant and temperature-shaped parts follow the folding current
    (finding 18), and a 51 kOhm rppd joins the two sources. Two diode-connected NMOS across that
    resistor let the pair steer its whole tail once the error is large. The sensed side feeds the
-   folding sources' diode (40/2 um, 2.5:1), so
+   folding sources' diode (44/2 um, 2.5:1), so
    at a large error, as at start-up with the outputs low, the folding current goes to zero and
    the first stage cannot hold the outputs away from ``VCM``.
 
@@ -103,7 +103,7 @@ ss 125 C and the phase margin at ff -40 C at once. Part of the tail's reference 
 generator fed from ``IBIAS``:
 
 * a PMOS of the ``IBIAS`` family feeds I1 (2 uA nominal) into the diode ``G1`` (10/1 um);
-* ``G2`` (200/1 um, K = 20 times as wide) shares its gate and stands on an rppd ``R`` (1 x 200 um);
+* ``G2`` (280/1 um, K = 28 times as wide) shares its gate and stands on an rppd ``R`` (1 x 222.9 um);
   its drain current I2 is the generator's own branch, about 2 uA;
 * a PMOS diode of 1/2 um fingers takes I2, and mirrors of the same finger put 4 I2 into the
   tail's reference and 1 I2 into an NMOS diode, from which the first-stage loop's tails take
@@ -112,57 +112,58 @@ generator fed from ``IBIAS``:
 Gate to gate, VGS(G1) = VGS(G2) + I2 R, and with both devices below threshold
 I2 R = n VT ln(K I1 / I2), whose exponent in T is L / (1 + L), L = ln(K I1 / I2). The form has no
 zero-current state, so it needs no start-up circuit (finding 22). The rest of the reference,
-7.30 uA nominal less the 5 uA drawn at the mirror's gate, comes from ``IBIAS``: at 27 C the
-generator gives 8.65 uA of the 10.81 uA through the reference device, 80 %.
+6.09 uA nominal less the 5 uA drawn at the mirror's gate, comes from ``IBIAS``: at 27 C the
+generator gives 8.47 uA of the 9.49 uA through the reference device, 89 %.
 
 Hand calculation against simulation at tt. The inputs, each read at the operating point of
 ``benches/ota_generator.sp`` (a study-only bench that runs ``ota_op``'s circuit at -40 C, 27 C and
 125 C and prints the generator's currents, its resistor's voltage and each device's
 n = Id / (gm VT)), run with ``sizing/ota.py``'s ``simulate`` at tt on the schematic at commit
-``b3b6781``:
+``7b83b9e``:
 
 =============================== =========== =========== ===========
 quantity                        -40 C       27 C        125 C
 =============================== =========== =========== ===========
 I1 (uA)                         2.564       2.492       2.425
-R = V(SG) / I2 (kOhm)           50.96       51.45       52.50
-n of G1, n of G2                1.586 1.229 1.540 1.215 1.548 1.214
+R = V(SG) / I2 (kOhm)           56.79       57.34       58.50
+n of G1, n of G2                1.586 1.226 1.540 1.211 1.548 1.209
 VT (mV)                         20.09       25.86       34.31
-I2 by hand, n of G2 (uA)        1.662       1.973       2.389
-I2 by hand, mean n (uA)         1.845       2.170       2.630
-I2 simulated (uA)               1.808       2.147       2.623
-tail by hand (uA)               135.5       153.7       179.5
-tail simulated (uA)             131.8       152.4       181.4
+I2 by hand, n of G2 (uA)        1.639       1.953       2.377
+I2 by hand, mean n (uA)         1.826       2.157       2.629
+I2 simulated (uA)               1.763       2.100       2.573
+tail by hand (uA)               117.5       136.0       162.5
+tail simulated (uA)             112.4       132.8       161.7
 =============================== =========== =========== ===========
 
-I2 by hand solves I2 R = n VT ln(K I1 / I2) by iteration. With the n of ``G2`` alone it is 8 % to
-9 % low at all three temperatures: ``G1`` runs near moderate inversion (10/1 um at 2.5 uA), where
-its VGS exceeds the subthreshold law, so the drop across R is larger. Taking n as the mean of the
-two devices' slope factors, the trapezoid rule for the integral of n VT d(ln I) between their two
-current densities, the hand figure lies within 2.0 %, 1.0 % and 0.3 % of the simulated current.
-The tail by hand is 14 x (4 I2 + 7.30 - 5.0) uA with the nominal constant share and shift; it
-lies within 2.8 %, 0.9 % and 1.0 % of the simulated tail. From -40 C to 125 C I2 rises by 1.45
-(exponent 0.70 in absolute temperature) and the tail by 1.38 (exponent 0.60).
+I2 by hand solves I2 R = n VT ln(K I1 / I2) by iteration, with K = 28. With the n of ``G2``
+alone it is 7.0 % to 7.6 % low at all three temperatures: ``G1`` runs near moderate inversion
+(10/1 um at 2.5 uA), where its VGS exceeds the subthreshold law, so the drop across R is larger.
+Taking n as the mean of the two devices' slope factors, the trapezoid rule for the integral of
+n VT d(ln I) between their two current densities, the hand figure lies 3.6 %, 2.7 % and 2.2 %
+above the simulated current. The tail by hand is 14 x (4 I2 + 6.09 - 5.0) uA with the nominal
+constant share and shift; it lies 4.5 %, 2.4 % and 0.5 % above the simulated tail. From -40 C
+to 125 C I2 rises by 1.46 (exponent 0.71 in absolute temperature) and the tail by 1.44
+(exponent 0.68).
 
 Current by branch, from ``benches/ota_budget.sp`` (``ota_op``'s circuit at its operating point,
 the folding sources, the second stage's loads, the common-mode loops' devices on ``VDD`` and the
-rest as bias) at commit ``b3b6781``:
+rest as bias) at commit ``7b83b9e``:
 
 =============================== ========= =========== ===========================
 branch                          tt (uA)   ff 125 C    plan after the second round
 =============================== ========= =========== ===========================
-first stage (folding sources)   210       266         200 at 27 C
-second stage (loads)            697       715         700
-common-mode loops               82        106         39 at 27 C
-bias, generator included        99        105         at most 90
-generator's own two branches    4.6       5.5         about 2 uA for I2
-total                           1088      1192        at most 1150
+first stage (folding sources)   192       248         200 at 27 C
+second stage (loads)            698       715         700
+common-mode loops               86        112         39 at 27 C
+bias, generator included        97        104         at most 90
+generator's own two branches    4.6       5.4         about 2 uA for I2
+total                           1073      1180        at most 1150
 =============================== ========= =========== ===========================
 
 The common-mode loops take twice the plan's share, because the folding diode now carries two
 fifths of one folding source rather than one fifth, so that the loop's pole on the folding
 sources' gates stays above its crossover with the larger folding sources. At ff 125 C the total
-is 8 uA under the 1.2 mA row and 42 uA over the plan's 1.15 mA.
+is 20 uA under the 1.2 mA row and 30 uA over the plan's 1.15 mA.
 
 Hand calculation
 ----------------

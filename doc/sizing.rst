@@ -216,9 +216,13 @@ The second round sizes the OTA of issue 16, whose changes from the hand design a
 * The wide-swing family's sink carries 8.93 uA rather than 10 uA, so that its diode, and with it
   the second stage's load mirror, carries its ratio (finding 21): 348 uA per side at tt rather than
   394 uA.
-* Every bench's node set names the new nodes, and every bench runs with ``gmin`` of 1e-11 S. With
-  the generator the operating point at ff 125 C and 1.65 V took 90 s of gmin stepping, and with the
-  node sets alone ``integ_ac`` at ss 125 C did not converge for one trim code.
+* Every bench's node set names the new nodes, and the nodes that follow ``VDD`` (``PF``, ``GD``,
+  ``LD``) are set relative to it. With the generator and the first node sets the operating point at
+  ff 125 C and 1.65 V took 90 s of gmin stepping, and ``integ_ac`` at ss 125 C did not converge for
+  one trim code. Attempt 1 below ran with ``gmin`` of 1e-11 S in every bench, which made the first
+  case converge in seconds; the sign-off run of the chosen point then found that it stopped the
+  operating point of ``ota_op`` and ``ota_ac`` at ss 125 C and 1.65 V. The benches now run with the
+  default ``gmin`` and the node sets above, with which both cases converge in under 2 s.
 
 Second round: knobs
 -------------------
