@@ -28,7 +28,7 @@ Edrive drive signal servo 0 1
 Einp inp vcm drive 0 0.5
 Einn inn vcm drive 0 -0.5
 
-.nodeset v(outp)=1 v(outn)=1 v(vgp)=1 v(vgn)=1 v(xdut.xota.e)=0.4 v(xdut.xota.fp)=1.15 v(xdut.xota.fn)=1.15 v(xdut.xota.o1p)=0.6 v(xdut.xota.o1n)=0.6 v(xdut.xota.pf)={vdd-0.55} v(xdut.xota.vcp)=0.65 v(xdut.xota.cms)=1 v(xdut.xota.vr)=1.0 v(xdut.xota.sfs)=0.5 v(xdut.xota.sfr)=0.5 v(xdut.xota.ld)={vdd-0.5} v(xdut.xota.os)=0.23 v(xdut.xota.gd)={vdd-0.55} v(xdut.xota.g1)=0.2 v(xdut.xota.np)=0.33 v(xdut.xota.sg)=0.11 v(xdut.xota.vcn)=0.52 v(xdut.xota.sp)=0.22 v(xdut.xota.sn)=0.22
+.nodeset v(servo)=0 v(outp)=1 v(outn)=1 v(vgp)=1 v(vgn)=1 v(xdut.xota.e)=0.45 v(xdut.xota.fp)=1.15 v(xdut.xota.fn)=1.15 v(xdut.xota.o1p)=0.6 v(xdut.xota.o1n)=0.6 v(xdut.xota.pf)={vdd-0.55} v(xdut.xota.vcp)=0.7 v(xdut.xota.cms)=1 v(xdut.xota.vr)=1.1 v(xdut.xota.sfs)=0.5 v(xdut.xota.sfr)=0.6 v(xdut.xota.ld)={vdd-0.5} v(xdut.xota.os)=0.23 v(xdut.xota.gd)={vdd-0.55} v(xdut.xota.g1)=0.2 v(xdut.xota.np)=0.33 v(xdut.xota.sg)=0.11 v(xdut.xota.vcn)=0.52 v(xdut.xota.sp)=0.22 v(xdut.xota.sn)=0.22
 
 * 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
 .options rshunt=1e12
