@@ -92,33 +92,39 @@ Specification on the schematic
 ------------------------------
 
 Every integrator row on the schematic, from ``signoff run signoff/integrator.toml`` at commit
-``12fad0a`` (spec group 279 s, per-corner figures from ``build/signoff/integrator/spec/values.csv``
-and the runs' logs). The run ends SIGNOFF OPEN, because no layout is drawn. The tail's VDS is
-printed for the record; at 1.65 V its lowest is 0.169 V, at ss -40 C.
+``85fa23f`` (spec group 240 s on 8 cores, per-corner figures from
+``build/signoff/integrator/spec/values.csv`` and the runs' logs), on the OTA point of the second
+sizing round's attempt 1. The run ends SIGNOFF OPEN, because no layout is drawn. The same
+figures came out of the run at commit ``d929aea``. The tail's VDS is printed for the record.
 
 ======================================== ======= ======= ======= ======= ======= ======= =======
 row                                      tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
 ======================================== ======= ======= ======= ======= ======= ======= =======
-response error (%), max 10               6.18    8.93    3.01    11.01   2.96    6.21    6.16   
+response error (%), max 10               7.30    9.90    5.37    5.47    4.02    7.30    7.30   
 trim code                                7       1       1       13      14      7       7      
 R C at the code (ns)                     15.85   15.81   15.35   15.63   15.59   15.85   15.85  
-response error, VCM 0.95 V (%), max 10   6.18    8.89    3.01    10.70   2.96    6.21    6.15   
-response error, VCM 1.05 V (%), max 10   6.21    9.07    3.02    11.44   2.96    6.23    6.19   
-VCE (V), max 1.4                         0.949   0.919   1.099   0.758   0.974   0.969   0.926  
-VCE at 1.65 V (V), stretch max 1.4       1.016   0.985   1.143   0.833   0.982   1.024   1.004  
-virtual ground, 1.5 V (V), min 0.90      0.892   0.888   0.888   0.901   0.901   0.892   0.891  
-virtual ground, 1.65 V (V), min 0.90     0.905   0.914   0.900   0.912   0.910   0.905   0.904  
-tail VDS at 1.5 V, lowest (V)     0.292   0.404   0.178   0.462   0.226   0.294   0.290  
+response error, VCM 0.95 V (%), max 10   7.31    9.86    5.39    5.44    4.03    7.31    7.31   
+response error, VCM 1.05 V (%), max 10   7.32    10.10   5.37    5.58    4.02    7.31    7.33   
+VCE (V), max 1.4                         0.924   0.920   1.032   0.852   0.935   0.952   0.897  
+VCE at 1.65 V (V), stretch max 1.4       0.993   0.988   1.117   0.885   0.940   1.011   0.969  
+virtual ground, 1.5 V (V), min 0.90      0.931   0.907   0.940   0.908   0.938   0.931   0.932  
+virtual ground, 1.65 V (V), min 0.90     0.940   0.924   0.954   0.915   0.947   0.939   0.941  
+tail VDS at 1.5 V, lowest (V)            0.314   0.440   0.221   0.453   0.228   0.314   0.314  
 ======================================== ======= ======= ======= ======= ======= ======= =======
 
 Known misses
 ------------
 
-* The response error at ff 125 C, 11.0 % (10.7 % and 11.4 % with ``VCM`` moved), against 10 %.
-  The OTA's gain with the load is too low there. The sizing study simulates ``integ_ac`` in
-  every trial.
-* The lowest virtual-ground common mode in overload at 1.5 V, 0.888 V to 0.892 V at five
-  corners, against 0.90 V. At 1.65 V every corner holds.
+* The response error with ``VCM`` at 1.05 V at ss 125 C, 10.10 % against 10 % (own row
+  ``integrator_response_vcm_moved``). At nominal ``VCM`` the error there is 9.90 %, inside the
+  row's 10 % but over the sizing's 9 % constraint; the error is worst at 2 MHz, where it follows
+  the loop's bandwidth.
+* The lowest virtual-ground common mode in overload is 0.907 V at ss 125 C and 1.5 V, inside the
+  row's 0.90 V but under the sizing's 0.91 V constraint.
 * ``integ_step`` reads the VCE and the tail's VDS at nodes inside the OTA (``xdut.xota.fp``,
   ``xdut.xota.fn``, ``xdut.xota.e``), which the extracted netlist must keep by name. Its node
   sets name further internal nodes, as the OTA benches do.
+
+The hand design of commit ``12fad0a`` missed the response error at ff 125 C (11.0 %, and 10.7 %
+and 11.4 % with ``VCM`` moved) and the virtual ground in overload at five corners at 1.5 V
+(0.888 V to 0.892 V).

@@ -5,8 +5,9 @@ The OTA is a fully differential two-stage Miller amplifier for the first integra
 continuous-time modulator. An npn13G2 pair drives a folded cascode, whose outputs drive NMOS
 common-source stages with PMOS loads. Each side is compensated by a MIM capacitor with an rppd
 nulling resistor in series. The netlist ``cells/ota.spice`` is written by ``python3
-cells/netlist.py`` from ``sizing/ota.json``, which holds the hand design below until the sizing
-study replaces it. Every figure in this draft is from the schematic, because the layout is not
+cells/netlist.py`` from ``sizing/ota.json``, which holds the point that the second sizing round's
+attempt 1 chose (``doc/sizing.rst``); that point misses two of the round's constraints, so the
+round goes on. Sections that describe the earlier hand design name its commit. Every figure in this draft is from the schematic, because the layout is not
 drawn yet.
 
 Pins
@@ -248,42 +249,45 @@ Specification on the schematic
 ------------------------------
 
 Every OTA row on the schematic at the seven corners, from ``signoff run
-signoff/integrator.toml`` at commit ``9adf2ac`` (spec group 78 s; the figures per corner are
-those of ``build/signoff/integrator/spec/values.csv``). The run takes its figures from the
-schematic because the layout is not drawn, and ends SIGNOFF OPEN. Every binding row is met on
-the schematic at every corner; the flicker corner, a stretch row, is not. The flicker corner row
-is from ``signoff sim signoff/integrator.toml ota_noise --schematic -j 7`` at commit ``ad32541``,
-where ``post_noise.py`` first took the white floor from a white plus 1/f fit of the sweep's upper
-decade (issue 19); the least density of the sweep, which ``9adf2ac`` used, is still falling at
-10 MHz and gave 209 kHz to 250 kHz.
+signoff/integrator.toml`` at commit ``85fa23f`` (spec group 240 s on 8 cores; the figures per
+corner are those of ``build/signoff/integrator/spec/values.csv``), on the point of the second
+sizing round's attempt 1 (``doc/sizing.rst``). The run takes its figures from the schematic
+because the layout is not drawn, and ends SIGNOFF OPEN. The run at commit ``d929aea`` gave the
+same figures and ended SIGNOFF FAIL, because two rows of ``signoff/pending`` still named misses
+that the new point no longer has. Every binding row is met on the schematic at every corner; the flicker corner,
+a stretch row, is not.
 
 ====================================== ======= ======= ======= ======= ======= ======= =======
 row                                    tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
 ====================================== ======= ======= ======= ======= ======= ======= =======
-DC gain (dB), min 50                   89.4    82.0    92.5    65.2    92.4    89.8    89.1   
-UGF (MHz), min 150                     249     153     390     174     378     247     251    
-phase margin (deg), min 55             64.3    68.5    58.1    56.6    55.3    64.6    64.3   
-noise at 1 MHz (nV/sqrt(Hz)), max 6    4.14    5.75    3.17    5.60    3.07    4.15    4.13   
-supply current (mA), max 1.2           1.124   1.098   1.100   1.147   1.162   1.124   1.124  
-CM overshoot (%), max 20               1.6e-03 9.3e-03 5.0e-03 2.1e-04 7.7e-05 2.3e-03 1.1e-03
-start-up error (mV), max 10            2.04    2.94    0.50    4.80    2.00    2.32    1.72   
-flicker corner (kHz), stretch max 50   245     233     264     219     246     240     250    
-output swing (Vpp), stretch min 1.2    1.49    1.37    1.55    1.35    1.53    1.49    1.48   
-DC gain at 1.65 V (dB), min 50         90.3    82.8    93.5    65.9    93.3    90.7    90.1   
-clamps idle, 1.5 V (uA), max 1         0.049   0.085   0.008   0.192   0.036   0.040   0.059  
-clamps idle, 1.65 V (uA), max 1        0.033   0.064   0.004   0.153   0.022   0.027   0.039  
+DC gain (dB), min 50                   91.7    86.9    95.1    87.6    95.3    92.0    91.5   
+UGF (MHz), min 150                     243     159.9   296     204     348     242     244    
+phase margin (deg), min 55             69.1    73.9    69.9    60.0    60.0    69.0    69.2   
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.14    5.38    3.73    4.72    3.23    4.14    4.15   
+supply current (mA), max 1.2           1.073   1.074   0.991   1.180   1.094   1.071   1.075  
+CM overshoot (%), max 20               5.4e-03 3.3e-02 9.1e-03 1.7e-03 2.3e-04 7.2e-03 3.9e-03
+start-up error (mV), max 10            4.37    4.26    3.29    4.67    3.90    3.27    5.46   
+flicker corner (kHz), stretch max 50   59.5    57.4    63.0    58.1    60.4    58.3    60.8   
+output swing (Vpp), stretch min 1.2    1.55    1.50    1.59    1.47    1.58    1.55    1.56   
+DC gain at 1.65 V (dB), min 50         92.4    88.1    95.9    88.6    96.1    92.7    92.3   
+clamps idle, 1.5 V (uA), max 1         0.125   0.193   0.023   0.454   0.099   0.100   0.155  
+clamps idle, 1.65 V (uA), max 1        0.088   0.148   0.013   0.364   0.063   0.071   0.107  
 ====================================== ======= ======= ======= ======= ======= ======= =======
 
 =================================================== =========================================
 row                                                 figure
 =================================================== =========================================
-offset, 60 samples, tt                              -1.60 mV to 1.80 mV (mean -/+ 3 sigma)
-offset, 60 samples, ss 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
-offset, 60 samples, ff 125 C                        -2.11 mV to 2.39 mV (mean -/+ 3 sigma)
+offset, 60 samples, tt                              -1.46 mV to 1.69 mV (mean -/+ 3 sigma)
+offset, 60 samples, ss 125 C                        -1.95 mV to 2.27 mV (mean -/+ 3 sigma)
+offset, 60 samples, ff 125 C                        -1.95 mV to 2.27 mV (mean -/+ 3 sigma)
+offset, 300 samples, tt (sizing acceptance)         -1.62 mV to 1.63 mV
+offset, 300 samples, ss 125 C (sizing acceptance)   -2.17 mV to 2.19 mV
+offset, 300 samples, ff 125 C (sizing acceptance)   -2.17 mV to 2.18 mV
 =================================================== =========================================
 
-The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. The output
-common mode moves one half to three quarters of the 50 mV step within 50 ns (64 % at tt),
+The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. On the hand
+design of commit ``9adf2ac`` the output common mode moved one half to three quarters of the 50 mV
+step within 50 ns (64 % at tt),
 through the first-stage loop, and the output loop brings in the rest with time constants of
 0.2 us to 0.6 us over the corners (read from the runs' waveforms), so the overshoot stays below
 0.01 %.
@@ -294,8 +298,29 @@ saturation voltage of 96 mV at ss -40 C (PSP ``vdss`` at ``VCM`` = 1.0 V, read w
 at the same commit). The tail stays saturated with ``VCM`` 50 mV low. The output common mode
 was 950.7 mV in that run.
 
-Known misses of the hand design
--------------------------------
+Known misses and weaknesses of the committed point
+--------------------------------------------------
+
+* The point misses two constraints of the sizing's second round, though it meets the rows: the
+  integrator's error is 9.90 % at ss 125 C against the 9 % constraint (10.10 % with ``VCM`` at
+  1.05 V, which misses the own row ``integrator_response_vcm_moved`` by 0.10 %), and the
+  overload's virtual ground is 0.907 V at ss 125 C against the 0.91 V constraint. The phase
+  margin at ff -40 C and ff 125 C (60.0 deg) is 0.5 deg under the sizing's guard.
+* The stretch row flicker corner, 57 kHz to 63 kHz against 50 kHz. The folding sources' own
+  corner is 118.7 kHz at tt (110/2 um).
+* The generator's current spreads with the rppd corner, so the tail at 125 C is about a fifth
+  higher at ff than at ss; the planning runs used a source with no process spread.
+* The common-mode loops take 86 uA at tt against the plan's 39 uA, and the total at ff 125 C is
+  1.180 mA against the plan's 1.15 mA.
+* The benches' node sets now also name the generator's nodes, the second stage's source node and
+  the sink cascode's nodes, and set the nodes that follow ``VDD`` relative to it. With ``gmin`` of
+  1e-11 S the operating point at ss 125 C and 1.65 V did not converge, and with the first node
+  sets ``ota_ac`` there found no operating point; the present node sets were checked by one
+  sign-off run at all corners. The ``integ_step`` run of one sizing trial (trial 6) at ff 125 C
+  and 1.65 V took more than 4 minutes.
+
+Known misses of the hand design (commit ``3b9a594``)
+-----------------------------------------------------
 
 * The stretch row flicker corner, 219 kHz to 264 kHz against 50 kHz. The folding sources are
   50/1 um; the sizing study holds their own corner below 150 kHz (finding 9).
