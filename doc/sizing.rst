@@ -311,3 +311,16 @@ at ff -40 C or ff 125 C, 51.2 deg at best (trial 5). On the hand point the tail 
 is about a fifth higher at ff than at ss (200 against 165 uA), largely through the rppd corner of
 the generator's resistor, so a bandwidth that is enough at ss costs phase at ff. Nine of the ten
 also drew more than 1.2 mA.
+
+Agreement of the chosen point with sign-off: ``signoff run signoff/integrator.toml`` at commit
+``85fa23f`` (and at ``d929aea``), on the schematic of trial 8, gave all 42 figures of the six
+rows above at the seven corners within 0.01 % of the study's record in ``sizing/ota.json``
+(largest difference: the integrator error at ss -40 C, 5.3720 % against 5.3725 %), although the
+sign-off's benches had by then changed their node sets and dropped the ``gmin`` of 1e-11 S. The
+sign-off also ran the rows the study does not: the overload's virtual ground at all 14 runs
+(0.907 V at least), the integrator error with ``VCM`` moved (10.10 % at ss 125 C and 1.05 V, a
+miss of the own row), the clamps' idle current (0.45 uA at most), the gain at 1.65 V (88.1 dB at
+least), start-up (5.46 mV at most) and VCE (1.03 V at most). The offset acceptance of trial 8 with
+300 samples a corner passed against 2.7 mV: -1.62 to 1.63 mV at tt, -2.17 to 2.19 mV at
+ss 125 C and -2.17 to 2.18 mV at ff 125 C (mean -/+ 3 sigma).
+
