@@ -179,8 +179,8 @@ def build(sizes):
     # diodes across the degeneration let the pair steer its whole tail on a large error (start-up)
     net.mos("CFBS", "n", "SFR", "SFR", "SFS", "VSS", "cmfb_fold_bypass")
     net.mos("CFBR", "n", "SFS", "SFS", "SFR", "VSS", "cmfb_fold_bypass")
-    # each tail has a constant share and a share with the tail's temperature shape, so that five times the
-    # tail equals the folding current at every temperature and the loop only trims mismatch
+    # each tail has a constant share and a share with the tail's temperature shape, so that the tail times the
+    # folding diode's ratio equals the folding current at every temperature and the loop only trims mismatch
     net.mirror("CFTS", "n", "SFS", "IBIAS", "cmfb_fold_tail", "nmos_unit")
     net.mirror("CFTR", "n", "SFR", "IBIAS", "cmfb_fold_tail", "nmos_unit")
     net.mirror("CFPS", "n", "SFS", "NP", "cmfb_fold_tail_ptat", "nmos_ptat_unit")

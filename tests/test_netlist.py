@@ -198,6 +198,26 @@ def test_mirror_just_over_10_um_is_split():
     assert finger_um(tail) <= FINGER_LIMIT_UM
 
 
+@pytest.mark.parametrize("current, fingers", [(2.0, 2), (25.31, 25), (25.6, 26), (0.3, 1)])
+def test_a_family_of_one_finger_counts_fingers(current, fingers):
+    # the generator's families build every device from one 1/2 um finger carrying 1 uA
+    sizes = committed_sizes()
+    sizes["currents_ua"]["cmfb_fold_tail_ptat"] = current
+    tail = instance(netlist.build(sizes), "XMCFPS")
+    unit = sizes["nmos_ptat_unit"]
+    assert tail.parameters["ng"] == str(fingers)
+    assert microns(tail.parameters["w"]) == pytest.approx(unit["w"] * fingers)
+    assert tail.parameters["l"] == f"{unit['l']:g}u"
+    diode = instance(netlist.build(sizes), "XMGND")
+    assert finger_um(diode) == finger_um(tail) == unit["w"]
+
+
+def test_second_stage_sources_share_one_resistor():
+    lines = netlist.build(committed_sizes())
+    assert instance(lines, "XMOSP").nodes[2] == instance(lines, "XMOSN").nodes[2] == "OS"
+    assert instance(lines, "XROS").nodes[:2] == ["OS", "VSS"]
+
+
 # command line
 
 def test_main_writes_the_netlist(tmp_path, capsys):
