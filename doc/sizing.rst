@@ -266,7 +266,7 @@ Three launches were stopped before their budgets ended, and none was used to cho
 
 Attempt 1 (the run that counts), ``.venv/bin/python sizing/ota.py --trials 30 --seed 2 --workers 7
 --out build/sizing2/attempt1`` at commit ``b3b6781``: 30 trials (22 in the initial population of
-2 per knob, then 8 of the evolution), 1,440 runs, 71 minutes on 8 cores. One trial (6) failed:
+2 per knob, then 8 of the evolution), 1,440 runs, 69 minutes on 8 cores. One trial (6) failed:
 ``integ_step`` at ff 125 C and 1.65 V ran past 240 s. No trial was feasible. The constraints
 broken, counted over the 29 trials that ran: ``vg_cm_min`` 24, ``sink_cascode_margin`` 20,
 ``response_error`` 19, ``supply_current`` 14, ``settle_error`` 11, ``sink_margin`` 9,
