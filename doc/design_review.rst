@@ -138,9 +138,9 @@ The replica references of both clamps and of the cascode gates, and the clamp si
 Fourth review
 -------------
 
-The fourth review read the plan's temperature shape of the tail. Its reviewer simulated the change
-at every corner with ideal sources in place of the generator, with its own operating-point decks,
-and found five faults. All are taken into the plan and into issue 16. The cases keep the numbers
+The fourth review read the plan's temperature shape of the tail, simulated the change at every
+corner with ideal sources in place of the generator and its own operating-point decks, and found
+five faults. All are taken into the plan and into issue 16. The cases keep the numbers
 under which they were filed. The runs named below are on the schematic of the point that the
 second sizing round's attempt 1 chose (``sizing/ota.json`` at commit ``7b83b9e``), with the
 transistor-level generator: ``signoff run signoff/integrator.toml`` at commit ``d929aea`` unless
