@@ -10,8 +10,8 @@ sign-off's corner headers. A run that fails, or a figure that is missing or not 
 the whole trial fail, and a failed trial is never chosen. The budget is a count of trials; the
 first trial is the committed design.
 
-Knobs
------
+Knobs of the first round
+------------------------
 
 ============================== ============== =============================================
 knob                           range          sizes it sets
@@ -58,10 +58,12 @@ least shortfall rather than loosening a row. The figures of the first run below 
 before the fixed 100 for a missed limit and the infinite cost of a failed trial came in (issue
 19); the order of the points in its table is the same under both.
 
-The chosen point is accepted only when the offset of two sets of 60 mismatch samples (seeds 1 to
-60 and 61 to 120) stays within -2.7 mV to 2.7 mV (mean -/+ 3 sigma) at tt, ss 125 C and ff 125 C
-(``--accept``). ``--write`` writes the chosen point to ``sizing/ota.json`` with the seed, the
-budget, the number of trials run, the figures at every corner and the acceptance.
+The chosen point is accepted only when the offset of 300 mismatch samples (seeds 1 to 300)
+stays within -2.7 mV to 2.7 mV (mean -/+ 3 sigma) at tt, ss 125 C and ff 125 C (``--accept``;
+the first round used two sets of 60). ``--write`` writes the chosen point to ``sizing/ota.json``
+with the seed, the budget, the number of trials run, the figures and constraint figures at every
+corner, the broken constraints and the acceptance. ``--records`` takes the least-cost trial from
+the ``trials.json`` of a finished run instead of running the study again.
 
 Agreement with sign-off
 -----------------------
