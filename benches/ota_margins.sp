@@ -1,4 +1,4 @@
-OTA saturation margins of the signal path, for the sizing study: VDS beyond the PSP model's vdss
+OTA saturation margins of the signal path, for the sizing study: VDS beyond the PSP model's vdss; and the current by branch
 * study-only bench: it names the schematic's devices, which extraction renames, so sign-off does not run it
 
 .param vcm = 1.0
@@ -84,6 +84,20 @@ echo "fold_vgs_v = $&fold_vgs_v"
 echo "fold_vds_v = $&fold_vds_v"
 echo "fold_ua = $&fold_ua"
 echo "output_cm_mv = $&output_cm_mv"
+* supply current by branch, for the current budget of doc/ota.rst
+* Vdd also feeds VDD_CLAMP and the IBIAS source, so its current is the total
+let total_ua = -i(Vdd) * 1e6
+let first_stage_ua = (abs(@n.xdut.xmfsp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmfsn.nsg13_lv_pmos[ids])) * 1e6
+let second_stage_ua = (abs(@n.xdut.xmolp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmoln.nsg13_lv_pmos[ids])) * 1e6
+let cmfb_ua = (abs(@n.xdut.xmfbd.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmcfr.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmcld.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmclo.nsg13_lv_pmos[ids])) * 1e6
+let generator_ua = (abs(@n.xdut.xmgi.nsg13_lv_pmos[ids]) + abs(@n.xdut.xmgd.nsg13_lv_pmos[ids])) * 1e6
+let bias_ua = total_ua - first_stage_ua - second_stage_ua - cmfb_ua
+echo "total_ua = $&total_ua"
+echo "first_stage_ua = $&first_stage_ua"
+echo "second_stage_ua = $&second_stage_ua"
+echo "cmfb_ua = $&cmfb_ua"
+echo "bias_ua = $&bias_ua"
+echo "generator_ua = $&generator_ua"
 .endc
 
 .end

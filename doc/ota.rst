@@ -146,9 +146,11 @@ constant share and shift; it lies 4.5 %, 2.4 % and 0.5 % above the simulated tai
 to 125 C I2 rises by 1.46 (exponent 0.71 in absolute temperature) and the tail by 1.44
 (exponent 0.68).
 
-Current by branch, from ``benches/ota_budget.sp`` (``ota_op``'s circuit at its operating point,
-the folding sources, the second stage's loads, the common-mode loops' devices on ``VDD`` and the
-rest as bias) at commit ``7b83b9e``:
+Current by branch (``ota_op``'s circuit at its operating point: the folding sources, the second
+stage's loads, the common-mode loops' devices on ``VDD`` and the rest as bias), from
+``benches/ota_budget.sp`` at commit ``7b83b9e``. That bench's lines now sit in
+``benches/ota_margins.sp``, which prints the same figures on the same point (run with
+``sizing/ota.py``'s ``simulate`` at tt and ff 125 C after the merge):
 
 =============================== ========= =========== ===========================
 branch                          tt (uA)   ff 125 C    plan after the second round

@@ -36,7 +36,7 @@ The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 
 | `layout/` | layout generators; `primitives.py` writes the primitive test cells |
 | `cells/` | schematic netlists: hand-written for the test cells, and `ota.spice` and `integrator.spice`, written by `cells/netlist.py` from `sizing/` |
 | `sizing/` | the OTA's sizes (`ota.json`, at present the hand point that starts the second sizing round, `doc/sizing.rst`), the integrator's element values (`integrator.json`) and the sizing study (`ota.py`) |
-| `benches/` | ngspice testbenches and their post scripts (`post_*.py` and their reader `wrdata.py`, standard library only); `ota_margins.sp`, `ota_generator.sp` and `ota_budget.sp` name the schematic's devices and are run by the sizing study and for `doc/ota.rst`, not by sign-off |
+| `benches/` | ngspice testbenches and their post scripts (`post_*.py` and their reader `wrdata.py`, standard library only); `ota_margins.sp` and `ota_generator.sp` name the schematic's devices and are run by the sizing study and for `doc/ota.rst`, not by sign-off |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted-fault patches) |
 | `doc/` | the library manual, the design review and the datasheets |
