@@ -63,7 +63,10 @@ stays within -2.7 mV to 2.7 mV (mean -/+ 3 sigma) at tt, ss 125 C and ff 125 C (
 the first round used two sets of 60). ``--write`` writes the chosen point to ``sizing/ota.json``
 with the seed, the budget, the number of trials run, the figures and constraint figures at every
 corner, the broken constraints and the acceptance. ``--records`` takes the least-cost trial from
-the ``trials.json`` of a finished run instead of running the study again.
+the ``trials.json`` of a finished run instead of running the study again, and refuses a run whose
+``study.json`` (written by the study beside its records) names another seed, budget, set of
+corners or knobs than the command gives. Attempt 1 ran before ``study.json`` was written; the
+seed and budget recorded for it in ``sizing/ota.json`` are those of its command line.
 
 Agreement with sign-off
 -----------------------

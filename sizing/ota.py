@@ -557,6 +557,9 @@ def optimise(function, bounds, seed, trials, start=None):
 
 def study(base, seed, trials, corners, workers, out):
     out.mkdir(parents=True, exist_ok=True)
+    # what --records checks before it takes a point from this run's trials.json
+    (out / "study.json").write_text(json.dumps(
+        {"seed": seed, "budget": trials, "corners": list(corners), "knobs": [list(knob) for knob in KNOBS]}, indent=1))
     log = []
 
     def trial(point):
@@ -602,8 +605,17 @@ def study(base, seed, trials, corners, workers, out):
     return apply(base, best["point"]), log[index], len(records)
 
 
-def chosen_from(records_path, base):
-    """The least-cost trial of a finished study's records, and its sizes."""
+def chosen_from(records_path, base, seed, budget, corners):
+    """The least-cost trial of a finished study's records, and its sizes; the run's study.json must name the
+    seed, budget, corners and knobs given, so that the sizes file records the run that chose the point."""
+    run = Path(records_path).parent / "study.json"
+    try:
+        made = json.loads(run.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read {run}, so the records' seed and budget are unknown: {error}") from None
+    given = {"seed": seed, "budget": budget, "corners": list(corners), "knobs": [list(knob) for knob in KNOBS]}
+    if not isinstance(made, dict) or any(made.get(key) != value for key, value in given.items()):
+        raise StudyError(f"{run} holds {made!r}, not the run asked for, {given!r}")
     try:
         log = json.loads(Path(records_path).read_text())
     except (OSError, json.JSONDecodeError) as error:
@@ -641,7 +653,7 @@ def main(argv=None):
             header(corner)
         base = netlist.load_sizes(args.sizes)
         if args.records:
-            sizes, record, count = chosen_from(args.records, base)
+            sizes, record, count = chosen_from(args.records, base, args.seed, args.trials, corners)
         else:
             sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out))
     except (StudyError, netlist.SizesError, OSError) as error:

@@ -564,14 +564,50 @@ def record_of(trial, cost, knobs=None):
     return entry
 
 
+RUN = {"seed": 2, "budget": 30, "corners": ["tt", "ss_hot"]}
+
+
+def study_json(folder, **changes):
+    made = dict(RUN, knobs=[list(knob) for knob in study.KNOBS])
+    made.update(changes)
+    (folder / "study.json").write_text(json.dumps(made))
+
+
+def choose(path):
+    return study.chosen_from(path, json.loads(SIZES.read_text()), RUN["seed"], RUN["budget"], RUN["corners"])
+
+
 @pytest.mark.parametrize("costs, chosen", [((5.0, 3.0), 1), ((3.0, 5.0), 0), ((None, 150.0), 1)])
 def test_the_least_cost_trial_is_chosen_from_records(tmp_path, costs, chosen):
     path = tmp_path / "trials.json"
     path.write_text(json.dumps([record_of(index, cost) for index, cost in enumerate(costs)]))
+    study_json(tmp_path)
     base = json.loads(SIZES.read_text())
-    sizes, record, count = study.chosen_from(path, base)
+    sizes, record, count = choose(path)
     assert record["trial"] == chosen and count == 2
     assert sizes == study.apply(base, study.knobs_of(base))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"seed": 3}, "not the run asked for"), ({"budget": 31}, "not the run asked for"),
+    ({"corners": ["tt"]}, "not the run asked for"), ({"knobs": [["compensation_side_um", 34.0, 41.0]]}, "not the run"),
+    (None, "seed and budget are unknown"),
+])
+def test_records_of_another_run_are_refused(tmp_path, changes, message):
+    path = tmp_path / "trials.json"
+    path.write_text(json.dumps([record_of(0, 5.0)]))
+    if changes is not None:
+        study_json(tmp_path, **changes)
+    with pytest.raises(study.StudyError, match=message):
+        choose(path)
+
+
+def test_a_study_leaves_its_study_json(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "evaluate", lambda *arguments: (_ for _ in ()).throw(study.StudyError("no run")))
+    with pytest.raises(study.StudyError):
+        study.study(json.loads(SIZES.read_text()), RUN["seed"], 1, RUN["corners"], 1, tmp_path)
+    made = json.loads((tmp_path / "study.json").read_text())
+    assert made == dict(RUN, budget=1, knobs=[list(knob) for knob in study.KNOBS])
 
 
 @pytest.mark.parametrize("content, message", [
@@ -583,5 +619,6 @@ def test_garbled_or_failed_records_are_refused(tmp_path, content, message):
     path = tmp_path / "trials.json"
     if content is not None:
         path.write_text(content)
+    study_json(tmp_path)
     with pytest.raises(study.StudyError, match=message):
-        study.chosen_from(path, json.loads(SIZES.read_text()))
+        choose(path)
