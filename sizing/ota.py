@@ -109,20 +109,43 @@ CONSTRAINTS = tuple(Constraint(*row) for row in (
     ("vg_cm_min", "integ_step.vg_cm_min_v", 0.91, "min", HOT, (NOMINAL_VDD, 1.65)),
 ))
 
-# the knobs of the study: (name, low, high)
-KNOBS = (
-    ("compensation_side_um", 34.0, 41.0),
-    ("nulling_length_um", 3.5, 6.0),
-    ("tail_ua", 9.0, 11.5),
-    ("tail_share", 0.5, 1.0),
-    ("generator_ratio", 12.0, 30.0),
-    ("second_stage_width_um", 90.0, 135.0),
-    ("second_stage_source_um", 9.0, 15.0),
-    ("sink_width_um", 50.0, 100.0),
-    ("sink_cascode_bias_width_um", 0.4, 1.2),
-    ("fold_width_um", 90.0, 130.0),
-    ("low_clamp_trip_um", 55.0, 95.0),
-)
+# the knobs of each attempt of the study: (name, low, high); a run names its set, and the latest is the default
+KNOB_SETS = {
+    # the second round's first attempt
+    "attempt1": (
+        ("compensation_side_um", 34.0, 41.0),
+        ("nulling_length_um", 3.5, 6.0),
+        ("tail_ua", 9.0, 11.5),
+        ("tail_share", 0.5, 1.0),
+        ("generator_ratio", 12.0, 30.0),
+        ("second_stage_width_um", 90.0, 135.0),
+        ("second_stage_source_um", 9.0, 15.0),
+        ("sink_width_um", 50.0, 100.0),
+        ("sink_cascode_bias_width_um", 0.4, 1.2),
+        ("fold_width_um", 90.0, 130.0),
+        ("low_clamp_trip_um", 55.0, 95.0),
+    ),
+    # narrowed round the region that a linear fit of attempt 1's trials gave (doc/sizing.rst), with the
+    # second stage's load mirror (its current) added
+    "attempt2": (
+        ("compensation_side_um", 33.0, 35.5),
+        ("nulling_length_um", 4.6, 5.4),
+        ("tail_ua", 9.2, 10.2),
+        ("tail_share", 0.88, 1.0),
+        ("generator_ratio", 26.0, 38.0),
+        ("second_stage_width_um", 80.0, 100.0),
+        ("second_stage_source_um", 13.5, 17.5),
+        ("sink_width_um", 90.0, 120.0),
+        ("sink_cascode_bias_width_um", 0.5, 0.8),
+        ("fold_width_um", 100.0, 120.0),
+        ("low_clamp_trip_um", 55.0, 72.0),
+        ("load_width_um", 330.0, 370.0),
+    ),
+}
+KNOB_SET = "attempt2"
+KNOBS = KNOB_SETS[KNOB_SET]
+# every knob that any set holds, each once
+ALL_KNOBS = tuple({knob[0]: knob for knobs in KNOB_SETS.values() for knob in knobs}.values())
 POPULATION = 2
 
 # feed-forward of the first-stage common-mode loop's two tails (finding 18): each tail is the folding
@@ -144,6 +167,12 @@ PENALTY = 10.0
 # a point short of any limit or breaking a constraint costs at least this much more than it would otherwise;
 # a feasible point costs at most its current plus PENALTY times its guard shortfalls, below 10 (a test checks it)
 INFEASIBLE = 100.0
+# a point short of a limit of the specification costs this much more again, so that it ranks below every point that
+# meets the limits and only breaks constraints: a point's shortfalls against the constraint bounds are counted up to
+# CONSTRAINT_SHORTFALL_CAP, which keeps their part of the cost, 10 * PENALTY * 8 = 800, under the 900 between the
+# two (the second round's attempt 2 added this, doc/sizing.rst)
+MISSED_LIMIT = 1000.0
+CONSTRAINT_SHORTFALL_CAP = 8.0
 # a trial whose simulation fails costs more than any real one
 FAILED = math.inf
 POST_TIMEOUT_S = 60
@@ -156,32 +185,39 @@ class Budget(Exception):
     pass
 
 
-def knobs_of(sizes):
-    """The point of the knobs that a sizes file holds, the study's first trial."""
+def knobs_of(sizes, knobs=KNOBS):
+    """The point of the knobs that a sizes file holds, in the order of a knob set."""
     currents = sizes["currents_ua"]
     tail = currents["tail_ptat"] + currents["tail_ref"] - currents["tail_shift"]
-    return [
-        sizes["compensation_cap"]["w"],
-        sizes["nulling_res"]["l"],
-        round(tail, 6),
-        round(currents["tail_ptat"] / tail, 6),
-        sizes["ptat_ratio"]["k"],
-        sizes["second_stage"]["w"],
-        sizes["second_stage_source"]["l"],
-        sizes["sink_fixed"]["w"],
-        sizes["sink_cascode_bias"]["w"],
-        sizes["fold_source"]["w"],
-        sizes["string_lower"]["l"],
-    ]
+    values = {
+        "compensation_side_um": sizes["compensation_cap"]["w"],
+        "nulling_length_um": sizes["nulling_res"]["l"],
+        "tail_ua": round(tail, 6),
+        "tail_share": round(currents["tail_ptat"] / tail, 6),
+        "generator_ratio": sizes["ptat_ratio"]["k"],
+        "second_stage_width_um": sizes["second_stage"]["w"],
+        "second_stage_source_um": sizes["second_stage_source"]["l"],
+        "sink_width_um": sizes["sink_fixed"]["w"],
+        "sink_cascode_bias_width_um": sizes["sink_cascode_bias"]["w"],
+        "fold_width_um": sizes["fold_source"]["w"],
+        "low_clamp_trip_um": sizes["string_lower"]["l"],
+        "load_width_um": sizes["load_fixed"]["w"],
+    }
+    try:
+        return [values[name] for name, _, _ in knobs]
+    except KeyError as error:
+        raise StudyError(f"no knob {error.args[0]} in the study") from None
 
 
 def fingers_of(width, finger):
     return max(1, round(width / finger))
 
 
-def apply(base, point):
-    """Sizes of the OTA with the knobs of one point set, and the sizes that follow from them."""
-    values = dict(zip((name for name, _, _ in KNOBS), point))
+def apply(base, point, knobs=KNOBS):
+    """Sizes of the OTA with the knobs of one point set, and the sizes that follow from them; a knob that the
+    set leaves out keeps the base's size."""
+    values = dict(zip((name for name, _, _ in ALL_KNOBS), knobs_of(base, ALL_KNOBS)))
+    values.update(zip((name for name, _, _ in knobs), point))
     sizes = copy.deepcopy(base)
     currents = sizes["currents_ua"]
     side = round(values["compensation_side_um"], 2)
@@ -218,6 +254,10 @@ def apply(base, point):
     sizes["fold_bias"] = {"w": diode, "l": length, "ng": math.ceil(diode / 10 - 1e-9)}
 
     sizes["string_lower"] = {"w": sizes["string_lower"]["w"], "l": round(values["low_clamp_trip_um"], 1)}
+
+    # the second stage's loads, 10 um fingers mirrored from the wide-swing family's 10 uA diode
+    fingers = fingers_of(values["load_width_um"], 10)
+    sizes["load_fixed"] = {"w": 10 * fingers, "l": sizes["load_fixed"]["l"], "ng": fingers}
 
     # the first-stage loop's tails follow the folding current
     currents["cmfb_fold_tail_ptat"] = round(LOOP_FROM_SHARE * currents["tail_ptat"], 2)
@@ -520,11 +560,15 @@ def breaches(worsts):
 
 
 def cost(worsts, constraint_worsts=None):
-    """Current, plus the guard shortfalls; a point short of a limit or breaking a constraint adds INFEASIBLE
-    and ten times as much again for its shortfalls against the limits and the constraint bounds."""
-    missed = shortfall(worsts, LIMITS) + sum(breaches(constraint_worsts or {}).values())
+    """Current, plus the guard shortfalls; a point breaking a constraint adds INFEASIBLE, one short of a limit
+    MISSED_LIMIT more, and either adds ten times as much again for its shortfalls against the limits and (up to
+    CONSTRAINT_SHORTFALL_CAP) the constraint bounds."""
+    short = shortfall(worsts, LIMITS)
+    broken = min(sum(breaches(constraint_worsts or {}).values()), CONSTRAINT_SHORTFALL_CAP)
+    missed = short + broken
     return (worsts["supply_current_ma"][0] + PENALTY * shortfall(worsts)
-            + (INFEASIBLE + 10 * PENALTY * missed if missed > 0 else 0.0))
+            + (INFEASIBLE + 10 * PENALTY * missed if missed > 0 else 0.0)
+            + (MISSED_LIMIT if short > 0 else 0.0))
 
 
 def optimise(function, bounds, seed, trials, start=None):
@@ -555,35 +599,53 @@ def optimise(function, bounds, seed, trials, start=None):
     return best, records
 
 
-def study(base, seed, trials, corners, workers, out):
+def held(value, low, high):
+    """A value clamped into its range so that SciPy's scaling, (value - middle) / span + 0.5, stays within the unit
+    interval (a value on the upper end can scale to a hair above 1, which SciPy refuses as a first trial)."""
+    value = min(max(value, low), high)
+    middle, span = 0.5 * (low + high), abs(high - low)
+    while (value - middle) / span + 0.5 > 1.0:
+        value = math.nextafter(value, low)
+    while (value - middle) / span + 0.5 < 0.0:
+        value = math.nextafter(value, high)
+    return value
+
+
+def study(base, seed, trials, corners, workers, out, knobs=KNOBS, start=None):
+    """The least-cost point of a run; its first trial is start (knob values by name) or else the base's point,
+    either held within the knobs' ranges."""
     out.mkdir(parents=True, exist_ok=True)
+    bounds = [(low, high) for _, low, high in knobs]
+    first = knobs_of(base, knobs) if start is None else [start[name] for name, _, _ in knobs]
+    first = [held(value, low, high) for value, (low, high) in zip(first, bounds)]
     # what --records checks before it takes a point from this run's trials.json
     (out / "study.json").write_text(json.dumps(
-        {"seed": seed, "budget": trials, "corners": list(corners), "knobs": [list(knob) for knob in KNOBS]}, indent=1))
+        {"seed": seed, "budget": trials, "corners": list(corners), "knobs": [list(knob) for knob in knobs],
+         "start": first}, indent=1))
     log = []
 
     def trial(point):
         index = len(log)
-        sizes = apply(base, point)
+        sizes = apply(base, point, knobs)
         folder = out / f"trial_{index:04d}"
-        knobs = {name: float(value) for (name, _, _), value in zip(KNOBS, point)}
+        values = {name: float(value) for (name, _, _), value in zip(knobs, point)}
         try:
             figures, constraint_figures = evaluate(sizes, folder, corners, workers)
         except (StudyError, netlist.SizesError, OSError) as error:
-            log.append({"trial": index, "knobs": knobs, "error": str(error)})
-            print(f"trial {index}: failed: {error}; knobs " + " ".join(f"{knob:.4g}" for knob in knobs.values()),
+            log.append({"trial": index, "knobs": values, "error": str(error)})
+            print(f"trial {index}: failed: {error}; knobs " + " ".join(f"{knob:.4g}" for knob in values.values()),
                   flush=True)
             return None
         worsts = worst(figures)
         constraint_worsts = constraint_worst(constraint_figures)
         broken = list(breaches(constraint_worsts))
         value = cost(worsts, constraint_worsts)
-        log.append({"trial": index, "knobs": knobs, "figures": figures, "worst": worsts,
+        log.append({"trial": index, "knobs": values, "figures": figures, "worst": worsts,
                     "constraints": constraint_figures, "broken": broken, "cost": value})
 
         line = f"trial {index}: cost {value:.4f}, " + ", ".join(
             f"{name} {figure:.4g} ({corner})" for name, (figure, corner) in worsts.items())
-        line += "; knobs " + " ".join(f"{knob:.4g}" for knob in knobs.values())
+        line += "; knobs " + " ".join(f"{knob:.4g}" for knob in values.values())
         if broken:
             line += "; broken " + ", ".join(
                 f"{name} {constraint_worsts[name][0]:.4g} ({constraint_worsts[name][1]})" for name in broken)
@@ -592,20 +654,18 @@ def study(base, seed, trials, corners, workers, out):
         print(line, flush=True)
         return value
 
-    bounds = [(low, high) for _, low, high in KNOBS]
-    start = [min(max(value, low), high) for value, (low, high) in zip(knobs_of(base), bounds)]
     try:
-        best, records = optimise(trial, bounds, seed, trials, start)
+        best, records = optimise(trial, bounds, seed, trials, first)
     finally:
         # the records of the trials already run are kept whatever stops the study
         (out / "trials.json").write_text(json.dumps(log, indent=1))
     if best is None:
         raise StudyError(f"none of the {len(records)} trials simulated at every corner")
     index = records.index(best)
-    return apply(base, best["point"]), log[index], len(records)
+    return apply(base, best["point"], knobs), log[index], len(records)
 
 
-def chosen_from(records_path, base, seed, budget, corners):
+def chosen_from(records_path, base, seed, budget, corners, knobs=KNOBS):
     """The least-cost trial of a finished study's records, and its sizes; the run's study.json must name the
     seed, budget, corners and knobs given, so that the sizes file records the run that chose the point."""
     run = Path(records_path).parent / "study.json"
@@ -613,7 +673,7 @@ def chosen_from(records_path, base, seed, budget, corners):
         made = json.loads(run.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise StudyError(f"cannot read {run}, so the records' seed and budget are unknown: {error}") from None
-    given = {"seed": seed, "budget": budget, "corners": list(corners), "knobs": [list(knob) for knob in KNOBS]}
+    given = {"seed": seed, "budget": budget, "corners": list(corners), "knobs": [list(knob) for knob in knobs]}
     if not isinstance(made, dict) or any(made.get(key) != value for key, value in given.items()):
         raise StudyError(f"{run} holds {made!r}, not the run asked for, {given!r}")
     try:
@@ -626,11 +686,26 @@ def chosen_from(records_path, base, seed, budget, corners):
     if not ran:
         raise StudyError(f"none of the {len(log)} trials in {records_path} simulated at every corner")
     record = min(ran, key=lambda each: each["cost"])
-    names = [name for name, _, _ in KNOBS]
+    names = [name for name, _, _ in knobs]
     if list(record.get("knobs", {})) != names:
         raise StudyError(f"trial {record.get('trial')} of {records_path} has knobs {list(record.get('knobs', {}))}, "
                          f"not the study's {names}")
-    return apply(base, [record["knobs"][name] for name in names]), record, len(log)
+    return apply(base, [record["knobs"][name] for name in names], knobs), record, len(log)
+
+
+def starting_point(path, knobs):
+    """Knob values by name from a JSON file, one for every knob of the set and nothing else, each a number."""
+    try:
+        values = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read the starting point {path}: {error}") from None
+    names = [name for name, _, _ in knobs]
+    if not isinstance(values, dict) or sorted(values) != sorted(names):
+        raise StudyError(f"{path} must give exactly the knobs {names}")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{path}: {name} = {value!r} is not a number")
+    return values
 
 
 def main(argv=None):
@@ -643,6 +718,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
     parser.add_argument("--accept", action="store_true", help="run the offset acceptance on the chosen point")
     parser.add_argument("--write", action="store_true", help="write the chosen point to the sizes file")
+    parser.add_argument("--knobs", default=KNOB_SET, choices=sorted(KNOB_SETS),
+                        help=f"the knob set of the attempt (default {KNOB_SET})")
+    parser.add_argument("--start", help="JSON file of knob values by name for the first trial, instead of the "
+                                        "sizes file's point")
     parser.add_argument("--records", help="choose from the trials.json of a finished run of this seed and budget "
                                           "instead of running the study again")
     args = parser.parse_args(argv)
@@ -652,10 +731,15 @@ def main(argv=None):
         for corner in corners:
             header(corner)
         base = netlist.load_sizes(args.sizes)
+        knobs = KNOB_SETS[args.knobs]
+        start = None
+        if args.start:
+            start = starting_point(args.start, knobs)
         if args.records:
-            sizes, record, count = chosen_from(args.records, base, args.seed, args.trials, corners)
+            sizes, record, count = chosen_from(args.records, base, args.seed, args.trials, corners, knobs)
         else:
-            sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out))
+            sizes, record, count = study(base, args.seed, args.trials, corners, args.workers, Path(args.out), knobs,
+                                         start)
     except (StudyError, netlist.SizesError, OSError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
@@ -676,6 +760,7 @@ def main(argv=None):
     if args.write:
         sizes["source"] = "sizing study, python3 sizing/ota.py"
         sizes["study"] = {"seed": args.seed, "budget": args.trials, "trials": count, "corners": corners,
+                          "knobs": args.knobs,
                           "trial": record["trial"], "figures": record["figures"],
                           "constraints": record["constraints"], "broken": record["broken"], "acceptance": acceptance}
         Path(args.sizes).write_text(json.dumps(sizes, indent=2) + "\n")

@@ -193,6 +193,22 @@ def test_breaking_a_constraint_costs_more_than_any_feasible_point(row):
     assert study.cost(worsts, study.constraint_worst(readings)) > feasible_worst()
 
 
+@pytest.mark.parametrize("name", list(study.LIMITS))
+@pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
+def test_just_past_a_limit_costs_more_than_any_point_that_only_breaks_constraints(row, name):
+    limit, sense = study.LIMITS[name]
+    # every constraint broken by far more than any trial of attempt 1 broke one, the limits held
+    readings = readings_inside(**{each.name: {"tt": past(each, 5.0)} for each in study.CONSTRAINTS})
+    breaking = study.cost(study.worst({"tt": at_limits()}), study.constraint_worst(readings))
+    # one limit missed by 0.1 %, every constraint held, the least current
+    figures = dict(supply_current_ma=0.1)
+    figures[name] = limit * (0.999 if sense == "min" else 1.001)
+    short = study.worst({"tt": guarded_figures(**figures)})
+    assert study.cost(short, study.constraint_worst(readings_inside())) > breaking
+    # and a wider miss of the constraints alone still costs less than the limit's miss
+    assert study.cost(study.worst({"tt": at_limits()}), study.constraint_worst(readings)) < study.MISSED_LIMIT
+
+
 @pytest.mark.parametrize("row", study.CONSTRAINTS, ids=lambda row: row.name)
 def test_a_wider_miss_of_a_constraint_costs_more(row):
     worsts = study.worst({"tt": guarded_figures()})
@@ -357,11 +373,13 @@ def test_unknown_corner_is_refused():
 
 # the knobs
 
+@pytest.mark.parametrize("knob_set", sorted(study.KNOB_SETS))
 @pytest.mark.parametrize("end", [1, 2], ids=["lows", "highs"])
-def test_knobs_reach_the_sizes_and_keep_fingers_narrow(end):
+def test_knobs_reach_the_sizes_and_keep_fingers_narrow(end, knob_set):
     base = json.loads(SIZES.read_text())
-    ends = {knob[0]: knob[end] for knob in study.KNOBS}
-    sizes = study.apply(base, list(ends.values()))
+    knobs = study.KNOB_SETS[knob_set]
+    ends = {knob[0]: knob[end] for knob in knobs}
+    sizes = study.apply(base, list(ends.values()), knobs)
     currents = sizes["currents_ua"]
     assert sizes["compensation_cap"]["w"] == sizes["compensation_cap"]["l"] == ends["compensation_side_um"]
     assert sizes["nulling_res"]["l"] == ends["nulling_length_um"]
@@ -374,6 +392,9 @@ def test_knobs_reach_the_sizes_and_keep_fingers_narrow(end):
     assert sizes["sink_bias"]["w"] == pytest.approx(sizes["sink_fixed"]["w"] / 3, abs=0.01)
     assert sizes["fold_bias"]["w"] == pytest.approx(sizes["fold_source"]["w"] / study.FOLD_BIAS_RATIO, abs=0.01)
     assert sizes["string_lower"]["l"] == ends["low_clamp_trip_um"]
+    # a set without the load's knob leaves the load as the base has it
+    load = ends.get("load_width_um", base["load_fixed"]["w"])
+    assert sizes["load_fixed"] == {"w": 10 * round(load / 10), "l": base["load_fixed"]["l"], "ng": round(load / 10)}
     # the loop's tails follow the tail's two shares and the sinks
     assert currents["cmfb_fold_tail_ptat"] == pytest.approx(study.LOOP_FROM_SHARE * currents["tail_ptat"], abs=0.006)
     assert currents["cmfb_fold_tail"] == pytest.approx(
@@ -397,24 +418,43 @@ def test_generator_resistor_follows_its_ratio():
     assert lengths[0] < lengths[1] < lengths[2]
 
 
-def test_the_sizes_file_is_a_point_of_the_knobs():
+def written_set(base):
+    """The knob set of the run that wrote the sizes file (attempt 1 wrote no name)."""
+    return study.KNOB_SETS[base["study"].get("knobs", "attempt1")]
+
+
+def test_the_sizes_file_is_a_point_of_the_knobs_of_its_run():
     base = json.loads(SIZES.read_text())
-    point = study.knobs_of(base)
-    assert study.apply(base, point) == base
-    for value, (name, low, high) in zip(point, study.KNOBS):
+    knobs = written_set(base)
+    point = study.knobs_of(base, knobs)
+    assert study.apply(base, point, knobs) == base
+    for value, (name, low, high) in zip(point, knobs):
         assert low <= value <= high, name
+
+
+@pytest.mark.parametrize("knob_set", sorted(study.KNOB_SETS))
+def test_every_knob_set_keeps_the_sizes_file_where_it_stands(knob_set):
+    base = json.loads(SIZES.read_text())
+    knobs = study.KNOB_SETS[knob_set]
+    assert study.apply(base, study.knobs_of(base, knobs), knobs) == base
+
+
+def test_a_knob_the_study_does_not_know_is_refused():
+    with pytest.raises(study.StudyError, match="no knob tail_width_um"):
+        study.knobs_of(json.loads(SIZES.read_text()), (("tail_width_um", 200.0, 400.0),))
 
 
 # a short real run: two trials at one corner
 
 def test_two_trials_at_one_corner(tmp_path):
     out = tmp_path / "study"
+    base = json.loads(SIZES.read_text())
+    knob_set = base["study"].get("knobs", "attempt1")
     assert study.main(["--trials", "2", "--seed", "1", "--corners", "tt", "--workers", "4",
-                       "--out", str(out)]) == 0
+                       "--knobs", knob_set, "--out", str(out)]) == 0
     log = json.loads((out / "trials.json").read_text())
     assert [record["trial"] for record in log] == [0, 1]
-    base = json.loads(SIZES.read_text())
-    assert list(log[0]["knobs"].values()) == study.knobs_of(base)
+    assert list(log[0]["knobs"].values()) == study.knobs_of(base, study.KNOB_SETS[knob_set])
     # the first trial is the committed design; 243.0 MHz is its tt figure in the study record of
     # sizing/ota.json (trial 8 of the second round's attempt 1)
     assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(243.0, abs=0.1)
@@ -434,7 +474,7 @@ def test_margins_and_fold_flicker_of_the_committed_design_at_tt(monkeypatch, tmp
 
     monkeypatch.setattr(study, "job", margins_only)
     base = json.loads(SIZES.read_text())
-    _, record, _ = study.study(base, 1, 1, ["tt"], 2, tmp_path)
+    _, record, _ = study.study(base, 1, 1, ["tt"], 2, tmp_path, written_set(base))
     trial = tmp_path / "trial_0000"
     body = (ROOT / "cells" / "ota.spice").read_text().split(".subckt", 1)[1]
     assert (trial / "ota.spice").read_text().split(".subckt", 1)[1] == body
@@ -607,7 +647,49 @@ def test_a_study_leaves_its_study_json(monkeypatch, tmp_path):
     with pytest.raises(study.StudyError):
         study.study(json.loads(SIZES.read_text()), RUN["seed"], 1, RUN["corners"], 1, tmp_path)
     made = json.loads((tmp_path / "study.json").read_text())
-    assert made == dict(RUN, budget=1, knobs=[list(knob) for knob in study.KNOBS])
+    start = [min(max(value, low), high)
+             for value, (_, low, high) in zip(study.knobs_of(json.loads(SIZES.read_text())), study.KNOBS)]
+    assert made == dict(RUN, budget=1, knobs=[list(knob) for knob in study.KNOBS], start=start)
+
+
+# the first trial of a run: the sizes file's point or a starting point, held within the ranges
+
+def first_trial(monkeypatch, tmp_path, start):
+    monkeypatch.setattr(study, "evaluate", lambda *arguments: (_ for _ in ()).throw(study.StudyError("no run")))
+    with pytest.raises(study.StudyError):
+        study.study(json.loads(SIZES.read_text()), RUN["seed"], 1, RUN["corners"], 1, tmp_path, start=start)
+    return json.loads((tmp_path / "trials.json").read_text())[0]["knobs"]
+
+
+@pytest.mark.parametrize("where", ["inside", "below", "above"])
+def test_the_starting_point_is_the_first_trial_and_held_in_its_ranges(monkeypatch, tmp_path, where):
+    pick = {"inside": lambda low, high: (low + high) / 2, "below": lambda low, high: low - 1,
+            "above": lambda low, high: high + 1}[where]
+    start = {name: pick(low, high) for name, low, high in study.KNOBS}
+    knobs = first_trial(monkeypatch, tmp_path, start)
+    expected = {name: min(max(start[name], low), high) for name, low, high in study.KNOBS}
+    assert knobs == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("content, message", [
+    (None, "cannot read"), ("{not json", "cannot read"), ("[]", "exactly the knobs"),
+    ("drop", "exactly the knobs"), ("extra", "exactly the knobs"), ("text", "not a number"),
+    ("nan", "not a number"), ("bool", "not a number"),
+])
+def test_a_garbled_starting_point_is_refused(tmp_path, content, message):
+    path = tmp_path / "start.json"
+    values = {name: (low + high) / 2 for name, low, high in study.KNOBS}
+    first = study.KNOBS[0][0]
+    text = {"drop": lambda: json.dumps({k: v for k, v in values.items() if k != first}),
+            "extra": lambda: json.dumps(dict(values, tail_width_um=300.0)),
+            "text": lambda: json.dumps(dict(values, **{first: "34"})),
+            "nan": lambda: json.dumps(dict(values, **{first: float("nan")})),
+            "bool": lambda: json.dumps(dict(values, **{first: True}))}.get(content, lambda: content)()
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(study.StudyError, match=message):
+        study.starting_point(path, study.KNOBS)
+    assert study.main(["--trials", "1", "--start", str(path), "--out", str(tmp_path / "run")]) == 1
 
 
 @pytest.mark.parametrize("content, message", [
@@ -622,3 +704,11 @@ def test_garbled_or_failed_records_are_refused(tmp_path, content, message):
     study_json(tmp_path)
     with pytest.raises(study.StudyError, match=message):
         choose(path)
+
+
+@pytest.mark.parametrize("low, high", [(0.4, 0.75), (0.4, 1.2), (32.0, 35.0), (0.88, 1.0), (4.6, 5.6)])
+def test_a_first_trial_on_either_end_scales_into_the_unit_interval(low, high):
+    for value, end in ((high + 1, high), (low - 1, low), (high, high), (low, low)):
+        kept = study.held(value, low, high)
+        assert kept == pytest.approx(end, rel=1e-12)
+        assert 0.0 <= (kept - 0.5 * (low + high)) / abs(high - low) + 0.5 <= 1.0
