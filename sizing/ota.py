@@ -10,7 +10,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -328,7 +327,9 @@ def spice(folder, cells, deck, source, timeout_s=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
-    shutil.copy(kit_path() / ".spiceinit", folder / ".spiceinit")
+    # ngspice built with OpenMP starts two threads a run whatever OMP_NUM_THREADS says
+    init = (kit_path() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + ("" if init.endswith("\n") else "\n") + "set num_threads=1\n")
     try:
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                              env=environment(), timeout=timeout_s)

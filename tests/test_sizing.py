@@ -342,6 +342,14 @@ def test_a_garbled_margins_line_fails_the_trial(monkeypatch, tmp_path):
     assert "margin_sink_mv" in log[0]["error"] and "cost" not in log[0]
 
 
+def test_every_run_is_held_to_one_thread(monkeypatch, tmp_path):
+    monkeypatch.setattr(study.subprocess, "run", Canned())
+    study.spice(tmp_path / "run", "* cells\n", "deck\n.end\n", "deck at tt")
+    kit = (study.kit_path() / ".spiceinit").read_text()
+    written = (tmp_path / "run" / ".spiceinit").read_text()
+    assert written.startswith(kit) and written[len(kit):].strip() == "set num_threads=1"
+
+
 def test_constraints_of_a_canned_trial_are_logged(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(study.subprocess, "run", Canned(margin_sink_mv=49.9))
     base = json.loads(SIZES.read_text())
