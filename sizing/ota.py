@@ -140,8 +140,24 @@ KNOB_SETS = {
         ("low_clamp_trip_um", 55.0, 72.0),
         ("load_width_um", 330.0, 370.0),
     ),
+    # narrowed again round the point that a linear fit of attempt 2's trials gave for 56.5 deg, and widened past
+    # the ends of attempt 2 where that point lay on them
+    "attempt3": (
+        ("compensation_side_um", 34.0, 35.5),
+        ("nulling_length_um", 4.6, 5.0),
+        ("tail_ua", 8.9, 9.5),
+        ("tail_share", 0.82, 0.94),
+        ("generator_ratio", 28.0, 34.0),
+        ("second_stage_width_um", 92.0, 110.0),
+        ("second_stage_source_um", 15.0, 17.5),
+        ("sink_width_um", 110.0, 130.0),
+        ("sink_cascode_bias_width_um", 0.45, 0.6),
+        ("fold_width_um", 110.0, 120.0),
+        ("low_clamp_trip_um", 50.0, 62.0),
+        ("load_width_um", 340.0, 360.0),
+    ),
 }
-KNOB_SET = "attempt2"
+KNOB_SET = "attempt3"
 KNOBS = KNOB_SETS[KNOB_SET]
 # every knob that any set holds, each once
 ALL_KNOBS = tuple({knob[0]: knob for knobs in KNOB_SETS.values() for knob in knobs}.values())

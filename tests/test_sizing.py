@@ -655,7 +655,7 @@ def test_a_study_leaves_its_study_json(monkeypatch, tmp_path):
     with pytest.raises(study.StudyError):
         study.study(json.loads(SIZES.read_text()), RUN["seed"], 1, RUN["corners"], 1, tmp_path)
     made = json.loads((tmp_path / "study.json").read_text())
-    start = [min(max(value, low), high)
+    start = [study.held(value, low, high)
              for value, (_, low, high) in zip(study.knobs_of(json.loads(SIZES.read_text())), study.KNOBS)]
     assert made == dict(RUN, budget=1, knobs=[list(knob) for knob in study.KNOBS], start=start)
 
