@@ -463,9 +463,9 @@ def test_two_trials_at_one_corner(tmp_path):
     log = json.loads((out / "trials.json").read_text())
     assert [record["trial"] for record in log] == [0, 1]
     assert list(log[0]["knobs"].values()) == study.knobs_of(base, study.KNOB_SETS[knob_set])
-    # the first trial is the committed design; 243.0 MHz is its tt figure in the study record of
-    # sizing/ota.json (trial 8 of the second round's attempt 1)
-    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(243.0, abs=0.1)
+    # the first trial is the committed design; 241.0 MHz is its tt figure in the study record of
+    # sizing/ota.json (trial 11 of the second round's attempt 3)
+    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(241.0, abs=0.1)
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
@@ -490,13 +490,13 @@ def test_margins_and_fold_flicker_of_the_committed_design_at_tt(monkeypatch, tmp
     constraints = record["constraints"]
     assert {row.name for row in study.CONSTRAINTS if row.corners != ("ss_hot", "ff_hot")} == set(constraints)
     assert all(set(values) == {"tt"} for values in constraints.values())
-    # 118.7 kHz and 95.84 uA from a hand run of the same deck at tt, 110u/2u ng=11 at vgs 0.54881 V and
-    # vds 0.33709 V (trial 8 of the second round's attempt 1)
-    assert constraints["fold_flicker"]["tt"] == pytest.approx(118.7, rel=0.05)
+    # 114.5 kHz and 99.66 uA from a deck written by hand at tt, 120u/2u ng=12 at vgs 0.543573 V and
+    # vds 0.328277 V (trial 11 of the second round's attempt 3)
+    assert constraints["fold_flicker"]["tt"] == pytest.approx(114.5, rel=0.05)
     margins = study.figures_of((trial / "ota_margins" / "tt" / "run.log").read_text(), "ota_margins")
     deck = study.figures_of((trial / study.FOLD_FLICKER / "tt" / "run.log").read_text(), "fold flicker deck")
     assert deck["drain_ua"] == pytest.approx(margins["fold_ua"], rel=0.01)
-    # at tt the committed point holds every constraint that binds there (its sink margin is 65.0 mV)
+    # at tt the committed point holds every constraint that binds there (its sink margin is 151.6 mV)
     assert record["broken"] == []
     assert record["cost"] < study.INFEASIBLE
     assert "; constraints held" in capsys.readouterr().out
