@@ -20,8 +20,11 @@ Btarget target outn V = v(s) <= 1 ? v(s) : 3 - 2 * v(s)
 Esense sense 0 outp target -1000
 Rservo sense servo 1G noisy=0
 Cservo servo 0 1
-Einp inp vcm servo 0 0.5
-Einn inn vcm servo 0 -0.5
+* past the swing the servo would drive the inputs to hundreds of volts and stop the sweep, so its
+* drive is held within 1 V, which still steers the whole tail
+Bdrive drive 0 V = max(-1, min(1, v(servo)))
+Einp inp vcm drive 0 0.5
+Einn inn vcm drive 0 -0.5
 
 * the copy sees the same inputs plus delta, so its extra output over delta is the incremental gain
 Edelta inp2 inp vdelta 0 0.5
