@@ -142,8 +142,8 @@ The fourth review read the plan's temperature shape of the tail, simulated the c
 corner with ideal sources in place of the generator and its own operating-point decks, and found
 five faults. All are taken into the plan and into issue 16. The cases keep the numbers
 under which they were filed. The runs named below are on the schematic of the point that the
-second sizing round's attempt 1 chose (``sizing/ota.json`` at commit ``7b83b9e``), with the
-transistor-level generator: ``signoff run signoff/integrator.toml`` at commit ``d929aea`` unless
+second sizing round's attempt 3 chose (``sizing/ota.json`` at commit ``4ac54e9``), with the
+transistor-level generator: ``signoff run signoff/integrator.toml`` at commit ``dba522c`` unless
 another run is named.
 
 .. list-table::
@@ -159,25 +159,25 @@ another run is named.
      - The first-stage common-mode loop cannot follow the folding current. With an exponent of 0.75 and Cc of 37 um the folding sources' diode current spans 17.7 uA at ss -40 C to 24.3 uA at ss 125 C, about 0.45 V of ``VR`` at the loop's 9.2 uS. ``VR`` sits at its floor at 125 C, the output common mode is 1.068 V to 1.073 V at ss 125 C, and ``ota_startup`` reads 69 mV to 74 mV against 10 mV.
      - high
      - Each of the loop's two tails has a constant part from ``IBIAS`` and a part mirrored from the generator, in proportions fitted so that the tail follows the folding current over the folding diode's ratio at every corner; the loop pair is symmetric (8/1 um on both sides), and its degeneration is 51 kOhm.
-     - ``ota_op``'s output common mode at the seven corners: 994.6 mV to 996.7 mV at 1.5 V and 997.9 mV to 999.8 mV at 1.65 V (the clamp rows' runs). ``ota_startup`` at the seven corners: 3.27 mV to 5.46 mV (row ``startup``). The sizing study's ``output_cm`` constraints read the same in every trial.
+     - ``ota_op``'s output common mode at the seven corners: 997.1 mV to 999.4 mV at 1.5 V and 1000.2 mV to 1002.4 mV at 1.65 V (the clamp rows' runs). ``ota_startup`` at the seven corners: 0.56 mV to 2.92 mV (row ``startup``). The sizing study's ``output_cm`` constraints read the same in every trial.
    * - 19
      - The overload virtual-ground row gets worse, and no trial of the sizing runs ``integ_step``. At ss 125 C ``vg_cm_min_v`` is 0.888 V on the hand design and 0.861 V to 0.864 V with the share, and at 1.65 V 0.886 V.
      - high
      - Every trial of the sizing runs ``integ_step`` at ss 125 C and ff 125 C, at 1.5 V and 1.65 V, with a floor of 0.91 V as a constraint; the low clamp's trip is a knob.
-     - The own row ``vg_cm_overload`` at the 14 runs: 0.907 V at ss 125 C and 1.5 V is the least, met against 0.90 V; it misses the sizing's 0.91 V constraint, which is why the second round is not done (``doc/sizing.rst``).
+     - The own row ``vg_cm_overload`` at the 14 runs: 0.920 V at ff 125 C and 1.5 V is the least, met against 0.90 V and above the sizing's 0.91 V constraint. The point of attempt 1 gave 0.907 V at ss 125 C, under that constraint (``doc/sizing.rst``).
    * - 20
      - The output common-mode constraint of the sizing (15 mV) is looser than the start-up row: with an exponent of 0.3 ``ota_op`` reads 1014.6 mV at ss 125 C, inside 15 mV, and ``ota_startup`` then reads 14.7 mV and 14.0 mV at the hot corners against 10 mV.
      - medium
      - The constraint is 9 mV, and ``ota_startup`` runs at both hot corners in every trial with a 9 mV constraint.
-     - ``ota_startup`` at the seven corners: 5.46 mV at fs is the most (row ``startup``).
+     - ``ota_startup`` at the seven corners: 2.92 mV at fs is the most (row ``startup``).
    * - 21
      - The current budget has no room for the generator. The schematic draws 1.124 mA at tt; with the share and Cc of 37 um it draws 1.178 mA at ff 125 C and about 1.202 mA with a 10 uA generator branch. The second stage's load mirror gives 394 uA per side against its 350 uA ratio.
      - medium
      - The generator's own branch carries about 2 uA and is mirrored up with fingers of one width; the wide family's sink is sized so that its diode carries its ratio, and the loads carry 349 uA per side at tt.
-     - Row ``supply_current`` at the seven corners: 1.180 mA at ff 125 C is the most. The budget by branch at tt and ff 125 C is in ``doc/ota.rst`` (``benches/ota_budget.sp`` at commit ``7b83b9e``): 1.073 mA and 1.180 mA, of which 86 uA and 112 uA in the common-mode loops, twice the plan's share.
+     - Row ``supply_current`` at the seven corners: 1.186 mA at ff 125 C is the most. The budget by branch at tt and ff 125 C is in ``doc/ota.rst`` (``benches/ota_margins.sp`` at commit ``4ac54e9``): 1.078 mA and 1.186 mA, of which 84 uA and 111 uA in the common-mode loops, twice the plan's share.
    * - 22
      - The generator's formula and its start-up claim contradict each other: n VT ln K / R holds only when a mirror forces equal currents, the self-biased cell with a zero-current state. Fed from ``IBIAS``, I2 R = n VT ln(K I1 / I2), whose exponent is L / (1 + L).
      - low
-     - The ``IBIAS``-fed form, with no zero-current state and no start-up circuit, K = 28 on the chosen point.
-     - The tail at -40 C, 27 C and 125 C at tt against the hand formula (``doc/ota.rst``, ``benches/ota_generator.sp`` at commit ``7b83b9e``): with n the mean of the two devices' slope factors the generator's current lies 2.2 % to 3.6 % above the simulated one and the tail 0.5 % to 4.5 %; with the n of the wide device alone 7.0 % to 7.6 % below. ``ota_startup`` with the transistor-level generator at the seven corners, as for case 20.
+     - The ``IBIAS``-fed form, with no zero-current state and no start-up circuit, K = 30 on the chosen point.
+     - The tail at -40 C, 27 C and 125 C at tt against the hand formula (``doc/ota.rst``, ``benches/ota_generator.sp`` at commit ``4ac54e9``): with n the mean of the two devices' slope factors the generator's current lies 2.5 % to 3.9 % above the simulated one and the tail 0.8 % to 4.9 %; with the n of the wide device alone 6.8 % to 7.4 % below. ``ota_startup`` with the transistor-level generator at the seven corners, as for case 20.
 

@@ -92,35 +92,36 @@ Specification on the schematic
 ------------------------------
 
 Every integrator row on the schematic, from ``signoff run signoff/integrator.toml`` at commit
-``85fa23f`` (spec group 240 s on 8 cores, per-corner figures from
+``dba522c`` (spec group 217 s on 8 cores, per-corner figures from
 ``build/signoff/integrator/spec/values.csv`` and the runs' logs), on the OTA point of the second
-sizing round's attempt 1. The run ends SIGNOFF OPEN, because no layout is drawn. The same
-figures came out of the run at commit ``d929aea``. The tail's VDS is printed for the record.
+sizing round's attempt 3. The run ends SIGNOFF OPEN, because no layout is drawn. The tail's VDS is
+printed for the record.
 
 ======================================== ======= ======= ======= ======= ======= ======= =======
 row                                      tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
 ======================================== ======= ======= ======= ======= ======= ======= =======
-response error (%), max 10               7.30    9.90    5.37    5.47    4.02    7.30    7.30   
+response error (%), max 10               6.88    9.30    4.90    5.05    3.71    6.88    6.88   
 trim code                                7       1       1       13      14      7       7      
 R C at the code (ns)                     15.85   15.81   15.35   15.63   15.59   15.85   15.85  
-response error, VCM 0.95 V (%), max 10   7.31    9.86    5.39    5.44    4.03    7.31    7.31   
-response error, VCM 1.05 V (%), max 10   7.32    10.10   5.37    5.58    4.02    7.31    7.33   
-VCE (V), max 1.4                         0.924   0.920   1.032   0.852   0.935   0.952   0.897  
-VCE at 1.65 V (V), stretch max 1.4       0.993   0.988   1.117   0.885   0.940   1.011   0.969  
-virtual ground, 1.5 V (V), min 0.90      0.931   0.907   0.940   0.908   0.938   0.931   0.932  
-virtual ground, 1.65 V (V), min 0.90     0.940   0.924   0.954   0.915   0.947   0.939   0.941  
-tail VDS at 1.5 V, lowest (V)            0.314   0.440   0.221   0.453   0.228   0.314   0.314  
+response error, VCM 0.95 V (%), max 10   6.88    9.25    4.92    5.03    3.72    6.89    6.88   
+response error, VCM 1.05 V (%), max 10   6.89    9.50    4.89    5.16    3.70    6.89    6.90   
+VCE (V), max 1.4                         0.972   0.932   1.093   0.860   0.942   0.986   0.952  
+VCE at 1.65 V (V), stretch max 1.4       1.053   1.001   1.133   0.921   1.028   1.055   1.047  
+virtual ground, 1.5 V (V), min 0.90      0.940   0.929   0.945   0.920   0.943   0.940   0.940  
+virtual ground, 1.65 V (V), min 0.90     0.956   0.944   0.968   0.935   0.960   0.956   0.957  
+tail VDS at 1.5 V, lowest (V)            0.313   0.438   0.221   0.454   0.227   0.313   0.313  
 ======================================== ======= ======= ======= ======= ======= ======= =======
 
 Known misses
 ------------
 
-* The response error with ``VCM`` at 1.05 V at ss 125 C, 10.10 % against 10 % (own row
-  ``integrator_response_vcm_moved``). At nominal ``VCM`` the error there is 9.90 %, inside the
-  row's 10 % but over the sizing's 9 % constraint; the error is worst at 2 MHz, where it follows
-  the loop's bandwidth.
-* The lowest virtual-ground common mode in overload is 0.907 V at ss 125 C and 1.5 V, inside the
-  row's 0.90 V but under the sizing's 0.91 V constraint.
+Every row is met on the schematic. The misses below are against the sizing's own constraints.
+
+* The response error at ss 125 C is 9.30 % (9.50 % with ``VCM`` at 1.05 V), inside the row's
+  10 % but over the sizing's 9 % constraint. The error is worst at 2 MHz, where it follows the
+  loop's bandwidth, and three attempts of the sizing study found no point under 9 % that kept
+  the OTA's phase margin at 55 deg (``doc/sizing.rst``). The layout's wiring must add less than
+  the 0.50 % left to the row with ``VCM`` at 1.05 V.
 * ``integ_step`` reads the VCE and the tail's VDS at nodes inside the OTA (``xdut.xota.fp``,
   ``xdut.xota.fn``, ``xdut.xota.e``), which the extracted netlist must keep by name. Its node
   sets name further internal nodes, as the OTA benches do.

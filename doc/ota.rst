@@ -43,8 +43,8 @@ Circuit
 
 Input stage
    48 npn13G2 instances of Nx = 1 on each side, written one instance a unit so that each draws its
-   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its reference at 14:1 (133
-   uA at tt, 112 uA at -40 C and 162 uA at 125 C). Part of the reference rises with temperature
+   own mismatch sample. The NMOS tail (280/1 um, 28 fingers) mirrors its reference at 14:1 (131
+   uA at tt, 110 uA at -40 C and 160 uA at 125 C). Part of the reference rises with temperature
    (Temperature-shaped tail, below). The reference device's drain is held at the level of the pair's emitters: a diode
    (5/0.5 um, 2 uA) stands on the emitter node itself and sets the gate of a cascode over the
    reference, so the reference's drain follows the emitters whatever the input common mode. A 90
@@ -54,8 +54,8 @@ Input stage
    0.23 V to 0.47 V over the corners.
 
 Folded cascode
-   PMOS folding sources (110/2 um, for their own flicker corner) carry the pair's collector
-   current plus about 30 uA into PMOS cascodes (48/0.3 um) and NMOS cascoded sinks (90/2 um under
+   PMOS folding sources (120/2 um, for their own flicker corner) carry the pair's collector
+   current plus about 30 uA into PMOS cascodes (48/0.3 um) and NMOS cascoded sinks (130/2 um under
    30/0.3 um). The folding nodes sit
    at ``VCM`` + 0.15 V. A resistor string carrying 5 uA hangs from a PMOS replica of the cascode,
    and a servo amplifier sets the cascode gate so that the string's middle node equals ``VCM``.
@@ -68,13 +68,13 @@ Clamps
    ``VSS_CLAMP`` and ``VDD_CLAMP`` and nothing else, so ``ota_op`` reads their currents at the pins.
 
 Second stage
-   NMOS common source (115/0.25 um, 23 fingers) with a PMOS load (350/0.5 um) mirrored from the
+   NMOS common source (105/0.25 um, 21 fingers) with a PMOS load (350/0.5 um) mirrored from the
    wide-swing bias family at 35:1, 349 uA a side at tt. The family's sink is sized for 8.93 uA, so
    that its diode carries its 10 uA ratio; with a 10 uA sink the diode carried 11.2 uA and the
-   loads 394 uA. The two sources meet on node ``OS``, which an rppd resistor (10 x 11.9 um, about
-   300 Ohm) takes to ``VSS``: an AC ground for the differential signal, it lifts the first-stage
-   output by about 0.2 V, the room the sink and its cascode need at ff 125 C. Cc is a 36.23 um
-   square cmim and Rz an rppd of 2 x 4.74 um.
+   loads 394 uA. The two sources meet on node ``OS``, which an rppd resistor (10 x 16.6 um, about
+   430 Ohm) takes to ``VSS``: an AC ground for the differential signal, it lifts the first-stage
+   output by about 0.3 V, the room the sink and its cascode need at ff 125 C. Cc is a 34.41 um
+   square cmim and Rz an rppd of 2 x 4.63 um.
 
 Common-mode loops
    Both loops sense the output common mode ``CMS`` through two 50 kOhm rppd resistors.
@@ -84,7 +84,7 @@ Common-mode loops
    tail of about 40 uA, whose constant and temperature-shaped parts follow the folding current
    (finding 18), and a 51 kOhm rppd joins the two sources. Two diode-connected NMOS across that
    resistor let the pair steer its whole tail once the error is large. The sensed side feeds the
-   folding sources' diode (44/2 um, 2.5:1), so
+   folding sources' diode (48/2 um, 2.5:1), so
    at a large error, as at start-up with the outputs low, the folding current goes to zero and
    the first stage cannot hold the outputs away from ``VCM``.
 
@@ -104,7 +104,7 @@ ss 125 C and the phase margin at ff -40 C at once. Part of the tail's reference 
 generator fed from ``IBIAS``:
 
 * a PMOS of the ``IBIAS`` family feeds I1 (2 uA nominal) into the diode ``G1`` (10/1 um);
-* ``G2`` (280/1 um, K = 28 times as wide) shares its gate and stands on an rppd ``R`` (1 x 222.9 um);
+* ``G2`` (300/1 um, K = 30 times as wide) shares its gate and stands on an rppd ``R`` (1 x 227.5 um);
   its drain current I2 is the generator's own branch, about 2 uA;
 * a PMOS diode of 1/2 um fingers takes I2, and mirrors of the same finger put 4 I2 into the
   tail's reference and 1 I2 into an NMOS diode, from which the first-stage loop's tails take
@@ -113,60 +113,60 @@ generator fed from ``IBIAS``:
 Gate to gate, VGS(G1) = VGS(G2) + I2 R, and with both devices below threshold
 I2 R = n VT ln(K I1 / I2), whose exponent in T is L / (1 + L), L = ln(K I1 / I2). The form has no
 zero-current state, so it needs no start-up circuit (finding 22). The rest of the reference,
-6.09 uA nominal less the 5 uA drawn at the mirror's gate, comes from ``IBIAS``: at 27 C the
-generator gives 8.47 uA of the 9.49 uA through the reference device, 89 %.
+5.97 uA nominal less the 5 uA drawn at the mirror's gate, comes from ``IBIAS``: at 27 C the
+generator gives 8.44 uA of the 9.41 uA through the reference device, 90 %.
 
 Hand calculation against simulation at tt. The inputs, each read at the operating point of
 ``benches/ota_generator.sp`` (a study-only bench that runs ``ota_op``'s circuit at -40 C, 27 C and
 125 C and prints the generator's currents, its resistor's voltage and each device's
 n = Id / (gm VT)), run with ``sizing/ota.py``'s ``simulate`` at tt on the schematic at commit
-``7b83b9e``:
+``4ac54e9``:
 
 =============================== =========== =========== ===========
 quantity                        -40 C       27 C        125 C
 =============================== =========== =========== ===========
 I1 (uA)                         2.564       2.492       2.425
-R = V(SG) / I2 (kOhm)           56.79       57.34       58.50
-n of G1, n of G2                1.586 1.226 1.540 1.211 1.548 1.209
+R = V(SG) / I2 (kOhm)           57.96       58.52       59.71
+n of G1, n of G2                1.586 1.225 1.540 1.210 1.548 1.208
 VT (mV)                         20.09       25.86       34.31
-I2 by hand, n of G2 (uA)        1.639       1.953       2.377
-I2 by hand, mean n (uA)         1.826       2.157       2.629
-I2 simulated (uA)               1.763       2.100       2.573
-tail by hand (uA)               117.5       136.0       162.5
-tail simulated (uA)             112.4       132.8       161.7
+I2 by hand, n of G2 (uA)        1.636       1.951       2.375
+I2 by hand, mean n (uA)         1.823       2.155       2.629
+I2 simulated (uA)               1.755       2.092       2.565
+tail by hand (uA)               115.7       134.3       160.8
+tail simulated (uA)             110.3       130.7       159.5
 =============================== =========== =========== ===========
 
-I2 by hand solves I2 R = n VT ln(K I1 / I2) by iteration, with K = 28. With the n of ``G2``
-alone it is 7.0 % to 7.6 % low at all three temperatures: ``G1`` runs near moderate inversion
+I2 by hand solves I2 R = n VT ln(K I1 / I2) by iteration, with K = 30. With the n of ``G2``
+alone it is 6.8 % to 7.4 % low at all three temperatures: ``G1`` runs near moderate inversion
 (10/1 um at 2.5 uA), where its VGS exceeds the subthreshold law, so the drop across R is larger.
 Taking n as the mean of the two devices' slope factors, the trapezoid rule for the integral of
-n VT d(ln I) between their two current densities, the hand figure lies 3.6 %, 2.7 % and 2.2 %
-above the simulated current. The tail by hand is 14 x (4 I2 + 6.09 - 5.0) uA with the nominal
-constant share and shift; it lies 4.5 %, 2.4 % and 0.5 % above the simulated tail. From -40 C
-to 125 C I2 rises by 1.46 (exponent 0.71 in absolute temperature) and the tail by 1.44
-(exponent 0.68).
+n VT d(ln I) between their two current densities, the hand figure lies 3.9 %, 3.0 % and 2.5 %
+above the simulated current. The tail by hand is 14 x (4 I2 + 5.97 - 5.0) uA with the nominal
+constant share and shift; it lies 4.9 %, 2.7 % and 0.8 % above the simulated tail. From -40 C
+to 125 C I2 rises by 1.46 (exponent 0.71 in absolute temperature) and the tail by 1.45
+(exponent 0.69). The point of the second round's attempt 1 (commit ``7b83b9e``, K = 28) gave
+the same agreement, 2.2 % to 3.6 % for I2 and 0.5 % to 4.5 % for the tail.
 
 Current by branch (``ota_op``'s circuit at its operating point: the folding sources, the second
 stage's loads, the common-mode loops' devices on ``VDD`` and the rest as bias), from
-``benches/ota_budget.sp`` at commit ``7b83b9e``. That bench's lines now sit in
-``benches/ota_margins.sp``, which prints the same figures on the same point (run with
-``sizing/ota.py``'s ``simulate`` at tt and ff 125 C after the merge):
+``benches/ota_margins.sp`` run with ``sizing/ota.py``'s ``simulate`` at tt and ff 125 C on the
+schematic at commit ``4ac54e9``:
 
 =============================== ========= =========== ===========================
 branch                          tt (uA)   ff 125 C    plan after the second round
 =============================== ========= =========== ===========================
-first stage (folding sources)   192       248         200 at 27 C
-second stage (loads)            698       715         700
-common-mode loops               86        112         39 at 27 C
+first stage (folding sources)   199       257         200 at 27 C
+second stage (loads)            697       715         700
+common-mode loops               84        111         39 at 27 C
 bias, generator included        97        104         at most 90
 generator's own two branches    4.6       5.4         about 2 uA for I2
-total                           1073      1180        at most 1150
+total                           1078      1186        at most 1150
 =============================== ========= =========== ===========================
 
 The common-mode loops take twice the plan's share, because the folding diode now carries two
 fifths of one folding source rather than one fifth, so that the loop's pole on the folding
 sources' gates stays above its crossover with the larger folding sources. At ff 125 C the total
-is 20 uA under the 1.2 mA row and 30 uA over the plan's 1.15 mA.
+is 14 uA under the 1.2 mA row and 36 uA over the plan's 1.15 mA.
 
 Hand calculation
 ----------------
@@ -251,40 +251,38 @@ Specification on the schematic
 ------------------------------
 
 Every OTA row on the schematic at the seven corners, from ``signoff run
-signoff/integrator.toml`` at commit ``85fa23f`` (spec group 240 s on 8 cores; the figures per
-corner are those of ``build/signoff/integrator/spec/values.csv``), on the point of the second
-sizing round's attempt 1 (``doc/sizing.rst``). The run takes its figures from the schematic
-because the layout is not drawn, and ends SIGNOFF OPEN. The run at commit ``d929aea`` gave the
-same figures and ended SIGNOFF FAIL, because two rows of ``signoff/pending`` still named misses
-that the new point no longer has. Every binding row is met on the schematic at every corner; the flicker corner,
-a stretch row, is not.
+signoff/integrator.toml`` at commit ``dba522c`` (spec group 217 s on 8 cores; the figures per
+corner are those of ``build/signoff/integrator/spec/values.csv`` and of the runs' logs), on the
+point of the second sizing round's attempt 3 (``doc/sizing.rst``). The run takes its figures from
+the schematic because the layout is not drawn, and ends SIGNOFF OPEN. Every binding row is met
+on the schematic at every corner; the flicker corner, a stretch row, is not.
 
 ====================================== ======= ======= ======= ======= ======= ======= =======
 row                                    tt      ss 125  ss -40  ff 125  ff -40  sf      fs     
 ====================================== ======= ======= ======= ======= ======= ======= =======
-DC gain (dB), min 50                   91.7    86.9    95.1    87.6    95.3    92.0    91.5   
-UGF (MHz), min 150                     243     159.9   296     204     348     242     244    
-phase margin (deg), min 55             69.1    73.9    69.9    60.0    60.0    69.0    69.2   
-noise at 1 MHz (nV/sqrt(Hz)), max 6    4.14    5.38    3.73    4.72    3.23    4.14    4.15   
-supply current (mA), max 1.2           1.073   1.074   0.991   1.180   1.094   1.071   1.075  
-CM overshoot (%), max 20               5.4e-03 3.3e-02 9.1e-03 1.7e-03 2.3e-04 7.2e-03 3.9e-03
-start-up error (mV), max 10            4.37    4.26    3.29    4.67    3.90    3.27    5.46   
-flicker corner (kHz), stretch max 50   59.5    57.4    63.0    58.1    60.4    58.3    60.8   
-output swing (Vpp), stretch min 1.2    1.55    1.50    1.59    1.47    1.58    1.55    1.56   
-DC gain at 1.65 V (dB), min 50         92.4    88.1    95.9    88.6    96.1    92.7    92.3   
-clamps idle, 1.5 V (uA), max 1         0.125   0.193   0.023   0.454   0.099   0.100   0.155  
-clamps idle, 1.65 V (uA), max 1        0.088   0.148   0.013   0.364   0.063   0.071   0.107  
+DC gain (dB), min 50                   89.4    84.5    92.5    85.4    93.1    89.6    89.3   
+UGF (MHz), min 150                     241.0   161.4   285.5   208.5   340.9   240.8   241.8  
+phase margin (deg), min 55             66.7    70.6    70.3    56.2    58.8    66.7    66.9   
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.31    5.60    3.92    4.89    3.37    4.32    4.32   
+supply current (mA), max 1.2           1.078   1.079   0.996   1.186   1.099   1.076   1.080  
+CM overshoot (%), max 20               5.7e-03 3.0e-02 9.3e-03 6.1e+00 2.6e-04 7.5e-03 4.3e-03
+start-up error (mV), max 10            1.78    0.64    0.56    1.97    1.83    0.64    2.92   
+flicker corner (kHz), stretch max 50   57.7    55.4    61.9    56.0    58.9    56.6    58.9   
+output swing (Vpp), stretch min 1.2    1.56    1.50    1.60    1.46    1.59    1.56    1.56   
+DC gain at 1.65 V (dB), min 50         90.2    85.7    93.4    86.5    93.9    90.4    90.1   
+clamps idle, 1.5 V (uA), max 1         0.168   0.251   0.034   0.580   0.136   0.135   0.207  
+clamps idle, 1.65 V (uA), max 1        0.118   0.192   0.020   0.466   0.087   0.096   0.144  
 ====================================== ======= ======= ======= ======= ======= ======= =======
 
 =================================================== =========================================
 row                                                 figure
 =================================================== =========================================
-offset, 60 samples, tt                              -1.46 mV to 1.69 mV (mean -/+ 3 sigma)
-offset, 60 samples, ss 125 C                        -1.95 mV to 2.27 mV (mean -/+ 3 sigma)
-offset, 60 samples, ff 125 C                        -1.95 mV to 2.27 mV (mean -/+ 3 sigma)
-offset, 300 samples, tt (sizing acceptance)         -1.62 mV to 1.63 mV
-offset, 300 samples, ss 125 C (sizing acceptance)   -2.17 mV to 2.19 mV
-offset, 300 samples, ff 125 C (sizing acceptance)   -2.17 mV to 2.18 mV
+offset, 60 samples, tt                              -1.50 mV to 1.74 mV (mean -/+ 3 sigma)
+offset, 60 samples, ss 125 C                        -1.99 mV to 2.32 mV (mean -/+ 3 sigma)
+offset, 60 samples, ff 125 C                        -1.99 mV to 2.31 mV (mean -/+ 3 sigma)
+offset, 300 samples, tt (sizing acceptance)         -1.65 mV to 1.65 mV
+offset, 300 samples, ss 125 C (sizing acceptance)   -2.19 mV to 2.20 mV
+offset, 300 samples, ff 125 C (sizing acceptance)   -2.18 mV to 2.19 mV
 =================================================== =========================================
 
 The common-mode overshoot is read by ``post_cmstep.py`` from each run's ``post.log``. On the hand
@@ -303,23 +301,26 @@ was 950.7 mV in that run.
 Known misses and weaknesses of the committed point
 --------------------------------------------------
 
-* The point misses two constraints of the sizing's second round, though it meets the rows: the
-  integrator's error is 9.90 % at ss 125 C against the 9 % constraint (10.10 % with ``VCM`` at
-  1.05 V, which misses the own row ``integrator_response_vcm_moved`` by 0.10 %), and the
-  overload's virtual ground is 0.907 V at ss 125 C against the 0.91 V constraint. The phase
-  margin at ff -40 C and ff 125 C (60.0 deg) is 0.5 deg under the sizing's guard.
-* The stretch row flicker corner, 57 kHz to 63 kHz against 50 kHz. The folding sources' own
-  corner is 118.7 kHz at tt (110/2 um).
+* The point breaks one constraint of the sizing's second round, though it meets every row: the
+  integrator's error is 9.30 % at ss 125 C against the 9 % constraint (9.50 % with ``VCM`` at
+  1.05 V, against the own row's 10 %). Three attempts of the study found no point that held both
+  that constraint and the 55 deg phase-margin row (``doc/sizing.rst``).
+* The phase margin is 56.2 deg at ff 125 C and 58.8 deg at ff -40 C, 4.3 deg and 1.7 deg under
+  the sizing's 60.5 deg guard, which the study traded for the integrator error. The layout's
+  wiring on the folding nodes and the outputs must fit in 1.2 deg.
+* The common-mode overshoot at ff 125 C is 6.07 %, against 0.03 % or less at the other corners
+  and 0.0017 % on the point of attempt 1. It is inside the 20 % row; its cause was not traced.
+* The stretch row flicker corner, 55 kHz to 62 kHz against 50 kHz. The folding sources' own
+  corner is 114.5 kHz at tt (120/2 um).
 * The generator's current spreads with the rppd corner, so the tail at 125 C is about a fifth
   higher at ff than at ss; the planning runs used a source with no process spread.
-* The common-mode loops take 86 uA at tt against the plan's 39 uA, and the total at ff 125 C is
-  1.180 mA against the plan's 1.15 mA.
-* The benches' node sets now also name the generator's nodes, the second stage's source node and
-  the sink cascode's nodes, and set the nodes that follow ``VDD`` relative to it. With ``gmin`` of
-  1e-11 S the operating point at ss 125 C and 1.65 V did not converge, and with the first node
-  sets ``ota_ac`` there found no operating point; the present node sets were checked by one
-  sign-off run at all corners. The ``integ_step`` run of one sizing trial (trial 6) at ff 125 C
-  and 1.65 V took more than 4 minutes.
+* The common-mode loops take 84 uA at tt against the plan's 39 uA, and the total at ff 125 C is
+  1.186 mA against the plan's 1.15 mA.
+* The benches' node sets also name the generator's nodes, the second stage's source node and the
+  sink cascode's nodes, and set the nodes that follow ``VDD`` relative to it. They were checked
+  by sign-off runs at all corners on this point. Over attempts 2 and 3 of the study, 8 of 60
+  trials failed in the simulator: an operating point that ended in a time step too small at an
+  npn13G2, or a run past 240 s. The npn13G2's self-heating stays on, as the plan asks.
 
 Known misses of the hand design (commit ``3b9a594``)
 -----------------------------------------------------

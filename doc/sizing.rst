@@ -47,12 +47,18 @@ The cost of a trial has three parts:
 - its largest supply current in mA;
 - 10 times the sum of the relative shortfalls against the guarded bounds above;
 - for a point short of any limit or breaking any constraint of the second round (below), 100 plus
-  100 times the sum of the relative shortfalls against the limits and the constraint bounds.
+  100 times the sum of the relative shortfalls against the limits and the constraint bounds, the
+  constraints' part counted up to a sum of 8;
+- for a point short of a limit, 1000 more.
 
 A point that holds every limit costs at most 7.3 (1.2 mA, and every row on its limit, a guard
 shortfall of at most 0.09 or 0.11 a row), so every point short of a limit costs more than every
 point that holds them all. A trial whose simulation or post script fails, or does not finish,
-costs infinity, more than any trial that ran, and is never chosen. So a point that holds every
+costs infinity, more than any trial that ran, and is never chosen. The 1000 for a missed limit
+came in with attempt 2 of the second round: a point that misses a row of the specification now
+ranks below every point that meets the rows and only breaks constraints (whose part of the cost is
+at most 900), where before a small miss of the phase-margin row could cost less than a larger
+breach of the 9 % error constraint. Attempt 1's records give the same choice (trial 8) under both. So a point that holds every
 guard is ranked by its current alone, and where no point does, the study keeps the one with the
 least shortfall rather than loosening a row. The figures of the first run below were costed
 before the fixed 100 for a missed limit and the infinite cost of a failed trial came in (issue
@@ -229,8 +235,8 @@ The second round sizes the OTA of issue 16, whose changes from the hand design a
   operating point of ``ota_op`` and ``ota_ac`` at ss 125 C and 1.65 V. The benches now run with the
   default ``gmin`` and the node sets above, with which both cases converge in under 2 s.
 
-Second round: knobs
--------------------
+Second round: knobs of attempt 1
+--------------------------------
 
 =============================== ================ ==================================================
 knob                            range            sizes it sets
@@ -329,3 +335,172 @@ least), start-up (5.46 mV at most) and VCE (1.03 V at most). The offset acceptan
 300 samples a corner passed against 2.7 mV: -1.62 to 1.63 mV at tt, -2.17 to 2.19 mV at
 ss 125 C and -2.17 to 2.18 mV at ff 125 C (mean -/+ 3 sigma).
 
+Attempt 2: the fit of attempt 1 and the narrowed knobs
+------------------------------------------------------
+
+``sizing/fit.py`` fits each figure of a run's records, as a linear function of the knobs, by
+least squares over the trials that ran, and solves the linear program that minimises one figure
+with bounds on the others within the knobs' ranges. Over attempt 1's 29 trials the fit explained
+the integrator error at ss 125 C with R squared 0.98 (rms 0.12 %), the phase margin at ff -40 C
+and ff 125 C with 0.98 and 0.96 (rms 1.5 and 1.1 deg), the supply current with 0.98 and the
+overload's virtual ground with 0.93 (rms 1.7 mV). Per range of each knob it gave these slopes:
+
+=============================== =========== ================ ================ ===========
+knob (range of attempt 1)       error ss    PM ff -40 C      PM ff 125 C      current
+                                125 C (%)   (deg)            (deg)            (mA)
+=============================== =========== ================ ================ ===========
+Miller capacitor (34 to 41 um)  +2.66       +8.5             +14.4            +0.006
+nulling resistor (3.5 to 6 um)  -0.02       -30.5            +3.0             +0.005
+tail current (9 to 11.5 uA)     -1.51       -14.6            -9.8             +0.076
+share (0.5 to 1)                -0.74       -0.8             -6.0             +0.081
+K (12 to 30)                    +0.62       +8.2             +4.8             -0.029
+=============================== =========== ================ ================ ===========
+
+The program that minimises the error at ss 125 C with both phase margins at least 57 deg, the
+current at most 1.185 mA, the virtual ground at least 0.915 V and the saturation, common-mode and
+flicker constraints held with a few percent to spare, stops at 9.01 % (run at commit
+``f933aa8``)::
+
+    .venv/bin/python sizing/fit.py build/sizing2/attempt1/trials.json --knobs attempt1
+      --minimise response_error_pct@ss_hot --at-least phase_margin_deg@ff_cold=57
+      --at-least phase_margin_deg@ff_hot=57 --at-least phase_margin_deg=57 --at-least ugf_mhz=155
+      --at-most noise_1mhz_nv=5.7 --at-most supply_current_ma=1.185
+      --at-least constraint:vg_cm_min=0.915 --at-least constraint:sink_margin=55
+      --at-least constraint:sink_cascode_margin=55 --at-least constraint:fold_source_margin=55
+      --at-most constraint:output_cm_high=7 --at-least constraint:output_cm_low=-7
+      --at-most constraint:settle_error=8 --at-most constraint:fold_flicker=140
+
+There the current, the virtual ground, the sink cascode's and folding source's margins and the
+output common mode all bind, and the Miller capacitor, the second stage's width and its source
+resistor sit on the ends of their ranges. The nulling resistor moves phase between ff -40 C and
+ff 125 C and leaves the error alone. One-at-a-time runs at ss 125 C, ff -40 C and ff 125 C
+round trial 8 (exploratory runs of the study's ``simulate``, script not kept) showed that the
+error does not follow the second stage: 30 um more or less of its load, a length of 0.3 um, an
+80 um stage or a 1.5 um wide nulling resistor each left it within 0.02 %. A Miller capacitor of
+32 um took it to 8.19 % and the phase margin to 48.2 deg at ff 125 C. The load moved the phase
+margin at ff 125 C by 1.3 deg and the current by 61 uA for each 30 um.
+
+Two points were simulated at all seven corners with the study's ``evaluate`` before the attempt:
+the program's point with the load as a twelfth knob (slopes from the runs above), and the same with
+a shorter nulling resistor (4.9 um), wider folding sources (110 um) and a wider sink cascode bias
+(0.65 um) to mend its two broken margins.
+
+=========================== ================= ================= =================
+figure, worst corner        first point       second point      attempt 1, trial 8
+=========================== ================= ================= =================
+integrator error (%)        8.84 (ss 125 C)   8.81 (ss 125 C)   9.90 (ss 125 C)
+phase margin (deg)          53.5 (ff -40 C)   52.6 (ff 125 C)   60.0 (ff -40 C)
+UGF (MHz)                   182.9 (ss 125 C)  175.2 (ss 125 C)  159.9 (ss 125 C)
+supply current (mA)         1.184 (ff 125 C)  1.183 (ff 125 C)  1.180 (ff 125 C)
+broken constraints          folding source    none              error, virtual
+                            44 mV, sink                         ground
+                            cascode 40 mV
+=========================== ================= ================= =================
+
+The fit put the phase margin of its first point 2.5 deg too high at both ff corners and the error
+within 0.04 %. Both points buy the error with phase margin below the 55 deg row.
+
+Attempt 2 searched a box round the second point, its first trial. Its knobs (``attempt2`` in
+``KNOB_SETS`` of ``sizing/ota.py``) add the second stage's load width, in 10 um fingers, and
+narrow every range of attempt 1:
+
+=============================== ================ =================
+knob                            attempt 2        attempt 3
+=============================== ================ =================
+Miller capacitor side           33 to 35.5 um    34 to 35.5 um
+nulling resistor length         4.6 to 5.4 um    4.6 to 5 um
+tail reference current          9.2 to 10.2 uA   8.9 to 9.5 uA
+share from the generator        0.88 to 1        0.82 to 0.94
+generator ratio K               26 to 38         28 to 34
+second-stage width              80 to 100 um     92 to 110 um
+second-stage source resistor    13.5 to 17.5 um  15 to 17.5 um
+sink width                      90 to 120 um     110 to 130 um
+sink cascode bias width         0.5 to 0.8 um    0.45 to 0.6 um
+folding source width            100 to 120 um    110 to 120 um
+low clamp trip                  55 to 72 um      50 to 62 um
+second-stage load width         330 to 370 um    340 to 360 um
+=============================== ================ =================
+
+``--knobs`` names the set of a run and ``--start`` a JSON file of knob values for its first
+trial, held within the ranges (``sizing/attempt2_start.json`` holds the second point). The
+``study.json`` of a run records its set and first point, and ``--records`` needs the set that made
+the records, so attempt 1's choice is now repeated with ``--knobs attempt1``.
+
+A first launch of attempt 2 (commit ``fb73619``) was stopped after 5 trials, when the runs were
+found to take two threads each: ngspice built with OpenMP starts two threads a run whatever
+``OMP_NUM_THREADS`` says, so eight workers put sixteen threads on eight cores, and one
+``integ_ac`` run of those 5 trials passed the 240 s time-out. Each run folder's ``.spiceinit``
+now ends with ``set num_threads=1``. The first trial gave the same printed figures with one thread
+as with two.
+
+Attempt 2, ``.venv/bin/python sizing/ota.py --trials 30 --seed 3 --workers 8 --knobs attempt2
+--start sizing/attempt2_start.json --out build/sizing2/attempt2`` at commit ``ee216a4``: 30 trials
+in 48 minutes on 8 cores, none feasible. Five trials failed: ``integ_ac`` at fs past 240 s
+(trial 1, with one trim code's operating point still in transient stepping), ``ota_startup`` at
+ff 125 C stopped by a time step too small at an npn13G2 (trials 4 and 18), and the ``ota_ac``
+operating point at ss 125 C and sf (trials 7 and 8). Of the 25 that ran, 15 drew more than
+1.2 mA and 21 missed the phase-margin row. The one trial that held every row was trial 14 (cost
+196.8): 9.51 % error at ss 125 C, 58.0 deg at ff 125 C, 1.161 mA, with the folding source's
+margin at 46.8 mV (ss 125 C) and the sink cascode's at 9.2 mV (ff 125 C). Across the trials the
+error and the lesser phase margin at the ff corners moved together: 8.95 % with 54.1 deg, 9.11 %
+with 54.8 deg, 9.18 % with 55.1 deg, 9.42 % with 56.5 deg and 9.51 % with 58.0 deg.
+
+A fit of attempt 2's 25 trials (R squared 0.88 for the error, 0.84 and 0.89 for the two phase
+margins) puts the least error at 9.14 % with both phase margins at 56 deg, 9.28 % at 57 deg and
+9.43 % at 58 deg, about 0.15 % for each degree, with the current at 1.19 mA and the sink cascode's
+and folding source's margins at 55 mV. Attempt 3 searched round its point for 56.5 deg
+(9.21 % predicted; ``sizing/attempt3_start.json``), with the ranges widened past attempt 2's ends
+where that point lay on them.
+
+Attempt 3
+---------
+
+``.venv/bin/python sizing/ota.py --trials 30 --seed 4 --workers 8 --knobs attempt3 --start
+sizing/attempt3_start.json --out build/sizing2/attempt3`` at commit ``bca79db``: 30 trials in
+42 minutes on 8 cores, none feasible. Three trials failed: the ``ota_noise`` operating point at
+ss 125 C (trial 3), ``integ_ac`` at ss 125 C past 240 s (trial 10) and ``ota_op`` at tt past
+240 s (trial 25). Its first trial, the fit's point, gave 9.38 % at ss 125 C against the 9.21 %
+predicted, 57.8 deg and 56.7 deg at ff -40 C and ff 125 C against 56.5 deg, and a sink cascode
+margin of 46.6 mV against 55 mV. Eighteen of the 27 trials that ran held every row, and each of
+them broke the 9 % error constraint, eight of them nothing else. Those eight, by error:
+
+====== =========== ================ =========== ============ =========== ===========
+trial  error ss    PM ff -40 C /    UGF ss      noise ss     current     cost
+       125 C (%)   ff 125 C (deg)   125 C (MHz) 125 C (nV)   (mA)
+====== =========== ================ =========== ============ =========== ===========
+11     9.30        58.8 / 56.2      161.4       5.60         1.186       107.09
+14     9.35        56.3 / 56.9      168.8       5.44         1.183       107.14
+26     9.38        57.8 / 56.8      164.0       5.47         1.183       107.54
+8      9.46        57.1 / 58.2      169.1       5.44         1.184       108.40
+15     9.48        59.0 / 56.8      159.6       5.57         1.160       109.03
+21     9.63        59.1 / 58.9      163.0       5.56         1.198       110.71
+1      9.69        58.5 / 59.7      166.6       5.52         1.178       111.07
+4      9.81        61.4 / 58.5      153.1       5.67         1.176       113.57
+====== =========== ================ =========== ============ =========== ===========
+
+The error fell with the phase margin as in attempt 2. Of the six trials under 9.1 %, five (2, 7,
+17, 18 and 19) missed the 55 deg row at an ff corner, and trial 9 (9.06 % with 55.2 deg) drew
+1.203 mA. The study chose trial 11 (cost 107.09), which breaks
+only the error constraint, by 0.30 %. Its knobs are a Miller capacitor of 34.41 um, a nulling
+resistor of 4.63 um, 9.43 uA of tail reference with 0.898 from the generator, K = 30, a second
+stage of 105 um on a 16.6 um source resistor, sinks of 130 um, a sink cascode bias of 0.51 um,
+folding sources of 120 um, the low clamp's string at 53.7 um and loads of 350 um.
+
+Over the three attempts the fits and the runs agree that the error constraint and the
+phase-margin row cannot both be held in this circuit: each degree of phase margin at the ff
+corners costs about 0.15 % of error at ss 125 C, and the one trial that came within 0.1 % of 9 %
+with 55 deg held (trial 9 of attempt 3) drew more than 1.2 mA. The 9 % constraint stays broken in
+``sizing/ota.json``, with 9.30 % as its best figure among the points that meet every row.
+
+Trial 11 was written to ``sizing/ota.json`` (commit ``4ac54e9``) with ``.venv/bin/python
+sizing/ota.py --trials 30 --seed 4 --workers 8 --knobs attempt3 --out build/sizing2/attempt3
+--records build/sizing2/attempt3/trials.json --accept --write``, which chose it again from the
+run's records and ran the offset acceptance. With 300 samples a corner it passed against 2.7 mV:
+-1.65 to 1.65 mV at tt, -2.19 to 2.20 mV at ss 125 C and -2.18 to 2.19 mV at ff 125 C (mean -/+
+3 sigma). ``signoff run signoff/integrator.toml`` at commit ``dba522c`` on its schematic gave all
+42 figures of the six rows above at the seven corners equal to the study's record, and met every
+binding and own row at every corner: the overload's virtual ground at its 14 runs (0.920 V at
+least), the integrator error with ``VCM`` moved (9.50 % at most), the clamps' idle current
+(0.58 uA at most), the gain at 1.65 V (85.7 dB at least), start-up (2.92 mV at most) and VCE
+(1.09 V at most). The run ended SIGNOFF OPEN, because no layout is drawn. The figures of every row
+at every corner are in ``doc/ota.rst`` and ``doc/integrator.rst``.
