@@ -309,7 +309,14 @@ Known misses and weaknesses of the committed point
   the sizing's 60.5 deg guard, which the study traded for the integrator error. The layout's
   wiring on the folding nodes and the outputs must fit in 1.2 deg.
 * The common-mode overshoot at ff 125 C is 6.07 %, against 0.03 % or less at the other corners
-  and 0.0017 % on the point of attempt 1. It is inside the 20 % row; its cause was not traced.
+  and 0.0017 % on the point of attempt 1. It is inside the 20 % row, but after the 50 mV step of
+  ``ota_cmstep`` the output common mode rings at about 6 MHz, and at ff 125 C and ff -40 C each
+  swing is about half the one before (45 mV, 24 mV, 13 mV at ff 125 C, read from the run's
+  ``ota_cmstep.dat`` at commit ``dba522c``). An AC break of both loops at the sense devices'
+  gates, as in the hand calculation above (a probe deck on ``ota_op``'s circuit of the same run),
+  gives a crossover of 5.0 MHz with 52 deg of phase margin at ff 125 C, 5.3 MHz with 55 deg at
+  ff -40 C, 4.3 MHz with 58 deg at tt and 3.5 MHz with 60 deg at ss 125 C, against 5.0 MHz and
+  76 deg at tt on the hand design. The sizing has no constraint on this loop's margin.
 * The stretch row flicker corner, 55 kHz to 62 kHz against 50 kHz. The folding sources' own
   corner is 114.5 kHz at tt (120/2 um).
 * The generator's current spreads with the rppd corner, so the tail at 125 C is about a fifth
