@@ -25,7 +25,7 @@ def capacitor_grid(pattern, units, dummies=True):
     else:
         text = "/".join(str(row).strip() for row in pattern)
     distinct = sorted(set(text) - {DUMMY, "/"})
-    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 2)])
+    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 1)])
     rows = common_centroid(text, devices)
     counts = unit_counts(rows, devices)
     wrong = {letter: count for letter, count in counts.items() if count != units}

@@ -1,4 +1,4 @@
-"""Matched rppd resistors: straight units in one row, common-centroid, with dummies and a ptap ring."""
+"""rppd resistors, one or several matched: straight units in one row, common-centroid, with dummies and a ptap ring."""
 
 import klayout.db as db
 
@@ -23,7 +23,7 @@ def resistor_row(pattern, units, dummies=True):
     if DUMMY in core:
         raise PatternError(f"pattern {pattern!r} has a dummy between resistors; dummies may only stand at the ends")
     distinct = sorted(set(core) - {DUMMY})
-    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 2)])
+    devices = "".join(DEVICE_LETTERS[:max(len(distinct), 1)])
     row = common_centroid(text, devices)[0]
     counts = unit_counts([row], devices)
     wrong = {letter: count for letter, count in counts.items() if count != units}

@@ -161,3 +161,13 @@ def test_same_parameters_give_the_same_bytes(tmp_path):
     _, first = build(tmp_path, *TEST_CELLS["typ"], file="first.gds")
     _, second = build(tmp_path, *TEST_CELLS["typ"], file="second.gds")
     assert first.read_bytes() == second.read_bytes()
+
+
+@pytest.mark.parametrize("dummies, pins", [(False, ["TA", "BA"]), (True, ["TA", "BA", "DUM"])])
+def test_one_capacitor_alone_is_drawn(tmp_path, dummies, pins):
+    block, path = build(tmp_path, 12.0, 12.0, 1, "A", dummies=dummies)
+    assert list(block.pins) == pins
+    check_pins(*read(path), block)
+    units = plate_nets(*read(path))
+    assert len(units[("TA", "BA")]) == 1
+    assert sum(len(each) for each in units.values()) == (9 if dummies else 1)

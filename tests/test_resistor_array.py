@@ -165,3 +165,14 @@ def test_same_parameters_give_the_same_bytes(tmp_path):
     _, first = build(tmp_path, *TEST_CELLS["typ"], file="first.gds")
     _, second = build(tmp_path, *TEST_CELLS["typ"], file="second.gds")
     assert first.read_bytes() == second.read_bytes()
+
+
+def test_one_resistor_alone_is_a_chain_of_its_units(tmp_path):
+    block, path = build(tmp_path, 1.0, 10.0, 4, "AAAA")
+    assert list(block.pins) == ["A1", "A2", "SUB"]
+    check_pins(*read(path), block)
+    assert block.row == "DAAAAD"
+    chains, dummy_units, _ = drawn_chains(*read(path))
+    assert list(chains) == ["A"] and len(chains["A"]) == 4
+    assert sorted(block.units["A"]) == sorted(chains["A"])
+    assert len(dummy_units) == 2

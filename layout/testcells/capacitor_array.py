@@ -1,4 +1,5 @@
-"""cmim array test cells: the smallest legal pair, a typical one, and the OTA's Miller capacitors."""
+"""cmim array test cells: the smallest legal pair, a typical one, the OTA's Miller capacitors, and one capacitor
+alone."""
 
 from jointcells.capacitor_array import capacitor_array
 from jointcells.pattern import two_device_grid
@@ -18,8 +19,13 @@ def array_max(layout, name):
     return capacitor_array(layout, 15.76, 15.76, 4, two_device_grid(2, 4), name=name)
 
 
+def array_single(layout, name):
+    return capacitor_array(layout, 12.0, 12.0, 1, "A", dummies=False, name=name)
+
+
 CELLS = {
     "tc_capacitor_array_min": array_min,
     "tc_capacitor_array_typ": array_typ,
     "tc_capacitor_array_max": array_max,
+    "tc_capacitor_array_single": array_single,
 }
