@@ -184,21 +184,24 @@ def far_device(level, height):
     return DEVICES[0]
 
 
-def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None):
+def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None, ring=True):
     """An npn13G2 pair, one PCell instance per pattern letter, routed to CA BA EA CB BB EB and SUB.
 
     Rows below the middle are drawn upside down so that collector tracks face the array's
     top and bottom edges and base tracks face each other across the middle. The substrate
     ring sits as close to the units' own Activ rings as Act.b allows unless ring_space_um
-    (from the units' pSD) says otherwise.
+    (from the units' pSD) says otherwise. With ring=False the array has no substrate ring and no
+    SUB pin, and dummies, which are tied to the ring, are refused.
     """
     kit = load_kit()
     if isinstance(nx, bool) or int(nx) != nx or not 1 <= nx <= 10:
         raise pcell.PCellError(f"nx = {nx!r} emitters per unit is outside the PCell's 1 to 10")
     nx = int(nx)
+    if not ring and dummies:
+        raise RouteError("a pair without its substrate ring has nothing to tie its dummies to")
     rows = pair_rows(pattern, dummies)
     exits = dummy_exits(rows)
-    name = name or cell_name(rows, nx, dummies, ring_space_um)
+    name = name or cell_name(rows, nx, dummies, ring_space_um) + ("" if ring else "_noring")
 
     device = pcell.place(layout, "npn13G2", Nx=nx)
     unit = unit_geometry(layout, device)
@@ -228,7 +231,9 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
         array_box += instance.bbox()
     if ring_space_um is None:
         ring_space_um = max(kit.rule_nm("Act.b") - unit.ring_margin, 0) / 1000
-    ring = guard_ring(layout, array_box, kind="ptap", space_um=ring_space_um, parent=cell, label=False)
+    substrate = None
+    if ring:
+        substrate = guard_ring(layout, array_box, kind="ptap", space_um=ring_space_um, parent=cell, label=False)
 
     # row tracks: collectors and bases on Metal2, emitters on Metal3, each reaching its bus
     half = TRACK_NM // 2
@@ -299,20 +304,22 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
         box(cell, "Metal1", short.transformed(turn))
         x, y = turn.disp.x, turn.disp.y
         reach = {
-            "left": db.Box(ring.outer.left, y - stub, x, y + stub),
-            "right": db.Box(x, y - stub, ring.outer.right, y + stub),
-            "top": db.Box(x - stub, y, x + stub, ring.outer.top),
-            "bottom": db.Box(x - stub, ring.outer.bottom, x + stub, y),
+            "left": db.Box(substrate.outer.left, y - stub, x, y + stub),
+            "right": db.Box(x, y - stub, substrate.outer.right, y + stub),
+            "top": db.Box(x - stub, y, x + stub, substrate.outer.top),
+            "bottom": db.Box(x - stub, substrate.outer.bottom, x + stub, y),
         }
         box(cell, "Metal1", reach[side])
 
     # substrate pin on the lower side of the ring
-    length = min(ring.outer.width() // 2, 4000)
-    start = ring.outer.center().x - length // 2
-    start -= start % kit.grid_nm
-    pin(cell, "SUB", "Metal1", db.Box(start, ring.outer.bottom, start + length, ring.inner.bottom), block)
+    if substrate:
+        length = min(substrate.outer.width() // 2, 4000)
+        start = substrate.outer.center().x - length // 2
+        start -= start % kit.grid_nm
+        pin(cell, "SUB", "Metal1", db.Box(start, substrate.outer.bottom, start + length, substrate.inner.bottom),
+            block)
 
     block.rows = rows
-    block.ring = ring
+    block.ring = substrate
     block.unit = unit
     return block

@@ -2,8 +2,10 @@ import klayout.db as db
 import pytest
 
 from jointcells import pcell
+from jointcells.checks.guard_rings import judge
 from jointcells.npn_pair import PINS, npn_pair
 from jointcells.pattern import PatternError, two_device_grid
+from jointcells.route import RouteError
 from layouts import (
     GRID, centroid, check_pins, check_refused, layer_index, off_grid, read, write_block)
 
@@ -109,3 +111,20 @@ def test_input_pair_has_separate_instances(tmp_path):
     _, top = read(path)
     references = [instance for instance in top.each_inst() if instance.cell.name.startswith("npn13G2")]
     assert len(references) == 96
+
+
+@pytest.mark.parametrize("ring", [True, False])
+def test_a_pair_without_its_ring_has_no_sub_pin_and_fails_the_ring_check(tmp_path, ring):
+    _, block, path = write_block(tmp_path / "pair.gds", npn_pair, "AB/BA", ring=ring)
+    assert set(block.pins) == (set(PINS) if ring else set(PINS) - {"SUB"})
+    check_pins(*read(path), block)
+    findings = judge(path).findings
+    if ring:
+        assert findings == []
+    else:
+        assert len(findings) == 1 and findings[0].startswith("no guard ring encloses npn13G2 at "), findings
+
+
+def test_dummies_without_the_ring_are_refused():
+    with pytest.raises(RouteError, match="nothing to tie its dummies to"):
+        npn_pair(pcell.new_layout(), "AB/BA", dummies=True, ring=False)
