@@ -59,7 +59,7 @@ Guard ring
 npn13G2 pair
 ------------
 
-``npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None)`` places one npn13G2 PCell instance for every letter of the pattern and never uses ``m``, because the kit's mismatch model draws a 10 % area error for each instance. The pattern must give A and B equal unit counts about one centroid, and a dummy must reach the edge of the array through other dummies. ``dummies=True`` adds a border of dummies, whose collector, base and emitter are tied to the substrate.
+``npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None, ring=True)`` places one npn13G2 PCell instance for every letter of the pattern and never uses ``m``, because the kit's mismatch model draws a 10 % area error for each instance. The pattern must give A and B equal unit counts about one centroid, and a dummy must reach the edge of the array through other dummies. ``dummies=True`` adds a border of dummies, whose collector, base and emitter are tied to the substrate. ``ring=False`` leaves out the substrate ring and the ``SUB`` pin, for the OTA's deleted-ring fault, and refuses dummies.
 
 The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so that neighbouring units share their own Activ and pSD rings. Rows below the middle are drawn upside down. Collector and base tracks run on Metal2 along each row and emitter tracks on Metal3, and the device that takes the far track alternates from row to row, so that A and B have the same wire lengths on the same layers. Metal4 buses over the end columns gather each net, A on the left and B on the right. A ptap guard ring encloses the whole array, 10 nm outside the units' pSD.
 
@@ -109,21 +109,21 @@ The PCells draw no gate contacts, so every finger gets its own poly pad, contact
 Resistor array
 --------------
 
-``resistor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws straight rppd units (no bends) in one row, ``w`` and ``l`` per unit. Each resistor's units are joined in series on Metal1 above and below the heads. The pattern names every unit, for example ``ABBAABBA`` for two resistors of four units, and is refused if it is not common-centroid, if a letter does not have ``units`` units, or if two resistors' joins would cross (``ABABBABA``; the mirrored ``ABBAABBA`` serves). ``dummies=True`` adds a unit at each end whose heads run to the ptap ring. The units are 0.82 um apart, so that SalBlock, pSD and EXTBlock stay separate.
+``resistor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws straight rppd units (no bends) in one row, ``w`` and ``l`` per unit. Each resistor's units are joined in series on Metal1 above and below the heads. The pattern names every unit, for example ``ABBAABBA`` for two resistors of four units, and is refused if it is not common-centroid, if a letter does not have ``units`` units, or if two resistors' joins would cross (``ABABBABA``; the mirrored ``ABBAABBA`` serves). ``dummies=True`` adds a unit at each end whose heads run to the ptap ring. A pattern of one letter (``AAAA``) draws one resistor alone, its units in series between ``A1`` and ``A2``. The units are 0.82 um apart, so that SalBlock, pSD and EXTBlock stay separate.
 
 Each resistor has its two ends as pins on Metal1 (``A1`` and ``A2``, ``B1`` and ``B2``, ...), and ``SUB`` is the ring, which is also the resistors' body terminal. The model gives each unit rsh l / (w + 0.012 um) plus 35 Ohm, about 0.3 % below the value the PCell prints, so the integrator's 15.625 kOhm takes eight units of 2 x 14.845 um.
 
 Capacitor array
 ---------------
 
-``capacitor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws cmim units in a 2-D common-centroid grid with a ring of dummies. Each unit has a TopMetal1 tab upward and a Metal5 tab downward into horizontal channels with Metal4 buses. Bottom plates and the dummies go to Metal5 trunks on the left and top plates to TopMetal1 trunks on the right, and no Metal5 runs under another unit's MIM. The capacitors take turns next to the plates from one channel to the next, which brings the extracted ratio error of the typical cell from 0.10 % to 0.03 %.
+``capacitor_array(layout, w, l, units, pattern, dummies=True, name=None)`` draws cmim units in a 2-D common-centroid grid with a ring of dummies. Each unit has a TopMetal1 tab upward and a Metal5 tab downward into horizontal channels with Metal4 buses. Bottom plates and the dummies go to Metal5 trunks on the left and top plates to TopMetal1 trunks on the right, and no Metal5 runs under another unit's MIM. A pattern of one letter draws one capacitor alone, with pins ``TA`` and ``BA`` (and ``DUM`` with dummies). The capacitors take turns next to the plates from one channel to the next, which brings the extracted ratio error of the typical cell from 0.10 % to 0.03 %.
 
 Pins are the top and bottom plate of each capacitor, top first (``TA`` on TopMetal1, ``BA`` on Metal5, then ``TB``, ``BB``), and ``DUM``, which ties both plates of every dummy and is joined to a quiet net by the block. A unit below 1.145 um on a side, below 1.3 um2 (MIM.f) or above 5625 um2 (MIM.g) is refused.
 
 Test cells
 ----------
 
-``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fab1d, which ended SIGNOFF PASS in 17 s.
+``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fab1d, which ended SIGNOFF PASS in 17 s, and those of the two single-device cells, added later, from the same command at commit ffe7359, which ended SIGNOFF PASS with all 20 cells clean in DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +176,9 @@ Test cells
    * - ``tc_resistor_array_max``
      - 2 x 14.845 um, eight units, the integrator's input resistors
      - 1103
+   * - ``tc_resistor_array_single``
+     - 1 x 10 um, four units of one resistor, ``AAAA`` with dummies
+     - 189
    * - ``tc_capacitor_array_min``
      - 1.145 um square, ``AB/BA``
      - 643
@@ -185,6 +188,9 @@ Test cells
    * - ``tc_capacitor_array_max``
      - 15.76 um square, four units a side, 1.5 pF each
      - 9790
+   * - ``tc_capacitor_array_single``
+     - one 12 um square unit alone, no dummies
+     - 285
 
 The benches check that the extracted cells still match as drawn:
 
