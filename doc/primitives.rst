@@ -192,6 +192,8 @@ Test cells
      - one 12 um square unit alone, no dummies
      - 285
 
+A text on a metal's text layer, without a pin shape, names its net in the extracted netlist and adds no port. Nets without such a text keep Magic's names (``net_5_46_10``), matched or not, so every inner net that a bench names must carry one. This was seen on a copy of ``tc_resistor_array_single`` with the join between its second and third unit labelled ``na2``, with ``signoff run ... --only lvs,pex`` at commit ``ffe7359``: the matched cell kept the ports ``A1 A2 SUB`` and the name ``na2``, and so did a copy with the join between the first two units cut, which failed lvs.
+
 The benches check that the extracted cells still match as drawn:
 
 .. list-table::
