@@ -428,10 +428,9 @@ the records, so attempt 1's choice is now repeated with ``--knobs attempt1``.
 
 A first launch of attempt 2 (commit ``fb73619``) was stopped after 5 trials, when the runs were
 found to take two threads each: ngspice built with OpenMP starts two threads a run whatever
-``OMP_NUM_THREADS`` says, so eight workers put sixteen threads on eight cores, and one
-``integ_ac`` run of those 5 trials passed the 240 s time-out. Each run folder's ``.spiceinit``
-now ends with ``set num_threads=1``. The first trial gave the same printed figures with one thread
-as with two.
+``OMP_NUM_THREADS`` says, so eight workers put sixteen threads on eight cores. Each run folder's
+``.spiceinit`` now ends with ``set num_threads=1``. Trials 0 and 2 gave the same printed figures
+with one thread as with two, and trial 1 failed in both launches in the same way.
 
 Attempt 2, ``.venv/bin/python sizing/ota.py --trials 30 --seed 3 --workers 8 --knobs attempt2
 --start sizing/attempt2_start.json --out build/sizing2/attempt2`` at commit ``ee216a4``: 30 trials
@@ -439,7 +438,7 @@ in 48 minutes on 8 cores, none feasible. Five trials failed: ``integ_ac`` at fs 
 (trial 1, with one trim code's operating point still in transient stepping), ``ota_startup`` at
 ff 125 C stopped by a time step too small at an npn13G2 (trials 4 and 18), and the ``ota_ac``
 operating point at ss 125 C and sf (trials 7 and 8). Of the 25 that ran, 15 drew more than
-1.2 mA and 21 missed the phase-margin row. The one trial that held every row was trial 14 (cost
+1.2 mA and 22 missed the phase-margin row. The one trial that held every row was trial 14 (cost
 196.8): 9.51 % error at ss 125 C, 58.0 deg at ff 125 C, 1.161 mA, with the folding source's
 margin at 46.8 mV (ss 125 C) and the sink cascode's at 9.2 mV (ff 125 C). Across the trials the
 error and the lesser phase margin at the ff corners moved together: 8.95 % with 54.1 deg, 9.11 %
