@@ -312,7 +312,7 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
         box(cell, "Metal1", reach[side])
 
     # substrate pin on the lower side of the ring
-    if substrate:
+    if substrate is not None:
         length = min(substrate.outer.width() // 2, 4000)
         start = substrate.outer.center().x - length // 2
         start -= start % kit.grid_nm

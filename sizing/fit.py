@@ -14,7 +14,6 @@ figures predicted there. A prediction is only a guide for the next attempt's ran
 sets each one used against a simulation of the point.
 """
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
@@ -35,37 +34,21 @@ def value_of(record, name):
     try:
         if name.startswith("constraint:"):
             row = name.split(":", 1)[1]
-            rows = {each.name: each for each in ota.CONSTRAINTS}
-            if row not in rows:
+            if row not in {each.name for each in ota.CONSTRAINTS}:
                 raise FitError(f"no constraint {row}")
-            readings = record["constraints"][row]
-            value = (min if rows[row].sense == "min" else max)(readings.values())
+            value = ota.constraint_worst({row: record["constraints"][row]})[row][0]
         elif "@" in name:
             figure, corner = name.split("@", 1)
             value = record["figures"][corner][figure]
         else:
             if name not in ota.LIMITS:
                 raise FitError(f"{name} is no row's figure; name a corner as {name}@CORNER")
-            sense = ota.LIMITS[name][1]
-            values = [figures[name] for figures in record["figures"].values()]
-            if not values:
-                raise FitError(f"trial {record.get('trial')} has no corners")
-            value = (min if sense == "min" else max)(values)
+            value = ota.worst_corner(record["figures"], name, ota.LIMITS[name][1])[0]
     except (KeyError, TypeError, AttributeError, ValueError):
         raise FitError(f"trial {record.get('trial')} holds no {name}") from None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise FitError(f"trial {record.get('trial')}: {name} is {value!r}, not a number")
     return float(value)
-
-
-def load(path):
-    try:
-        records = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise FitError(f"cannot read the records {path}: {error}") from None
-    if not isinstance(records, list):
-        raise FitError(f"{path} holds no list of trials")
-    return records
 
 
 def fit(records, knobs, names):
@@ -142,7 +125,7 @@ def main(argv=None):
         knobs = ota.KNOB_SETS[args.knobs]
         bounds = [parse_bound(text, "min") for text in args.at_least] + [parse_bound(text, "max") for text in args.at_most]
         names = list(dict.fromkeys([args.minimise] + [name for name, _, _ in bounds]))
-        records = load(args.records)
+        records = ota.read_records(args.records)
         fits = fit(records, knobs, names)
         anchor = None
         if args.anchor is not None:
@@ -151,7 +134,7 @@ def main(argv=None):
             if anchor is None:
                 raise FitError(f"no trial {args.anchor} that ran in {args.records}")
         point, predicted = choose(fits, knobs, args.minimise, bounds, anchor, args.trust)
-    except FitError as error:
+    except (FitError, ota.StudyError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
     for name, (_, r2, rms) in fits.items():

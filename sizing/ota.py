@@ -532,14 +532,16 @@ def accept(sizes, folder, corners, sets, workers):
     return passed, results
 
 
+def worst_corner(figures, name, sense):
+    """The least ("min") or greatest ("max") value of one figure over the corners, with its corner."""
+    pick = min if sense == "min" else max
+    corner = pick(figures, key=lambda each: figures[each][name])
+    return figures[corner][name], corner
+
+
 def worst(figures):
     """Worst value of every guarded figure over the corners, with its corner."""
-    result = {}
-    for name, (_, sense) in GUARDED.items():
-        pick = min if sense == "min" else max
-        corner = pick(figures, key=lambda each: figures[each][name])
-        result[name] = (figures[corner][name], corner)
-    return result
+    return {name: worst_corner(figures, name, sense) for name, (_, sense) in GUARDED.items()}
 
 
 def shortfall(worsts, bounds=GUARDED):
@@ -682,6 +684,17 @@ def study(base, seed, trials, corners, workers, out, knobs=KNOBS, start=None):
     return apply(base, best["point"], knobs), log[index], len(records)
 
 
+def read_records(path):
+    """The list of trials of a run's trials.json."""
+    try:
+        log = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"cannot read the records {path}: {error}") from None
+    if not isinstance(log, list):
+        raise StudyError(f"{path} holds no list of trials")
+    return log
+
+
 def chosen_from(records_path, base, seed, budget, corners, knobs=KNOBS):
     """The least-cost trial of a finished study's records, and its sizes; the run's study.json must name the
     seed, budget, corners and knobs given, so that the sizes file records the run that chose the point."""
@@ -693,12 +706,7 @@ def chosen_from(records_path, base, seed, budget, corners, knobs=KNOBS):
     given = {"seed": seed, "budget": budget, "corners": list(corners), "knobs": [list(knob) for knob in knobs]}
     if not isinstance(made, dict) or any(made.get(key) != value for key, value in given.items()):
         raise StudyError(f"{run} holds {made!r}, not the run asked for, {given!r}")
-    try:
-        log = json.loads(Path(records_path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise StudyError(f"cannot read the records {records_path}: {error}") from None
-    if not isinstance(log, list):
-        raise StudyError(f"{records_path} holds no list of trials")
+    log = read_records(records_path)
     ran = [record for record in log if isinstance(record, dict) and "cost" in record]
     if not ran:
         raise StudyError(f"none of the {len(log)} trials in {records_path} simulated at every corner")
