@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CONFIGS := primitives integrator
 TEST_CELLS = $(shell $(PYTHON) layout/primitives.py --list)
 
-.PHONY: all views gds netlists sizing signoff test pytest clean $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views gds netlists sizing signoff test pytest clean check-rings $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
 
@@ -17,6 +17,11 @@ views: gds netlists
 
 gds:
 	$(PYTHON) layout/primitives.py --out build/gds
+	$(PYTHON) layout/ota.py --out build/gds/ota.gds
+
+# the plan's ring rule on the OTA's layout; it prints each finding and fails on any
+check-rings:
+	$(PYTHON) -m jointcells.checks.guard_rings build/gds/ota.gds
 
 # cells/ota.spice and cells/integrator.spice are committed; this only rewrites them from sizing/
 netlists:

@@ -16,10 +16,37 @@ PINS = "VDD VSS INP INN OUTP OUTN VCM VDD_CLAMP VSS_CLAMP IBIAS"
 SIDES = (("P", "INP", "OUTP"), ("N", "INN", "OUTN"))
 INTEGRATOR_PINS = "VDD VSS INP INN OUTP OUTN VGP VGN VCM IBIAS TRIMB0 TRIMB1 TRIMB2 TRIMB3"
 MAX_FINGER_UM = 10
+# the layout draws every MOS as straight fingers on the 10 nm grid: an even count of at least two (one pair of
+# fingers shares a source on both sides), each at least 0.3 um wide, where the kit's PCell keeps a full contact
+GRID_UM = 0.01
+LEAST_FINGER_UM = 0.3
+# devices that the OTA layout interleaves two by two (DABBAD), so that each needs a multiple of four fingers
+ROWS_OF_TWO = (("FSP", "FSN"), ("SFP", "SFN"), ("OSP", "OSN"), ("OLP", "OLN"), ("CFTS", "CFTR"),
+               ("CFPS", "CFPR"), ("SVB", "SVV"), ("SLD", "SLO"))
+PAIRED = {name for row in ROWS_OF_TWO for name in row}
 
 
 class SizesError(ValueError):
     pass
+
+
+def drawable(w, l, ng, step=2):
+    """The size the layout draws for w/l with ng fingers: (w, l, ng) with ng a multiple of step.
+
+    ng goes up to the next multiple of step, and further while a finger would be wider than MAX_FINGER_UM, or down
+    while a finger would be narrower than LEAST_FINGER_UM. The finger is snapped to the grid and w becomes ng
+    fingers. A device too narrow for step fingers of LEAST_FINGER_UM is drawn that wide, and its length grows in the
+    same ratio, so that w/l holds."""
+    count = max(step, step * math.ceil(round(ng / step, 9)))
+    while w / count > MAX_FINGER_UM:
+        count += step
+    while count > step and w / count < LEAST_FINGER_UM - 1e-9:
+        count -= step
+    finger = round(w / count / GRID_UM) * GRID_UM
+    if finger < LEAST_FINGER_UM - 1e-9:
+        finger = LEAST_FINGER_UM
+        l = round(l * finger * count / w / GRID_UM) * GRID_UM
+    return round(finger * count, 6), round(l, 6), count
 
 
 def _um(value):
@@ -47,6 +74,7 @@ class Netlist:
         # the kit's models go wrong on single fingers wider than 10 um
         if w / ng > MAX_FINGER_UM:
             raise SizesError(f"sizes: {name} has {w / ng:g} um fingers, more than {MAX_FINGER_UM}")
+        w, l, ng = drawable(w, l, ng, 4 if name in PAIRED else 2)
         model = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}[kind]
         self.lines.append(
             f"XM{name} {drain} {gate} {source} {bulk} {model} w={_um(w)} l={_um(l)} ng={int(ng)}"
@@ -60,7 +88,9 @@ class Netlist:
         width, length = self.size(unit, "w", "l")
         per_finger = self.sizes[unit].get("ua")
         if per_finger is not None:
-            ng = max(1, round(self.current(current) / per_finger))
+            # whole fingers, in the counts the layout draws, so that every finger keeps the unit's width
+            step = 4 if name in PAIRED else 2
+            ng = max(step, step * round(self.current(current) / per_finger / step))
             rail, bulk = ("VSS", "VSS") if kind == "n" else ("VDD", "VDD")
             self.mos(name, kind, drain, gate, rail, bulk, w=width * ng, l=length, ng=ng)
             return

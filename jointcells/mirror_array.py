@@ -229,7 +229,9 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     left = rails[0].center().x - extension // 2
     right = rails[-1].center().x + extension // 2
 
-    top_nets = ["S"] + ["D" + letter for letter in spec.devices]
+    # the source track runs between the first two drains, so that no two drains lie side by side along the row
+    drains = ["D" + letter for letter in spec.devices]
+    top_nets = drains[:1] + ["S"] + drains[1:] if len(drains) > 1 else ["S"] + drains
     bottom_nets = sorted(set(net for net, kind in zip(gate_nets, kinds) if kind == "device"))
     if "inner" in kinds:
         bottom_nets.append("S")

@@ -251,13 +251,20 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
         if not set(row) & set(DEVICES):
             continue
         level = height - 1 - row_index
-        far = far_device(level, height)
-        near = DEVICES[1 - DEVICES.index(far)]
-        relative = {
-            "C" + near: levels.collector_near, "C" + far: levels.collector_far,
-            "B" + near: levels.base_near, "B" + far: levels.base_far,
-            "E" + far: levels.emitter_collector_side, "E" + near: levels.emitter_base_side,
-        }
+        present = sorted(set(row) & set(DEVICES))
+        if len(present) == 1:
+            # a row of one device draws only that device's tracks, each at the level nearest its strip
+            only = present[0]
+            relative = {"C" + only: levels.collector_near, "B" + only: levels.base_near,
+                        "E" + only: levels.emitter_base_side}
+        else:
+            far = far_device(level, height)
+            near = DEVICES[1 - DEVICES.index(far)]
+            relative = {
+                "C" + near: levels.collector_near, "C" + far: levels.collector_far,
+                "B" + near: levels.base_near, "B" + far: levels.base_far,
+                "E" + far: levels.emitter_collector_side, "E" + near: levels.emitter_base_side,
+            }
         turn = placement(row_index, 0)
         for net, offset in relative.items():
             y = (turn * db.Point(0, offset)).y

@@ -257,3 +257,16 @@ def test_without_ring_the_bulk_is_left_to_the_caller():
     activ = flat(layout, block.cell, "Activ")
     assert activ.count() == 1
     assert (activ - flat(layout, block.cell, "NWell")).is_empty()
+
+
+@pytest.mark.parametrize("pattern, order", [
+    ("DAD", ["S", "DA"]),
+    ("DABBAD", ["DA", "S", "DB"]),
+    ("DABCCBAD", ["DA", "S", "DB", "DC"]),
+])
+def test_the_source_track_runs_between_the_first_two_drains(pattern, order):
+    layout = pcell.new_layout()
+    block = mirror_array(layout, "lv", "n", w=1.0, l=0.5, fingers=2, pattern=pattern)
+    tops = [block.pin(net).box.bottom for net in order]
+    assert tops == sorted(tops)
+    assert len(set(tops)) == len(tops)

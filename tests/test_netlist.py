@@ -159,11 +159,13 @@ def test_missing_entry_is_refused(tmp_path, change):
 
 @pytest.mark.parametrize("key, field, inside, outside, name, fragment", [
     ("pair", "units", 1, 0, "XQN1", "FN INN E"),
-    ("fold_source", "w", 0.15, 0, "XMFSP", "w=0.15u"),
+    # a row of two: drawn as four fingers of 0.3 um, 8 times as long, so that w/l holds
+    ("fold_source", "w", 0.15, 0, "XMFSP", "w=1.2u l=16u ng=4"),
     ("fold_source", "l", 0.13, 0, "XMFSP", "l=0.13u"),
-    ("tail_ref_cascode", "ng", 1, 0, "XMTCAS", "ng=1"),
+    # one finger is drawn as two
+    ("tail_ref_cascode", "ng", 1, 0, "XMTCAS", "w=10u l=0.5u ng=2"),
     ("tail_ref", "ng", 2, 1.5, "XMTREF", "ng=2"),
-    ("currents_ua", "tail_level", 0.5, 0, "XMTLEVS", "ng=1"),
+    ("currents_ua", "tail_level", 0.5, 0, "XMTLEVS", "w=0.6u l=12u ng=2"),
 ], ids=["units", "w", "l", "ng", "whole_ng", "current"])
 def test_limits(key, field, inside, outside, name, fragment):
     sizes = committed_sizes()
@@ -175,6 +177,30 @@ def test_limits(key, field, inside, outside, name, fragment):
         netlist.build(sizes)
 
 
+@pytest.mark.parametrize("w, l, ng, step, drawn", [
+    (0.6, 2, 2, 2, (0.6, 2, 2)),            # two fingers at the least width
+    (0.59, 2, 2, 2, (0.6, 2.03, 2)),        # just under: drawn at the least width, longer in the same ratio
+    (1.0, 2, 4, 2, (1.0, 2, 2)),            # four fingers would be too narrow: two
+    (20, 1, 2, 2, (20, 1, 2)),              # two fingers at the widest
+    (20.02, 1, 2, 2, (20.0, 1, 4)),         # just over: four fingers of 5.00 um
+    (105, 0.25, 21, 4, (105.12, 0.25, 24)),  # a row of two: a multiple of four
+    (10, 0.5, 1, 2, (10, 0.5, 2)),          # one finger is drawn as two
+    (1.194, 2, 1, 2, (1.2, 2, 2)),          # fingers on the 10 nm grid
+])
+def test_drawable(w, l, ng, step, drawn):
+    assert netlist.drawable(w, l, ng, step) == pytest.approx(drawn)
+    width, length, count = netlist.drawable(w, l, ng, step)
+    assert count % step == 0 and count >= step
+    assert netlist.LEAST_FINGER_UM - 1e-9 <= width / count <= netlist.MAX_FINGER_UM + 1e-9
+    assert round(width / count / netlist.GRID_UM, 6) == round(width / count / netlist.GRID_UM)
+
+
+def test_rows_of_two_are_drawn_in_fours():
+    for device in instances(body(COMMITTED.read_text())):
+        if device.model in MOS_MODELS and device.name[2:] in netlist.PAIRED:
+            assert int(device.parameters["ng"]) % 4 == 0, device.name
+
+
 def test_single_unit_pair():
     sizes = committed_sizes()
     sizes["pair"]["units"] = 1
@@ -183,24 +209,34 @@ def test_single_unit_pair():
     assert sorted(pair) == ["XQN1", "XQP1"]
 
 
-def test_mirror_of_10_um_keeps_one_finger():
+def test_mirror_of_20_um_keeps_two_fingers():
+    sizes = committed_sizes()
+    sizes["currents_ua"]["tail_level"] = 2 * FINGER_LIMIT_UM / sizes["pmos_unit"]["w"]
+    source = instance(netlist.build(sizes), "XMTLEVS")
+    assert (source.parameters["w"], source.parameters["ng"]) == ("20u", "2")
+
+
+def test_mirror_just_over_20_um_is_split():
+    sizes = committed_sizes()
+    sizes["currents_ua"]["tail_level"] = 1.05 * 2 * FINGER_LIMIT_UM / sizes["pmos_unit"]["w"]
+    source = instance(netlist.build(sizes), "XMTLEVS")
+    assert source.parameters["ng"] == "4"
+    # the finger is snapped to the grid, so the width moves by less than half a grid step a finger
+    assert microns(source.parameters["w"]) == pytest.approx(21.0, abs=4 * netlist.GRID_UM / 2)
+    assert finger_um(source) <= FINGER_LIMIT_UM
+
+
+def test_a_row_of_two_is_drawn_in_fours():
     sizes = committed_sizes()
     sizes["currents_ua"]["cmfb_fold_tail"] = FINGER_LIMIT_UM / sizes["nmos_unit"]["w"]
     tail = instance(netlist.build(sizes), "XMCFTS")
-    assert (tail.parameters["w"], tail.parameters["ng"]) == ("10u", "1")
+    assert (tail.parameters["w"], tail.parameters["ng"]) == ("10u", "4")
 
 
-def test_mirror_just_over_10_um_is_split():
-    sizes = committed_sizes()
-    sizes["currents_ua"]["cmfb_fold_tail"] = 1.05 * FINGER_LIMIT_UM / sizes["nmos_unit"]["w"]
-    tail = instance(netlist.build(sizes), "XMCFTS")
-    assert microns(tail.parameters["w"]) == pytest.approx(10.5)
-    assert finger_um(tail) <= FINGER_LIMIT_UM
-
-
-@pytest.mark.parametrize("current, fingers", [(2.0, 2), (25.31, 25), (25.6, 26), (0.3, 1)])
+@pytest.mark.parametrize("current, fingers", [(2.0, 4), (25.31, 24), (26.1, 28), (0.3, 4)])
 def test_a_family_of_one_finger_counts_fingers(current, fingers):
-    # the generator's families build every device from one 1/2 um finger carrying 1 uA
+    # the generator's families build every device from one 1/2 um finger carrying 1 uA; this one is a row
+    # of two, drawn in fours
     sizes = committed_sizes()
     sizes["currents_ua"]["cmfb_fold_tail_ptat"] = current
     tail = instance(netlist.build(sizes), "XMCFPS")

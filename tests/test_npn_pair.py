@@ -128,3 +128,22 @@ def test_a_pair_without_its_ring_has_no_sub_pin_and_fails_the_ring_check(tmp_pat
 def test_dummies_without_the_ring_are_refused():
     with pytest.raises(RouteError, match="nothing to tie its dummies to"):
         npn_pair(pcell.new_layout(), "AB/BA", dummies=True, ring=False)
+
+
+def _long_tracks(layout, cell, layer, least_nm):
+    region = pcell.layer_region(layout, cell, layer).merged()
+    return [polygon.bbox() for polygon in region.each() if polygon.bbox().width() >= least_nm]
+
+
+@pytest.mark.parametrize("pattern, emitter_tracks", [
+    ("AAAA/BBBB/BBBB/AAAA", 4),     # rows of one device: one emitter track a row
+    ("ABAB/BABA/BABA/ABAB", 8),     # checkerboard: both devices' tracks in every row
+])
+def test_a_row_of_one_device_draws_only_its_own_tracks(pattern, emitter_tracks):
+    layout = pcell.new_layout()
+    block = npn_pair(layout, pattern)
+    least = 3 * block.unit.pitch_x
+    assert len(_long_tracks(layout, block.cell, "Metal3", least)) == emitter_tracks
+    # collectors and bases of rows of one device: two Metal2 tracks a row; both devices: four
+    assert len(_long_tracks(layout, block.cell, "Metal2", least)) == 2 * emitter_tracks
+

@@ -463,9 +463,10 @@ def test_two_trials_at_one_corner(tmp_path):
     log = json.loads((out / "trials.json").read_text())
     assert [record["trial"] for record in log] == [0, 1]
     assert list(log[0]["knobs"].values()) == study.knobs_of(base, study.KNOB_SETS[knob_set])
-    # the first trial is the committed design; 241.0 MHz is its tt figure in the study record of
-    # sizing/ota.json (trial 11 of the second round's attempt 3)
-    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(241.0, abs=0.1)
+    # the first trial is the committed design; 259.666 MHz is its tt figure from a second simulation,
+    # `signoff sim signoff/integrator.toml ota_ac --schematic --corner tt`, on the drawn sizes of
+    # cells/netlist.py (issue 17). The study record of sizing/ota.json, 241.0 MHz, predates the drawn sizes.
+    assert log[0]["figures"]["tt"]["ugf_mhz"] == pytest.approx(259.666, abs=0.1)
     for record in log:
         assert set(record["figures"]) == {"tt"}
         assert set(study.GUARDED) <= set(record["figures"]["tt"])
