@@ -19,7 +19,7 @@ First review
      - The kit's mismatch model draws a 10 % area error for every npn13G2 instance, whatever its emitter count. With two units per side (ABBA) the pair alone gives 3 x 25.85 mV x 0.1 x sqrt(2/2) = 7.9 mV of 3 sigma offset against 3 mV.
      - high
      - 32 separate Nx = 1 instances per side in one 8 x 8 common-centroid array, never written with ``m``. Offset budget 1.94 mV for the pair and 2.2 mV for the MOS devices. The sizing is accepted only after 60 samples at two seeds.
-     - The test cell ``tc_npn_pair_8x8`` (32 separate instances per side, named ``tc_npn_pair_max`` until commit c761121) and its row ``npn_pair_offset`` in ``signoff/primitives.toml``: 60 samples on the extracted cell at tt gave mean plus and minus 3 sigma of 1.89 and -2.01 mV against the hand figure of 1.94 mV. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic, then the ``offset`` row on the extracted netlist.
+     - The test cell ``tc_npn_pair_8x8`` (32 separate instances per side, named ``tc_npn_pair_max`` until commit c761121) and its row ``npn_pair_offset`` in ``signoff/primitives.toml``: 60 samples on the extracted cell at tt gave mean plus and minus 3 sigma of 1.89 and -2.01 mV against the hand figure of 1.94 mV. Planned: ``ota_offset`` with 60 samples at two seeds on the schematic. The ``offset`` row on the extracted OTA (48 instances a side in rows of one device, ``signoff run signoff/integrator.toml`` on the tree of commit 8c2131b): -1.95 to 1.76 mV at tt, -2.62 to 2.38 mV at both 125 C corners (``doc/ota.rst``).
    * - 2
      - The OTA rows do not carry the integrator row. At 100 kHz an OTA of 55 dB and 165 MHz gives a complex error of 17.8 %, and the 5.1 kOhm next-stage load lowers the second stage's gain, which ``ota_ac`` never sees.
      - high
@@ -29,12 +29,12 @@ First review
      - Halving the emitter area cannot fail the noise row. At a fixed tail current gm and shot noise stay the same, and only the base and emitter resistance double. With 32 instances per side they are under 10 Ohm, so noise rises by about 1 % (5.40 to 5.44 nV/sqrt(Hz) at ss 125 C).
      - high
      - The ``[[fault]]`` entry on ``spec:input_noise`` stays, and its miss is listed with this calculation. A second entry with the same patch fails ``spec:offset``, where 3 sigma rises by sqrt(2).
-     - The pair now has 48 instances per side. The kit's model card gives rbx = 37.5 Ohm, rbi = 118.9 Ohm and re = 32.2 Ohm for one Nx = 1 instance at 125 C with the wcs factors, 189 Ohm in all, so halving to 24 instances per side adds 7.9 Ohm in series with the differential input. Its 4 k T R = (0.42 nV)^2 takes the noise at 1 MHz from 5.745 to 5.760 nV/sqrt(Hz) (+0.26 %). ``ota_noise`` at ss 125 C on the schematic of commit 9adf2ac, run with a probe deck and the pair cut to 24 instances per side, gave 5.776 nV/sqrt(Hz) (+0.54 %), against 5.745 for the committed pair. The simulated rise is twice the hand figure, and both are far below what the row can see. On the point of the second round's attempt 3 (``sizing/ota.json`` at commit ``4ac54e9``), the study's ``ota_offset`` runs over seeds 1 to 60 on the schematic gave -1.50 mV to 1.74 mV at tt and -1.99 mV to 2.32 mV at ss 125 C with 48 instances per side, the sign-off's own figures, and -2.00 mV to 2.48 mV at tt and -2.65 mV to 3.32 mV at ss 125 C with 24. The patch therefore does not fail the locked ``offset`` row, which judges mean + 3 sigma at tt against 3 mV, and does fail the own row ``offset_hot`` at ss 125 C. Planned: ``signoff run`` with the fault entries on the extracted netlist, the ``spec:offset`` entry listed as a miss with these figures unless the extracted pair differs.
+     - The pair now has 48 instances per side. The kit's model card gives rbx = 37.5 Ohm, rbi = 118.9 Ohm and re = 32.2 Ohm for one Nx = 1 instance at 125 C with the wcs factors, 189 Ohm in all, so halving to 24 instances per side adds 7.9 Ohm in series with the differential input. Its 4 k T R = (0.42 nV)^2 takes the noise at 1 MHz from 5.745 to 5.760 nV/sqrt(Hz) (+0.26 %). ``ota_noise`` at ss 125 C on the schematic of commit 9adf2ac, run with a probe deck and the pair cut to 24 instances per side, gave 5.776 nV/sqrt(Hz) (+0.54 %), against 5.745 for the committed pair. The simulated rise is twice the hand figure, and both are far below what the row can see. On the point of the second round's attempt 3 (``sizing/ota.json`` at commit ``4ac54e9``), the study's ``ota_offset`` runs over seeds 1 to 60 on the schematic gave -1.50 mV to 1.74 mV at tt and -1.99 mV to 2.32 mV at ss 125 C with 48 instances per side, the sign-off's own figures, and -2.00 mV to 2.48 mV at tt and -2.65 mV to 3.32 mV at ss 125 C with 24. The patch therefore does not fail the locked ``offset`` row, which judges mean + 3 sigma at tt against 3 mV, and does fail the own row ``offset_hot`` at ss 125 C. On the extracted netlist (``signoff run signoff/integrator.toml`` on the tree of commit 8c2131b, faults group) the halved pair, which passes lvs, gave 5.39 against 5.36 nV/sqrt(Hz) at ss 125 C (+0.6 %), and -2.11 mV to 1.95 mV at tt against -1.95 mV to 1.76 mV: both entries miss and are listed in ``signoff/pending``. A third entry with the same patch judges ``spec:offset_hot``.
    * - 4
      - A deleted guard ring passes DRC and LVS. The npn13G2 PCell draws its own Activ and pSD ring, which with the neighbouring rings meets LU.b, and LVS takes taps as wires while the substrate is still tied by the other rings.
      - high
      - The project's own check, ``jointcells.checks.guard_rings``, demands a closed, contacted ring on its tie net round every npn13G2 and MOS device. It is run as a ``command`` fault entry with ``says``, and ``lvs`` as a second entry where the deleted ring is a well's only tie.
-     - Tests of the check in ``tests/test_guard_rings.py`` (a gap, an uncontacted ring, a device outside every ring, the npn13G2's own ring alone, a missing and a garbled file). Planned: the fault entry in ``signoff run`` on the OTA layout.
+     - Tests of the check in ``tests/test_guard_rings.py`` (a gap, an uncontacted ring, a device outside every ring, the npn13G2's own ring alone, a missing and a garbled file). The entry ``delete_guard_ring`` in ``signoff/integrator.toml``: ``make check-rings`` passes on the clean copy and prints "no guard ring encloses npn13G2" on the copy whose generator draws the pair with ``ring=False`` (``signoff run`` on the tree of commit 8c2131b). No lvs entry: every other ptap ring of the OTA still ties the substrate to ``VSS``, so the deleted ring is no well's only tie.
    * - 5
      - The npn13G2 VCE passes 1.4 V when an output clips. The switched-off npn's folding source drives its collector to VDD, so VCE = 1.5 - 1.0 + 0.83 = 1.33 V at ss -40 C, and a dip of the virtual grounds of 70 mV or more passes BVCEO. At 1.65 V it is 1.48 V with no dip.
      - high
@@ -49,7 +49,7 @@ First review
      - The phase-margin corner was never sized. With a constant ``IBIAS`` the pair's gm is 1.7 times higher at -40 C than at 125 C, and with bcs capacitors the unity-gain frequency rises about 2.1 times from ss 125 C to ff -40 C while the non-dominant poles rise less. 60.5 deg at ss 125 C becomes 52 to 55 deg at ff -40 C.
      - medium
      - Every sizing trial simulates all seven corners, with a guard of 60.5 deg at each.
-     - Planned: ``sizing/ota.json`` with the phase margin at every corner, and ``ota_ac`` at ff -40 C on the extracted netlist.
+     - Planned: ``sizing/ota.json`` with the phase margin at every corner. ``ota_ac`` on the extracted netlist (tree of commit 8c2131b): 47.3 deg at ff -40 C and 45.7 deg at ff 125 C, both under the 55 deg row and listed in ``signoff/pending`` (``doc/ota.rst``, Loss after extraction).
    * - 8
      - CI passed when no verdict was printed. It failed only on the text SIGNOFF FAIL or ERROR, so a failing pytest that stopped ``make test`` before sign-off, or a killed run, both passed.
      - medium

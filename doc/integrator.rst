@@ -112,6 +112,28 @@ virtual ground, 1.65 V (V), min 0.90     0.956   0.944   0.968   0.935   0.960  
 tail VDS at 1.5 V, lowest (V)            0.313   0.438   0.221   0.454   0.227   0.313   0.313  
 ======================================== ======= ======= ======= ======= ======= ======= =======
 
+On the drawn sizes (``doc/ota.rst``, Drawn sizes) the same rows, from ``signoff run`` of
+``signoff/integrator.toml`` with no layout on the tree of commit ``8c2131b`` (spec group 261 s on
+8 cores). The integrator rows still run on the OTA's schematic inside the integrator's, because
+the integrator has no layout yet (issue 18):
+
+======================================== ======= ======= ======= ======= ======= ======= =======
+row                                      tt      ss 125  ss -40  ff 125  ff -40  sf      fs
+======================================== ======= ======= ======= ======= ======= ======= =======
+response error (%), max 10               6.52    8.93    4.36    4.85    3.40    6.51    6.54
+response error, VCM 0.95 V (%), max 10   6.52    8.86    4.37    4.81    3.40    6.51    6.53
+response error, VCM 1.05 V (%), max 10   6.55    9.23    4.36    5.00    3.40    6.53    6.58
+VCE (V), max 1.4                         0.992   0.937   1.101   0.871   0.967   1.003   0.978
+VCE at 1.65 V (V), stretch max 1.4       1.057   1.001   1.128   0.926   1.040   1.055   1.054
+virtual ground, 1.5 V (V), min 0.90      0.938   0.927   0.944   0.917   0.942   0.937   0.938
+virtual ground, 1.65 V (V), min 0.90     0.950   0.939   0.959   0.931   0.953   0.950   0.951
+======================================== ======= ======= ======= ======= ======= ======= =======
+
+The error falls because the drawn tail reference gives the OTA more bandwidth; the same change
+costs the OTA its phase margin at the ff corners. The extracted OTA, whose common-mode loop
+oscillates at the ff corners in unity-gain feedback (``doc/ota.rst``), has not been run inside
+the integrator.
+
 Known misses
 ------------
 

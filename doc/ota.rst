@@ -6,9 +6,12 @@ continuous-time modulator. An npn13G2 pair drives a folded cascode, whose output
 common-source stages with PMOS loads. Each side is compensated by a MIM capacitor with an rppd
 nulling resistor in series. The netlist ``cells/ota.spice`` is written by ``python3
 cells/netlist.py`` from ``sizing/ota.json``, which holds the point that the second sizing round's
-attempt 1 chose (``doc/sizing.rst``); that point misses two of the round's constraints, so the
-round goes on. Sections that describe the earlier hand design name its commit. Every figure in this draft is from the schematic, because the layout is not
-drawn yet.
+attempt 3 chose (``doc/sizing.rst``), with every MOS drawn as the layout draws it (Drawn sizes,
+below). The layout ``build/gds/ota.gds`` is written by ``python3 layout/ota.py`` from the same
+file (Layout, below). After extraction the OTA misses four rows: the unity-gain frequency at
+ss 125 C by 0.3 MHz, the phase margin at three corners, and the common-mode overshoot and
+start-up at the ff corners, where the output common mode rings or oscillates (Specification after
+extraction). Sections that describe the earlier hand design name its commit.
 
 Pins
 ----
@@ -301,6 +304,26 @@ was 950.7 mV in that run.
 Known misses and weaknesses of the committed point
 --------------------------------------------------
 
+The items below describe the sized point as the study left it (commit ``dba522c``). Drawn sizes
+and extraction then cost the rows listed in ``signoff/pending`` and in the sections that follow:
+the unity-gain frequency at ss 125 C, the phase margin at both ff corners and sf, the common-mode
+overshoot at ss 125 C and ff 125 C, and start-up at both ff corners. A third sizing round is
+needed that runs on the drawn sizes with the extracted wiring, and a common-mode design whose
+input-to-output common-mode gain stays well under one. Further weaknesses of the layout:
+
+* The layout is 104,343 um2, twice the plan's figure; the small MOS each have their own ring and
+  dummies, and the columns leave space unused.
+* Every end dummy sits on its row's source, so the dummies of the cascode, clamp, level-diode and
+  second-stage rows add diffusion to ``FP``, ``FN``, ``E`` and ``OS``.
+* The supplies run on 2 um Metal3 tracks in the channel and 1 um Metal4 stubs; the plan's Metal5
+  and TopMetal1 straps are not drawn. Current density in the rows' 0.3 um Metal2 tracks (up to
+  about 0.4 mA in the load rows) was not checked against the kit's limits.
+* The extracted netlist holds 754 devices against the schematic's 181 (every finger and dummy
+  apart), and each run takes about 2.5 times as long: the spec group took 685 s on 8 cores
+  against 261 s on the schematic.
+
+Of the sized point:
+
 * The point breaks one constraint of the sizing's second round, though it meets every row: the
   integrator's error is 9.30 % at ss 125 C against the 9 % constraint (9.50 % with ``VCM`` at
   1.05 V, against the own row's 10 %). Three attempts of the study found no point that held both
@@ -328,6 +351,218 @@ Known misses and weaknesses of the committed point
   by sign-off runs at all corners on this point. Over attempts 2 and 3 of the study, 8 of 60
   trials failed in the simulator: an operating point that ended in a time step too small at an
   npn13G2, or a run past 240 s. The npn13G2's self-heating stays on, as the plan asks.
+
+Drawn sizes
+-----------
+
+The layout draws every MOS as straight fingers on the 10 nm grid, an even number of them (a pair
+of fingers shares a source on both sides), each at least 0.3 um wide, where the kit's PCell keeps
+a full contact. Devices that ``layout/ota.py`` interleaves two by two (the folding sources, the
+sinks, the second stage, its loads, the first-stage loop's two tails and the servo's pair and
+load) need a multiple of four. ``cells/netlist.py``'s ``drawable`` writes the schematic with these
+sizes, so that schematic and layout are one list and lvs compares like with like: the count goes
+up to the next allowed one, the finger is snapped to the grid, and a device too narrow for its
+fingers is drawn at the least width with its length grown in the same ratio. 53 of the 69 MOS
+changed: 39 only in their finger count (most from one finger to two), and 14 in size as well:
+
+==================== ========================== ==========================
+device               sized                      drawn
+==================== ========================== ==========================
+``MTREFS``           1.194/2 um, 1 finger       1.2/2 um, 2 fingers
+``MTLEVS``, ``MGI``  0.4/2 um, 1 finger         0.6/3 um, 2 fingers
+``MNCD``             0.51/2 um, 1 finger        0.6/2.35 um, 2 fingers
+``MHRS``             0.25/2 um, 1 finger        0.6/4.8 um, 2 fingers
+``MPWS``             2.2325/2 um, 1 finger      2.24/2 um, 2 fingers
+``MSVFS``            1.25/2 um, 1 finger        1.24/2 um, 2 fingers
+``MSFP``, ``MSFN``   130/2 um, 13 fingers       129.92/2 um, 16 fingers
+``MNSD``             43.33/2 um, 5 fingers      43.32/2 um, 6 fingers
+``MOSP``, ``MOSN``   105/0.25 um, 21 fingers    105.12/0.25 um, 24 fingers
+``MOLP``, ``MOLN``   350/0.5 um, 35 fingers     349.92/0.5 um, 36 fingers
+==================== ========================== ==========================
+
+The study sized the design with single fingers, and narrow fingers carry more current per um in
+the kit's PSP model. The tail reference's constant share, ``MTREFS``, carries 8.2 % more as two
+0.6 um fingers than as one of 1.194 um (7.07 uA against 6.54 uA at tt, read with a probe deck on
+``ota_op``'s circuit with ``sizing/ota.py``'s ``simulate``), and the tail follows. Run one at a
+time on the schematic at ff 125 C, that device alone moved the phase margin from 56.2 to 54.8
+deg and the unity-gain frequency from 208.5 to 216.6 MHz; the other changes took 0.02 to 0.2 deg
+each. The drawn schematic (``signoff run`` of ``signoff/integrator.toml`` with no layout, on the
+tree of commit ``8c2131b``) gives 259.7 MHz at tt against the study record's 241.0 MHz, and
+misses two rows on the schematic itself: the phase margin, 54.0 deg at ff 125 C and 54.2 deg at
+ff -40 C, and the common-mode overshoot, 25.2 % at ff 125 C (17.0 % at ss 125 C). The study
+record in ``sizing/ota.json`` predates the drawn sizes. Scaling the reference's current down by
+the same 8 % restores the tail (5.5 uA gave 208.1 MHz and 55.2 deg at ff 125 C), but the study
+derives the first-stage loop's tail from the same figure, so it was left to a sizing round that
+runs on drawn sizes, as ``sizing/ota.py`` now does through ``cells/netlist.py``.
+
+Layout
+------
+
+``layout/ota.py`` takes the device list from ``cells/netlist.py``'s ``build`` on the sizes file
+and draws each device once, with the library's primitives only (a test compares the names with
+the netlist's):
+
+* the input pair by ``npn_pair``: 8 rows of 12 units, rows of one device in the order A B B A B A
+  A B, each row drawing only its own device's tracks (``doc/primitives.rst``);
+* each MOS row by ``mirror_array``: the eight pairs of ``ROWS_OF_TWO`` as ``DABBAD`` rows, the tail
+  and its reference as one row at 14:1 (``D`` + 7 ``A`` + ``B`` + 7 ``A`` + ``D``), and every other
+  MOS as a ``DAD`` row of its own, each with its own ptap or ntap ring and, for a PMOS, its own
+  n-well on ``VDD``;
+* the sense pair and the nulling pair by ``resistor_array`` as ``ABBA`` rows, every other resistor
+  alone, in units of at most 25 um in series;
+* each capacitor by ``capacitor_array`` as one unit without dummies.
+
+The blocks stand in columns above and below one horizontal routing channel. The pair's column is
+centred above the channel on the cell's axis, and the column of the folding sources, the second
+stage, the nulling pair, the sinks, the loads and the sense pair is centred below it. The folding
+cascodes and clamps of each side stand next to the pair, the Miller capacitors next to them, and
+the bias, loop and reference blocks further out. Every net is one Metal3 track in the channel,
+packed left edge first, with ``VDD`` and ``VSS`` on 2 um tracks at its edges and the emitter node
+``E`` alone next to ``VSS``. A pin is reached by a via stack to Metal4 and a Metal4 stub, which from
+below turns to Metal2 under the tracks; the stubs of one column keep their own lanes, so Metal4
+passes over the blocks nearer the channel, which use Metal1 and Metal2 only. The pair and the
+capacitors use Metal4 and stand outermost in their columns. Every net carries its name as a text
+on its track, and the ten ports a pin shape as well; the blocks' own labels are cleared, so that
+the extracted netlist keeps the schematic's names (``xdut.fp`` and the rest of the benches' nodes).
+
+``signoff run signoff/integrator.toml`` on the tree of commit ``8c2131b``: drc, lvs and pex pass
+for ``ota``, and the guard-ring check passes on ``build/gds/ota.gds`` (``make check-rings``; 156
+devices in 61 rings, the check's own count). The cell is 483.7 x 215.7 um, 104,343 um2 (``ota.area_um2``),
+more than twice the plan's 40,000 to 50,000 um2, because every small MOS has its own ring and
+dummies and the columns are not packed. The extracted wiring is 2,996 fF (``ota.wiring_fF``).
+The nets that matter most carry, in the extracted netlist:
+
+============== ============ ==========================================================================
+net            wiring (fF)  largest shares
+============== ============ ==========================================================================
+``FP``         110.9        VSS 24.5, VDD 24.3, VDD_CLAMP 12.5, E 12.2, INP 11.6
+``FN``         108.2        VDD 25.5, VSS 25.3, E 12.1, INN 10.0, VDD_CLAMP 9.9
+``E``          159.8        VSS 70.1, INP 19.8, INN 19.1, FP 12.2, FN 12.1, GT 9.3
+``O1P``        54.6         O1N 8.7, VSS 8.5, VCN 6.8
+``ZP``         29.1         VSS 10.9
+``OUTP``       108.6        VDD 37.6, VSS 23.3, OS 16.7
+``OUTN``       126.9        VDD 40.1, VSS 33.0, OS 17.9, CMS 11.4
+``INP``        54.0         E 19.8, VSS 17.0, FP 11.6
+``CMS``        67.0         VSS 18.0, GD 13.7, OUTN 11.4
+============== ============ ==========================================================================
+
+Two changes of the library came from these figures. In the checkerboard pair every row carried
+both devices' six tracks, and the extraction gave each collector 111.5 fF with 48.7 fF between
+the two collectors; the pair in rows gives 43.4 fF and none between them, which took ``FP`` from
+190 fF to 122 fF and the phase margin at ff 125 C from 43.0 to 46.1 deg (extractions of the
+working tree during the issue, read with ``sizing/ota.py``'s ``simulate`` on ``ota_ac``). In the
+``DABBAD`` rows the two drains ran side by side; with the source track between them the folding
+nodes' coupling across the folding-source row fell from 14.4 fF to none and the sinks' from 18.8
+fF to 0.3 fF.
+
+Specification after extraction
+------------------------------
+
+Every OTA row on the extracted netlist at the seven corners, from ``signoff run
+signoff/integrator.toml`` on the tree of commit ``8c2131b`` (spec group 685 s on 8 cores; the
+figures per corner from ``build/signoff/integrator/spec/values.csv`` and the runs' logs), beside
+the drawn schematic of the same tree (the same run with no layout, spec group 261 s):
+
+====================================== ======= ======= ======= ======= ======= ======= =======
+row, extracted                         tt      ss 125  ss -40  ff 125  ff -40  sf      fs
+====================================== ======= ======= ======= ======= ======= ======= =======
+DC gain (dB), min 50                   89.8    84.6    93.2    85.7    93.7    90.0    89.7
+UGF (MHz), min 150                     222.0   149.7   264.3   189.2   310.5   222.8   221.7
+phase margin (deg), min 55             55.1    59.4    57.9    45.7    47.3    54.97   55.3
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.09    5.36    3.64    4.73    3.18    4.09    4.10
+supply current (mA), max 1.2           1.078   1.079   0.994   1.185   1.099   1.073   1.082
+CM overshoot (%), max 20               0.016   20.7    0.042   none    0.34    0.022   0.011
+start-up error (mV), max 10            1.12    1.01    0.91    73.1    180.3   0.33    2.57
+flicker corner (kHz), stretch max 50   57.7    55.5    61.5    56.0    58.5    56.6    58.8
+output swing (Vpp), stretch min 1.2    none    1.50    1.59    1.47    1.59    1.55    1.56
+DC gain at 1.65 V (dB), min 50         90.7    86.0    94.1    86.9    94.6    90.9    90.7
+clamps idle, 1.5 V (uA), max 1         0.281   0.395   0.084   0.734   0.230   0.244   0.324
+clamps idle, 1.65 V (uA), max 1        0.196   0.299   0.048   0.586   0.145   0.173   0.221
+====================================== ======= ======= ======= ======= ======= ======= =======
+
+====================================== ======= ======= ======= ======= ======= ======= =======
+row, drawn schematic                   tt      ss 125  ss -40  ff 125  ff -40  sf      fs
+====================================== ======= ======= ======= ======= ======= ======= =======
+DC gain (dB), min 50                   89.8    84.6    93.2    85.7    93.8    90.1    89.8
+UGF (MHz), min 150                     259.7   170.5   321.1   214.8   367.7   260.1   259.9
+phase margin (deg), min 55             63.1    68.1    63.6    54.0    54.2    63.0    63.4
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.06    5.34    3.62    4.70    3.15    4.06    4.07
+supply current (mA), max 1.2           1.080   1.081   0.995   1.187   1.101   1.075   1.084
+CM overshoot (%), max 20               0.015   16.9    0.040   25.2    0.0012  0.020   0.011
+start-up error (mV), max 10            1.16    0.94    0.86    1.88    1.96    0.28    2.61
+====================================== ======= ======= ======= ======= ======= ======= =======
+
+=================================================== =========================================
+offset row (mean -/+ 3 sigma, 60 samples)           extracted / drawn schematic
+=================================================== =========================================
+tt (row ``offset``, max 3 mV)                       -1.95 to 1.76 mV / -1.49 to 1.75 mV
+ss 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 2.34 mV
+ff 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 2.33 mV
+=================================================== =========================================
+
+"none" marks a run that gave no figure: at ff 125 C the common mode after the step still spreads
+over 1.86 mV at 5 us, more than the post script's 2 % of the step, and the output-swing run at
+tt had not finished after 8 minutes (a stretch row). The offset's mean moved by about -0.1 mV,
+the layout's own systematic share. The gain, noise, current, clamp and offset rows hold with
+margin; the unity-gain frequency misses by 0.3 MHz at ss 125 C, the phase margin at both ff
+corners and at sf, and the common-mode rows at the ff corners and ss 125 C.
+
+Loss after extraction
+---------------------
+
+Each loss was traced by taking the wiring capacitors of some nets out of the extracted netlist and
+simulating again (``ota_ac`` with ``sizing/ota.py``'s ``simulate``, and a deck that opens the
+start-up circuit's feedback at the inputs for the common mode, on the netlist of the run above):
+
+=============================================== ============ ============ ============ ============
+netlist                                         PM ff 125 C  UGF ss 125 C UGF ff 125 C CM gain peak
+                                                (deg)        (MHz)        (MHz)        ff 125 C
+=============================================== ============ ============ ============ ============
+extracted                                       45.7         149.7        189.2        0.96
+without the folding nodes' wiring (FP, FN)      48.9         161.2        203.3        0.96
+without the first-stage outputs' and Z wiring   47.2         149.5        189.9        0.97
+without the outputs' wiring                     46.6         151.3        191.5        0.97
+without the emitter node's wiring (E)           46.0         150.9        190.7        0.88
+without any wiring capacitor                    51.8         162.2        206.3        0.88
+drawn schematic                                 54.0         170.5        214.8        0.86
+=============================================== ============ ============ ============ ============
+
+The folding nodes' wiring lowers the folding pole and takes most of the unity-gain frequency lost
+at ss 125 C; about 2.3 deg and 8 MHz come from the devices as extracted rather than from wiring
+(each finger with its own diffusion, and the end dummies, whose diffusion lies on the row's
+source: ``FP`` and ``FN`` for the cascodes and clamps, ``E`` for the level diode, ``OS`` for the
+second stage).
+
+The common-mode rows fail by a loop that the OTA's own benches close: in ``ota_startup`` and
+``ota_cmstep`` the outputs feed the inputs, so the input common mode follows the output common
+mode. The gain from the input common mode to the output common mode (the common-mode loops
+closed) is 0.002 at 10 kHz and rises to a peak near 9 MHz, just above the first-stage loop's
+crossover: 0.86 on the drawn schematic, 0.96 extracted at ff 125 C (0.94 at ff -40 C). With the
+feedback closed through it, the output common mode oscillates at about 5 MHz, rail to rail, at
+both ff corners in ``ota_startup``. The peak scales as one over the Miller capacitor (1.2 times
+the capacitor gave 0.87, 0.85 times gave 1.32 on an earlier extraction), and the emitter node's
+wiring, which the input common mode charges, adds most of the rise after extraction. The
+first-stage loop itself, opened at the sense devices' gates in ``ota_op``'s circuit (inputs held
+by the servo), keeps 51 deg at ff 125 C after extraction, against 47 deg on the drawn schematic.
+Neither a larger degeneration of that loop's pair, nor 1 pF on its folding diode's node, nor up
+to 300 fF across the sense resistors brought the peak under 1 in these trials.
+
+Planted faults
+--------------
+
+Four ``[[fault]]`` entries run in ``signoff run``, each a patch in ``tests/faults/`` whose first
+lines say that it is a deliberate test bug:
+
+* ``halve_emitter_area_noise`` and ``halve_emitter_area_offset`` (``halve_emitter_area.patch``, 24
+  units a side in both views through ``make views``; the halved layout passes lvs): both miss, as
+  listed in ``signoff/pending``. The noise at ss 125 C moved from 5.36 to 5.39 nV/sqrt(Hz), the
+  about 1 % of the review table's case 3. The offset at tt moved from 1.76 to 1.95 mV against 3
+  mV.
+* ``halve_emitter_area_offset_hot``, the same patch on the own row at 125 C.
+* ``delete_guard_ring`` (``delete_guard_ring.patch``, ``ring=False`` for the pair in the
+  generator): ``make check-rings`` passes on the clean copy and prints "no guard ring encloses
+  npn13G2 at ..." on the faulty one. lvs cannot catch it, because the other ptap rings still tie
+  the substrate to ``VSS``, so it has no lvs entry.
 
 Known misses of the hand design (commit ``3b9a594``)
 -----------------------------------------------------

@@ -76,14 +76,16 @@ The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so th
      - Metal1
      - the substrate ring, and every dummy
 
-The input pair of the OTA is ``two_device_grid(8, 12)`` without dummies, 48 units a side: each side already has 18 of the 36 edge units, and a dummy border would take the pair from 3747 um2 to 5388 um2. With an odd number of active rows the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
+A row that holds units of one device only draws that device's three tracks, each at the level nearest its strips; a row with both devices draws all six. Rows of one device thus keep the two sides' collectors, bases and emitters from running side by side.
+
+The input pair of the OTA is 8 rows of 12 units in rows of one device, A B B A B A A B from the top (test cell ``tc_npn_pair_rows``), without dummies, 48 units a side. The order is common-centroid to second order in y (the sums of the row indices and of their squares are equal for A and B), each row is symmetric in x, and each side has 18 of the 36 edge units. It replaced the checkerboard ``two_device_grid(8, 12)`` (``tc_npn_pair_max``), whose six tracks in every row coupled the two sides. Extracted by ``signoff run signoff/primitives.toml`` (pex, parasitics ``c``), each collector carries 43.4 fF of wiring in rows against 111.5 fF in the checkerboard, and the coupling between the sides falls from 48.7 fF to 0.0 fF between the collectors, 54.5 fF to 1.5 fF between the bases and 56.2 fF to 2.7 fF between the emitters. Its offset row over 60 mismatch samples at tt is -1.51 mV to 1.71 mV (mean -/+ 3 sigma) against -1.57 mV to 1.60 mV for the checkerboard; the mean moves by about 0.1 mV, the rows' own systematic share, against the row's 1.8 mV. A dummy border would take the checkerboard from 3747 um2 to 5388 um2. With an odd number of active rows in a checkerboard the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
 
 Mirror array
 ------------
 
 ``mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None)`` draws matched MOS devices as the fingers of one PCell on a shared Activ. ``flavour`` selects sg13_lv or sg13_hv devices and ``polarity`` NMOS or PMOS. ``w`` and ``l`` are per finger, and ``fingers`` is the even number of fingers for each letter of the pattern, so that every unit starts and ends on a source shared with its neighbour. The pattern is one row with a dummy at each end, and devices are lettered A, B, C, E and on. Dummies have gate, source and drain on ``S``.
 
-The PCells draw no gate contacts, so every finger gets its own poly pad, contact and Metal1 below the row. Drains and sources leave on Metal2 tracks above the row, gates on Metal2 tracks below it. The bulk is tied by the array's own guard ring: ptap for NMOS, ntap in an NWell over the whole array for PMOS. ``ring=False`` leaves the ring, and the bulk, to the caller.
+The PCells draw no gate contacts, so every finger gets its own poly pad, contact and Metal1 below the row. Drains and sources leave on Metal2 tracks above the row, gates on Metal2 tracks below it. With two or more devices the source track runs between the first two drain tracks (``DA``, ``S``, ``DB``, then the rest), so that the drains of a pair never run side by side: in the OTA's extracted layout the folding nodes' coupling across the folding-source row fell from 14.4 fF to none, and the sink nodes' from 18.8 fF to 0.3 fF. The bulk is tied by the array's own guard ring: ptap for NMOS, ntap in an NWell over the whole array for PMOS. ``ring=False`` leaves the ring, and the bulk, to the caller.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +149,10 @@ Test cells
      - 2 x 4 with a dummy border
      - 1012
    * - ``tc_npn_pair_max``
-     - 8 x 12, 48 units a side, the OTA's input pair
+     - 8 x 12 checkerboard, 48 units a side, the OTA's input pair until issue 17
+     - 3747
+   * - ``tc_npn_pair_rows``
+     - 8 x 12 in rows of one device, A B B A B A A B, 48 units a side, the OTA's input pair
      - 3747
    * - ``tc_npn_pair_8x8``
      - 8 x 8, 32 units a side, the input pair of the first review
@@ -215,6 +220,10 @@ The benches check that the extracted cells still match as drawn:
      - mean plus and minus 3 sigma of the offset of ``tc_npn_pair_max`` at 1.46 uA a unit over 60 mismatch samples at tt
      - -1.8 to 1.8 mV
      - -1.57 to 1.60 mV
+   * - ``npn_pair_offset_rows``
+     - the same for ``tc_npn_pair_rows`` (row added in issue 17; figure from ``signoff run signoff/primitives.toml`` on the working tree of commit af2d942 with the issue's library changes, before they were committed)
+     - -1.8 to 1.8 mV
+     - -1.51 to 1.71 mV
    * - ``mirror_ratio``
      - current ratio error of ``tc_mirror_array_typ``
      - 0.5 %

@@ -503,3 +503,18 @@ least), the integrator error with ``VCM`` moved (9.50 % at most), the clamps' id
 (0.58 uA at most), the gain at 1.65 V (85.7 dB at least), start-up (2.92 mV at most) and VCE
 (1.09 V at most). The run ended SIGNOFF OPEN, because no layout is drawn. The figures of every row
 at every corner are in ``doc/ota.rst`` and ``doc/integrator.rst``.
+
+Drawn sizes
+-----------
+
+The layout of issue 17 draws every MOS as an even number of straight fingers of at least 0.3 um on
+the 10 nm grid, in fours where two devices are interleaved, and ``cells/netlist.py`` now writes
+the schematic with those sizes (``drawable``), so the study simulates them too. The point above
+was sized with single fingers; drawn, 53 of its 69 MOS changed, mostly from one finger to two,
+and the narrow bias devices carry more current per um as two narrow fingers. The tail
+reference's constant share is the one that matters: 8.2 % more current, the unity-gain frequency
+at tt 259.7 MHz against the record's 241.0 MHz, and on the schematic the phase margin at the ff
+corners fell to 54.0 and 54.2 deg and the common-mode overshoot at ff 125 C rose to 25.2 %, both
+past their rows. The record of this file predates the drawn sizes. ``doc/ota.rst`` (Drawn sizes,
+Specification after extraction) gives the figures and the runs; a third round has to size on the
+drawn netlist and take the layout's wiring into account.
