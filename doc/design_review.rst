@@ -29,7 +29,7 @@ First review
      - Halving the emitter area cannot fail the noise row. At a fixed tail current gm and shot noise stay the same, and only the base and emitter resistance double. With 32 instances per side they are under 10 Ohm, so noise rises by about 1 % (5.40 to 5.44 nV/sqrt(Hz) at ss 125 C).
      - high
      - The ``[[fault]]`` entry on ``spec:input_noise`` stays, and its miss is listed with this calculation. A second entry with the same patch fails ``spec:offset``, where 3 sigma rises by sqrt(2).
-     - The pair now has 48 instances per side. The kit's model card gives rbx = 37.5 Ohm, rbi = 118.9 Ohm and re = 32.2 Ohm for one Nx = 1 instance at 125 C with the wcs factors, 189 Ohm in all, so halving to 24 instances per side adds 7.9 Ohm in series with the differential input. Its 4 k T R = (0.42 nV)^2 takes the noise at 1 MHz from 5.745 to 5.760 nV/sqrt(Hz) (+0.26 %). ``ota_noise`` at ss 125 C on the schematic of commit 9adf2ac, run with a probe deck and the pair cut to 24 instances per side, gave 5.776 nV/sqrt(Hz) (+0.54 %), against 5.745 for the committed pair. The simulated rise is twice the hand figure, and both are far below what the row can see. On the point of the second round's attempt 3 (``sizing/ota.json`` at commit ``4ac54e9``), the study's ``ota_offset`` runs over seeds 1 to 60 on the schematic gave -1.50 mV to 1.74 mV at tt and -1.99 mV to 2.32 mV at ss 125 C with 48 instances per side, the sign-off's own figures, and -2.00 mV to 2.48 mV at tt and -2.65 mV to 3.32 mV at ss 125 C with 24. The patch therefore does not fail the locked ``offset`` row, which judges mean + 3 sigma at tt against 3 mV, and does fail the own row ``offset_hot`` at ss 125 C. On the extracted netlist (``signoff run signoff/integrator.toml`` on the tree of commit 8c2131b, faults group) the halved pair, which passes lvs, gave 5.39 against 5.36 nV/sqrt(Hz) at ss 125 C (+0.6 %), and -2.11 mV to 1.95 mV at tt against -1.95 mV to 1.76 mV: both entries miss and are listed in ``signoff/pending``. A third entry with the same patch judges ``spec:offset_hot``.
+     - The pair now has 48 instances per side. The kit's model card gives rbx = 37.5 Ohm, rbi = 118.9 Ohm and re = 32.2 Ohm for one Nx = 1 instance at 125 C with the wcs factors, 189 Ohm in all, so halving to 24 instances per side adds 7.9 Ohm in series with the differential input. Its 4 k T R = (0.42 nV)^2 takes the noise at 1 MHz from 5.745 to 5.760 nV/sqrt(Hz) (+0.26 %). ``ota_noise`` at ss 125 C on the schematic of commit 9adf2ac, run with a probe deck and the pair cut to 24 instances per side, gave 5.776 nV/sqrt(Hz) (+0.54 %), against 5.745 for the committed pair. The simulated rise is twice the hand figure, and both are far below what the row can see. On the point of the second round's attempt 3 (``sizing/ota.json`` at commit ``4ac54e9``), the study's ``ota_offset`` runs over seeds 1 to 60 on the schematic gave -1.50 mV to 1.74 mV at tt and -1.99 mV to 2.32 mV at ss 125 C with 48 instances per side, the sign-off's own figures, and -2.00 mV to 2.48 mV at tt and -2.65 mV to 3.32 mV at ss 125 C with 24. The patch therefore does not fail the locked ``offset`` row, which judges mean + 3 sigma at tt against 3 mV, and does fail the own row ``offset_hot`` at ss 125 C. On the extracted netlist (``signoff run signoff/integrator.toml`` on the tree of commit 8c2131b, faults group) the halved pair, which passes lvs, gave 5.39 against 5.36 nV/sqrt(Hz) at ss 125 C (+0.6 %), and -2.11 mV to 1.95 mV at tt against -1.95 mV to 1.76 mV: both entries miss and are listed in ``signoff/pending``. A third entry with the same patch, on ``spec:offset_hot``, also missed: -2.82 mV to 2.60 mV at ss 125 C against -2.62 mV to 2.38 mV, where the drawn schematic with the same patch gives -2.64 mV to 3.33 mV over the same 60 seeds. The halved pair's 3 sigma sits on the row's edge, inside the scatter of a 60-sample estimate.
    * - 4
      - A deleted guard ring passes DRC and LVS. The npn13G2 PCell draws its own Activ and pSD ring, which with the neighbouring rings meets LU.b, and LVS takes taps as wires while the substrate is still tied by the other rings.
      - high

@@ -558,7 +558,11 @@ lines say that it is a deliberate test bug:
   listed in ``signoff/pending``. The noise at ss 125 C moved from 5.36 to 5.39 nV/sqrt(Hz), the
   about 1 % of the review table's case 3. The offset at tt moved from 1.76 to 1.95 mV against 3
   mV.
-* ``halve_emitter_area_offset_hot``, the same patch on the own row at 125 C.
+* ``halve_emitter_area_offset_hot``, the same patch on the own row at 125 C, also misses: -2.82 mV
+  to 2.60 mV at ss 125 C against -2.62 mV to 2.38 mV with 48 units, inside 3 mV. The drawn
+  schematic with the same patch gives -2.64 mV to 3.33 mV over seeds 1 to 60 (``sizing/ota.py``'s
+  ``offsets``), which the row would catch. The halved pair's expected 3 sigma lies at 3.0 mV to
+  3.3 mV, on the row's edge, where a 60-sample estimate scatters by about 0.3 mV.
 * ``delete_guard_ring`` (``delete_guard_ring.patch``, ``ring=False`` for the pair in the
   generator): ``make check-rings`` passes on the clean copy and prints "no guard ring encloses
   npn13G2 at ..." on the faulty one. lvs cannot catch it, because the other ptap rings still tie
