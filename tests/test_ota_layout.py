@@ -260,3 +260,36 @@ def test_floorplan_refuses_a_metal4_part_below_another_in_its_column(drawn):
     top[index] = ["pair", top[index + 1].pop()]
     with pytest.raises(ota.LayoutError, match="outermost"):
         ota.place(layout.made, top, ota.BOTTOM)
+
+
+def test_the_emitter_track_lies_alone_next_to_vss():
+    lanes = _spanning("E", 0, 10000) + _spanning("A", 20000, 30000)
+    lanes += _spanning("VDD", 0, 30000) + _spanning("VSS", 0, 30000)
+    rows, _ = ota.tracks(lanes)
+    assert [nets for _, nets in rows][-2:] == [["E"], ["VSS"]]
+    gaps = ota.spaces(rows)
+    assert len(gaps) == len(rows) + 1
+    # above E and between E and VSS the space is three times the usual; above A and below VSS it is not
+    assert gaps[-3] == gaps[-2] == 3 * ota.TRACK_SPACE_NM
+    assert gaps[0] == gaps[1] == gaps[-1] == ota.TRACK_SPACE_NM
+
+
+@pytest.mark.parametrize("units, rows, columns", [(48, 8, 12), (24, 8, 6), (6, 4, 3)])
+def test_the_pair_is_drawn_in_rows_of_one_device(units, rows, columns):
+    table = {}
+    for index in range(1, units + 1):
+        for side in "PN":
+            table[f"Q{side}{index}"] = ota.Device(f"Q{side}{index}", "npn13G2", (f"F{side}", f"IN{side}", "E", "VSS"),
+                                                  {"nx": "1"})
+    block, nets, members = ota._pair(pcell.new_layout(), table)
+    assert len(block.rows) == rows and all(len(row) == columns and len(set(row)) == 1 for row in block.rows)
+    assert [row[0] for row in block.rows] == list("ABBABAAB" if rows == 8 else "ABBA")
+    assert len(members) == 2 * units
+    assert nets["CA"] == "FP" and nets["CB"] == "FN" and nets["EA"] == nets["EB"] == "E"
+
+
+def test_a_pair_of_an_odd_count_a_side_is_refused():
+    table = {f"Q{side}{index}": ota.Device(f"Q{side}{index}", "npn13G2", ("C", "B", "E", "VSS"), {"nx": "1"})
+             for index in range(1, 4) for side in "PN"}
+    with pytest.raises(ota.LayoutError, match="no row pattern"):
+        ota._pair(pcell.new_layout(), table)
