@@ -16,7 +16,7 @@ import importlib.util
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -47,7 +47,6 @@ SUPPLIES = ("VDD", "VSS")
 
 # drawing pitches, nm
 STUB_NM = 400            # Metal4 and Metal2 stubs
-STUB_PITCH_NM = 900      # between stubs of one column
 SUPPLY_STUB_NM = 1000    # supplies and the nets that carry the second stage's current
 TRACK_NM = 400           # Metal3 tracks in the channel
 SUPPLY_TRACK_NM = 2000
@@ -58,10 +57,7 @@ WELL_GAP_NM = 3000       # between a PMOS block and any other
 CHANNEL_MARGIN_NM = 2000  # between the channel's outer tracks and the blocks
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
 WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
-# nets whose wiring capacitance sets a pole or couples a signal: each has a track of its own, kept from its
-# neighbours by three times the usual space
-SENSITIVE = set()
-# nets whose track lies alone just above VSS, with an empty track's room above it
+# nets whose track lies alone just above VSS, three times the usual space from its neighbours
 LONE_NETS = ("E",)
 # parts whose supply and signal currents are large enough for wide stubs
 HIGH_CURRENT = {"pair", "MTAIL_MTREF", "MFSP_MFSN", "MSFP_MSFN", "MOSP_MOSN", "MOLP_MOLN", "ROS"}
@@ -130,8 +126,7 @@ def devices(sizes):
 class Stub:
     net: str
     layer: str           # layer of the pin shape
-    box: db.Box          # pin shape, in the block's own coordinates
-    fixed: bool          # the stub must lie over this box (a pad); otherwise anywhere along a full-width track
+    box: db.Box          # where the stub may start, in the block's own coordinates
 
 
 @dataclass
@@ -145,7 +140,6 @@ class Part:
     outer_only: bool = False   # uses Metal4: no stub may pass over it
     box: db.Box = None   # bounding box in the block's own coordinates
     origin: tuple = (0, 0)
-    flip: bool = False   # turned over about x, for blocks below the channel
     column: int = -1
     side: str = ""
 
@@ -155,15 +149,12 @@ def _strip_labels(layout, cell):
 
     The kit's PCells below it keep theirs, as the test cells of the library do."""
     kit = load_kit()
-    names = [name for name in kit.layers if name.endswith(".pin") or name.endswith(".text")]
-    targets = [cell.cell_index()]
-    for name in names:
-        number, datatype = kit.layer(name)
-        index = layout.find_layer(number, datatype)
-        if index is None:
+    for name in kit.layers:
+        if not (name.endswith(".pin") or name.endswith(".text")):
             continue
-        for target in targets:
-            layout.cell(target).shapes(index).clear()
+        index = layout.find_layer(*kit.layer(name))
+        if index is not None:
+            cell.shapes(index).clear()
 
 
 def _mos_row(layout, name, members, table):
@@ -268,7 +259,7 @@ def _pair(layout, table):
     return block, nets, tuple(units + others)
 
 
-def _stubs(block, nets, fixed_layers=("Metal1",)):
+def _stubs(block, nets):
     """A stub for every pin; a ring's pin stands for the whole lower side of the ring's Metal1."""
     ring = getattr(block, "ring", None)
     ring_pins = set(ring.pins) if ring is not None else set()
@@ -277,13 +268,12 @@ def _stubs(block, nets, fixed_layers=("Metal1",)):
         if pin_name not in nets:
             raise LayoutError(f"{block.cell.name}: pin {pin_name} has no net")
         for made in pins:
-            fixed = made.layer in fixed_layers or made.layer in ("Metal4", "Metal5", "TopMetal1")
             shape = made.box
             if pin_name in ring_pins:
                 margin = ring.inner.left - ring.outer.left
                 shape = db.Box(ring.inner.left + margin, ring.outer.bottom, ring.inner.right - margin,
                                ring.inner.bottom)
-            stubs.append(Stub(nets[pin_name], made.layer, shape, fixed))
+            stubs.append(Stub(nets[pin_name], made.layer, shape))
     return stubs
 
 
@@ -503,14 +493,14 @@ def assign_lanes(columns, targets):
             for stub in part.stubs:
                 anchor = moved(stub.box, part.origin)
                 width = stub_width(stub.net, part)
-                if stub.layer in ("Metal4", "TopMetal1"):
+                if stub.layer == "Metal4":
                     width = anchor.width()
                 elif anchor.width() < width:
                     width = anchor.width() - anchor.width() % 20
                 lane = Lane(part, stub, width=width, anchor=anchor)
                 lane.low = anchor.left + width // 2
                 lane.high = anchor.right - width // 2
-                if stub.layer in ("Metal4", "TopMetal1"):
+                if stub.layer == "Metal4":
                     lane.low = lane.high = anchor.center().x
                 if lane.high < lane.low:
                     raise LayoutError(f"{part.name}: pin of {stub.net} is narrower than its stub")
@@ -551,8 +541,7 @@ def tracks(lanes):
         low, high = spans[net]
         width = SUPPLY_TRACK_NM if net in SUPPLIES else (SUPPLY_STUB_NM if net in WIDE_NETS else TRACK_NM)
         for row in rows:
-            if (net in SUPPLIES or row[0] == SUPPLY_TRACK_NM or net in SENSITIVE or set(row[1]) & SENSITIVE
-                    or net in LONE_NETS or set(row[1]) & set(LONE_NETS)):
+            if net in SUPPLIES or row[0] == SUPPLY_TRACK_NM or net in LONE_NETS or set(row[1]) & set(LONE_NETS):
                 continue
             if row[2] + 2000 < low and row[0] == width:
                 row[1].append(net)
@@ -564,8 +553,8 @@ def tracks(lanes):
 
 
 def spaces(rows):
-    """Space above each track and below the last: three times the usual next to a sensitive net's track."""
-    flags = [bool(set(nets) & (SENSITIVE | set(LONE_NETS))) for _, nets in rows]
+    """Space above each track and below the last: three times the usual next to a lone net's track."""
+    flags = [bool(set(nets) & set(LONE_NETS)) for _, nets in rows]
     result = []
     for index in range(len(rows) + 1):
         near = flags[index - 1:index + 1] if index else flags[:1]
@@ -593,21 +582,6 @@ def draw_stub(cell, lane, track_y, side, transition_y):
         start = via
     elif layer == "Metal4":
         start = anchor
-    elif layer == "Metal5":
-        via = db.Box(lane.x - half, anchor.bottom, lane.x + half, anchor.top)
-        cuts(cell, "Metal4", via)
-        start = via
-    elif layer == "TopMetal1":
-        kit = load_kit()
-        size = kit.rule_nm("TV1.a") + 2 * kit.rule_nm("TV1.d")
-        via = db.Box(anchor.center().x - size // 2, anchor.center().y - size // 2,
-                     anchor.center().x + size // 2, anchor.center().y + size // 2)
-        box(cell, "Metal5", via)
-        box(cell, "Metal4", via)
-        cuts(cell, "Metal5", via)
-        cuts(cell, "Metal4", via)
-        start = via
-        half = lane.width // 2
     else:
         raise LayoutError(f"no stub from {layer}")
     track_half = lane.track_width // 2

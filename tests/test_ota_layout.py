@@ -182,7 +182,7 @@ def test_lane_clear_at_the_space_and_one_grid_step_inside_it():
 
 
 def _lane(net, low, high, width=400):
-    stub = ota.Stub(net, "Metal2", db.Box(low - width // 2, 0, high + width // 2, 300), False)
+    stub = ota.Stub(net, "Metal2", db.Box(low - width // 2, 0, high + width // 2, 300))
     lane = ota.Lane(None, stub, width=width, anchor=stub.box)
     lane.low, lane.high = low, high
     return lane
@@ -293,3 +293,11 @@ def test_a_pair_of_an_odd_count_a_side_is_refused():
              for index in range(1, 4) for side in "PN"}
     with pytest.raises(ota.LayoutError, match="no row pattern"):
         ota._pair(pcell.new_layout(), table)
+
+
+def test_a_stub_from_a_layer_without_a_via_stack_is_refused():
+    stub = ota.Stub("A", "Metal5", db.Box(0, 0, 1000, 400))
+    lane = ota.Lane(None, stub, x=500, width=400, anchor=stub.box)
+    lane.track_width = 400
+    with pytest.raises(ota.LayoutError, match="no stub from Metal5"):
+        ota.draw_stub(pcell.new_layout().create_cell("t"), lane, 5000, "top", 230)
