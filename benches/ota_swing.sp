@@ -33,8 +33,9 @@ Vdelta vdelta 0 {delta}
 
 .nodeset v(servo)=0 v(outp)=1 v(outn)=1 v(outp2)=1 v(outn2)=1 v(xdut.e)=0.45 v(xcopy.e)=0.45 v(xdut.fp)=1.15 v(xdut.fn)=1.15 v(xcopy.fp)=1.15 v(xcopy.fn)=1.15 v(xdut.vr)=1.1 v(xcopy.vr)=1.05 v(xdut.ld)={vdd-0.5} v(xcopy.ld)={vdd-0.5} v(xdut.sfs)=0.5 v(xdut.sfr)=0.6 v(xcopy.sfs)=0.5 v(xcopy.sfr)=0.6 v(xdut.os)=0.23 v(xdut.gd)={vdd-0.55} v(xdut.g1)=0.2 v(xdut.np)=0.33 v(xdut.sg)=0.11 v(xdut.vcn)=0.52 v(xdut.sp)=0.22 v(xdut.sn)=0.22
 
-* 1 TOhm from every node to ground lets the operating point converge at 1.65 V and the fs corner
-.options rshunt=1e12
+* 100 GOhm from every node to ground: with two extracted OTAs the sweep at tt stopped in transient
+* stepping for minutes with 1 TOhm, and 1 GOhm did the same at ss -40 C
+.options rshunt=1e11
 
 .control
 * the sweep starts at 0, the operating point the nodeset aims at

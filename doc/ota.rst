@@ -502,7 +502,11 @@ ff 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 
 
 "none" marks a run that gave no figure: at ff 125 C the common mode after the step still spreads
 over 1.86 mV at 5 us, more than the post script's 2 % of the step, and the output-swing run at
-tt had not finished after 8 minutes (a stretch row). The offset's mean moved by about -0.1 mV,
+tt had not finished after 8 minutes (a stretch row). Its DC sweep of two extracted OTAs stopped in
+transient stepping; with 100 GOhm from every node to ground instead of 1 TOhm the sweep converges
+at all seven corners (1.559 Vpp at tt, the other six within 0.5 mV of the table, run with
+``sizing/ota.py``'s ``simulate`` on the same extracted netlist), and ``benches/ota_swing.sp`` now
+uses it. The offset's mean moved by about -0.1 mV,
 the layout's own systematic share. The gain, noise, current, clamp and offset rows hold with
 margin; the unity-gain frequency misses by 0.3 MHz at ss 125 C, the phase margin at both ff
 corners and at sf, and the common-mode rows at the ff corners and ss 125 C.
