@@ -140,7 +140,6 @@ class Part:
     outer_only: bool = False   # uses Metal4: no stub may pass over it
     box: db.Box = None   # bounding box in the block's own coordinates
     origin: tuple = (0, 0)
-    column: int = -1
     side: str = ""
 
 
@@ -444,7 +443,6 @@ def place(made, top=TOP, bottom=BOTTOM, channel_height=0, extra=None, centres=CE
                     top_edge = -CHANNEL_MARGIN_NM - y - gap
                     part.origin = (left, top_edge - part.box.top)
                 y += gap + part.box.height()
-                part.column = len(columns)
                 part.side = side
                 previous = part
             columns.append((side, x, x + width, members))
