@@ -551,6 +551,30 @@ by the servo), keeps 51 deg at ff 125 C after extraction, against 47 deg on the 
 Neither a larger degeneration of that loop's pair, nor 1 pF on its folding diode's node, nor up
 to 300 fF across the sense resistors brought the peak under 1 in these trials.
 
+What the compensation alone can do was tried on the same extracted netlist, with the Miller
+capacitors' area and the nulling resistors' length scaled in its text (not drawn), ``ota_ac``,
+``ota_startup`` and ``ota_cmstep`` run with ``sizing/ota.py``'s ``simulate``:
+
+=========================== ========= ========= ========= ========= ========= =================
+Miller area, nulling length PM ff 125 PM ff -40 UGF ss 125 UGF ff -40 start-up  CM overshoot
+                            (deg)     (deg)     (MHz)     (MHz)     ff        ff 125 C (%)
+=========================== ========= ========= ========= ========= ========= =================
+1.0, 1.0 (as drawn)         45.7      47.3      149.7     310.5     fails     no figure
+1.1, 1.0                    50.1      50.9      143.5     304.6     passes    24.6
+1.2, 1.0                    54.1      54.2      138.0     299.6     passes    12.1
+1.2, 1.1                    55.0      50.7      149.9     328.0     passes
+1.2, 1.2                    55.1      46.1      163.7     357.1     passes    11.9
+1.3, 1.1                    58.6      53.1      145.5     325.2
+1.4, 1.2                    61.5      49.7      157.2     354.6
+=========================== ========= ========= ========= ========= ========= =================
+
+A Miller capacitor 1.2 times larger brings the common-mode rows back (start-up 1.8 mV to 1.9 mV at
+both ff corners and ss 125 C, overshoot 12 %), and a longer nulling resistor then buys back the
+unity-gain frequency at ss 125 C, but only by raising it further at ff -40 C, where the phase
+margin falls. The unity-gain frequency at ff -40 C stays about 2.2 times the one at ss 125 C, and
+no pair of the two values above meets both rows. The spread of the tail current over the corners,
+not the compensation, is what the next sizing round must narrow.
+
 Planted faults
 --------------
 
