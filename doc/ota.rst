@@ -474,7 +474,7 @@ supply current (mA), max 1.2           1.078   1.079   0.994   1.185   1.099   1
 CM overshoot (%), max 20               0.016   20.7    0.042   none    0.34    0.022   0.011
 start-up error (mV), max 10            1.12    1.01    0.91    73.1    180.3   0.33    2.57
 flicker corner (kHz), stretch max 50   57.7    55.5    61.5    56.0    58.5    56.6    58.8
-output swing (Vpp), stretch min 1.2    none    1.50    1.59    1.47    1.59    1.55    1.56
+output swing (Vpp), stretch min 1.2    1.56    1.50    1.59    1.47    1.59    1.55    1.56
 DC gain at 1.65 V (dB), min 50         90.7    86.0    94.1    86.9    94.6    90.9    90.7
 clamps idle, 1.5 V (uA), max 1         0.281   0.395   0.084   0.734   0.230   0.244   0.324
 clamps idle, 1.65 V (uA), max 1        0.196   0.299   0.048   0.586   0.145   0.173   0.221
@@ -502,11 +502,10 @@ ff 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 
 
 "none" marks a run that gave no figure: at ff 125 C the common mode after the step still spreads
 over 1.86 mV at 5 us, more than the post script's 2 % of the step, and the output-swing run at
-tt had not finished after 8 minutes (a stretch row). Its DC sweep of two extracted OTAs stopped in
-transient stepping; with 100 GOhm from every node to ground instead of 1 TOhm the sweep converges
-at all seven corners (1.559 Vpp at tt, the other six within 0.5 mV of the table, run with
-``sizing/ota.py``'s ``simulate`` on the same extracted netlist), and ``benches/ota_swing.sp`` now
-uses it. The offset's mean moved by about -0.1 mV,
+tt had not finished after 8 minutes. Its DC sweep of two extracted OTAs stopped in transient
+stepping there; ``benches/ota_swing.sp`` now puts 100 GOhm from every node to ground instead of
+1 TOhm, and the sweep converges at all seven corners. The output-swing row of the table is from
+``.ci/run`` at commit ``05c6db5``, whose other figures equal the run above to the last digit. The offset's mean moved by about -0.1 mV,
 the layout's own systematic share. The gain, noise, current, clamp and offset rows hold with
 margin; the unity-gain frequency misses by 0.3 MHz at ss 125 C, the phase margin at both ff
 corners and at sf, and the common-mode rows at the ff corners and ss 125 C.
