@@ -315,6 +315,9 @@ input-to-output common-mode gain stays well under one. Further weaknesses of the
   dummies, and the columns leave space unused.
 * Every end dummy sits on its row's source, so the dummies of the cascode, clamp, level-diode and
   second-stage rows add diffusion to ``FP``, ``FN``, ``E`` and ``OS``.
+* The placement is not the plan's bands (all PMOS above the pair in one n-well, all NMOS below).
+  PMOS and NMOS rows stand on both sides of the channel, each PMOS row in its own n-well with its
+  own ntap ring, so LU.a holds row by row.
 * The supplies run on 2 um Metal3 tracks in the channel and 1 um Metal4 stubs; the plan's Metal5
   and TopMetal1 straps are not drawn. Current density in the rows' 0.3 um Metal2 tracks (up to
   about 0.4 mA in the load rows) was not checked against the kit's limits.
