@@ -12,7 +12,6 @@ track, and each of the ten ports a pin shape as well, so that the extracted netl
 """
 
 import argparse
-import importlib.util
 import math
 import re
 import sys
@@ -23,6 +22,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells"))
 
 from jointcells import gds, pcell  # noqa: E402
 from jointcells.capacitor_array import capacitor_array  # noqa: E402
@@ -31,16 +31,7 @@ from jointcells.npn_pair import npn_pair  # noqa: E402
 from jointcells.pdk import load_kit  # noqa: E402
 from jointcells.resistor_array import resistor_array  # noqa: E402
 from jointcells.route import box, cuts, pin, shape_layer  # noqa: E402
-
-
-def _load_netlist_module():
-    spec = importlib.util.spec_from_file_location("ota_netlist", ROOT / "cells" / "netlist.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-netlist = _load_netlist_module()
+import netlist  # noqa: E402
 
 PORTS = netlist.PINS.split()
 SUPPLIES = ("VDD", "VSS")
