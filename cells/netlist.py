@@ -9,6 +9,7 @@ import argparse
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +29,30 @@ PAIRED = {name for row in ROWS_OF_TWO for name in row}
 
 class SizesError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One instance of the subcircuit as both views draw it; sizes in um, nets in the model's pin order."""
+    name: str
+    model: str
+    nets: tuple
+    w: float = None
+    l: float = None
+    ng: int = None
+    nx: int = None
+
+    @property
+    def finger(self):
+        return round(self.w / self.ng, 6)
+
+    def line(self):
+        nets = " ".join(self.nets)
+        if self.model == "npn13G2":
+            return f"X{self.name} {nets} {self.model} Nx={self.nx}"
+        if self.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return f"X{self.name} {nets} {self.model} w={_um(self.w)} l={_um(self.l)} ng={self.ng}"
+        return f"X{self.name} {nets} {self.model} w={_um(self.w)} l={_um(self.l)}"
 
 
 def drawable(w, l, ng, step=2):
@@ -58,6 +83,13 @@ class Netlist:
     def __init__(self, sizes):
         self.sizes = sizes
         self.lines = []
+        self.devices = []
+
+    def add(self, device):
+        if any(known.name == device.name for known in self.devices):
+            raise SizesError(f"sizes: {device.name} is written twice")
+        self.devices.append(device)
+        self.lines.append(device.line())
 
     def size(self, key, *fields):
         try:
@@ -76,9 +108,7 @@ class Netlist:
             raise SizesError(f"sizes: {name} has {w / ng:g} um fingers, more than {MAX_FINGER_UM}")
         w, l, ng = drawable(w, l, ng, 4 if name in PAIRED else 2)
         model = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}[kind]
-        self.lines.append(
-            f"XM{name} {drain} {gate} {source} {bulk} {model} w={_um(w)} l={_um(l)} ng={int(ng)}"
-        )
+        self.add(Device(f"M{name}", model, (drain, gate, source, bulk), w=w, l=l, ng=int(ng)))
 
     def mirror(self, name, kind, drain, gate, current, unit):
         """A source or sink of the bias families: width scales with its current.
@@ -115,21 +145,31 @@ class Netlist:
         return value
 
     def npn(self, name, collector, base, emitter, nx):
-        self.lines.append(f"XQ{name} {collector} {base} {emitter} VSS npn13G2 Nx={nx}")
+        self.add(Device(f"Q{name}", "npn13G2", (collector, base, emitter, "VSS"), nx=nx))
 
     def res(self, name, a, b, key):
         w, l = self.size(key, "w", "l")
-        self.lines.append(f"XR{name} {a} {b} VSS rppd w={_um(w)} l={_um(l)}")
+        self.add(Device(f"R{name}", "rppd", (a, b, "VSS"), w=w, l=l))
 
     def cap(self, name, top, bottom, key):
         w, l = self.size(key, "w", "l")
-        self.lines.append(f"XC{name} {top} {bottom} cap_cmim w={_um(w)} l={_um(l)}")
+        self.add(Device(f"C{name}", "cap_cmim", (top, bottom), w=w, l=l))
 
     def comment(self, text):
         self.lines.append(f"* {text}")
 
 
 def build(sizes):
+    """The OTA's netlist lines, comments included."""
+    return ota(sizes).lines
+
+
+def devices(sizes):
+    """The OTA's devices in netlist order, as the layout draws them."""
+    return list(ota(sizes).devices)
+
+
+def ota(sizes):
     net = Netlist(sizes)
 
     net.comment("input pair, one instance a unit so that each draws its own mismatch")
@@ -252,7 +292,7 @@ def build(sizes):
     net.mos("SVF", "n", "VDD", "A3", "VCP", "VSS", "servo_follower")
     net.mirror("SVFS", "n", "VCP", "IBIAS", "servo_follower", "nmos_unit")
 
-    return net.lines
+    return net
 
 
 def build_integrator(sizes):

@@ -13,7 +13,6 @@ track, and each of the ten ports a pin shape as well, so that the extracted netl
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,47 +65,12 @@ class LaneError(LayoutError):
         self.column = column
 
 
-@dataclass
-class Device:
-    name: str            # instance name without the X prefix, as in the netlist (MTAIL, QP1, RZP, CCP)
-    model: str
-    nets: tuple
-    params: dict
-
-
-def _value(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)u?", text)
-    try:
-        return float(match.group(1))
-    except (AttributeError, ValueError):
-        raise LayoutError(f"netlist value {text!r} is not a number in um") from None
-
-
 def devices(sizes):
-    """The netlist's devices by name, in the order build() writes them."""
-    found = {}
-    for line in netlist.build(sizes):
-        if line.startswith("*"):
-            continue
-        words = line.split()
-        params = {}
-        nets = []
-        model = None
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key.lower()] = value
-            elif model is None and word in ("sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "cap_cmim"):
-                model = word
-            else:
-                nets.append(word)
-        if model is None:
-            raise LayoutError(f"netlist line {line!r} has no model the layout draws")
-        name = words[0][1:]
-        if name in found:
-            raise LayoutError(f"netlist has {name} twice")
-        found[name] = Device(name, model, tuple(nets), params)
-    return found
+    """The netlist's devices by name, in the order cells/netlist.py writes them."""
+    try:
+        return {device.name: device for device in netlist.devices(sizes)}
+    except netlist.SizesError as error:
+        raise LayoutError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -152,11 +116,11 @@ def _mos_row(layout, name, members, table):
     first = table[members[0]]
     model = first.model
     polarity = "n" if model == "sg13_lv_nmos" else "p"
-    lengths = {_value(table[member].params["l"]) for member in members}
+    lengths = {table[member].l for member in members}
     if len(lengths) != 1:
         raise LayoutError(f"row {name}: devices of unequal length {sorted(lengths)}")
-    fingers = {member: int(table[member].params["ng"]) for member in members}
-    widths = {member: _value(table[member].params["w"]) / fingers[member] for member in members}
+    fingers = {member: table[member].ng for member in members}
+    widths = {member: table[member].finger for member in members}
     finger = widths[members[0]]
     if any(abs(width - finger) > 1e-6 for width in widths.values()):
         raise LayoutError(f"row {name}: finger widths differ: {widths}")
@@ -189,8 +153,8 @@ def _mos_row(layout, name, members, table):
 
 
 def _resistor(layout, name, members, table):
-    widths = {_value(table[member].params["w"]) for member in members}
-    lengths = {_value(table[member].params["l"]) for member in members}
+    widths = {table[member].w for member in members}
+    lengths = {table[member].l for member in members}
     if len(widths) != 1 or len(lengths) != 1:
         raise LayoutError(f"resistors {members} are not alike")
     w, total = widths.pop(), lengths.pop()
@@ -214,7 +178,7 @@ def _resistor(layout, name, members, table):
 def _capacitor(layout, name, member, table):
     """One cmim; each pin's stub starts from the Metal4 that the array already joins to its trunk."""
     device = table[member]
-    block = capacitor_array(layout, _value(device.params["w"]), _value(device.params["l"]), 1, "A",
+    block = capacitor_array(layout, device.w, device.l, 1, "A",
                             dummies=False, name=f"ota_{name}")
     metal4 = pcell.layer_region(layout, block.cell, "Metal4")
     for pins in block.pins.values():
@@ -242,7 +206,7 @@ def _pair(layout, table):
     else:
         raise LayoutError(f"input pair of {count} units a side has no row pattern")
     pattern = "/".join(letter * (count * 2 // len(order)) for letter in order)
-    block = npn_pair(layout, pattern, nx=int(table[units[0]].params["nx"]), name="ota_pair")
+    block = npn_pair(layout, pattern, nx=table[units[0]].nx, name="ota_pair")
     p, n = table[units[0]], table[others[0]]
     nets = {"CA": p.nets[0], "BA": p.nets[1], "EA": p.nets[2], "CB": n.nets[0], "BB": n.nets[1],
             "EB": n.nets[2], "SUB": "VSS"}

@@ -302,3 +302,30 @@ def test_a_finger_sized_in_the_file_past_10_um_is_refused():
         netlist.build(sizes)
     sizes["tail"] = {"w": 10.0, "l": 1.0, "ng": 1}
     netlist.build(sizes)
+
+
+# the structured list that the layout reads
+
+def test_device_list_matches_the_committed_netlist():
+    listed = netlist.devices(committed_sizes())
+    written = instances(body(COMMITTED.read_text()))
+    assert len(listed) == len(written) == 181
+    for device, instance in zip(listed, written):
+        assert "X" + device.name == instance.name
+        assert device.model == instance.model
+        assert list(device.nets) == instance.nodes
+        if device.model == "npn13G2":
+            assert device.nx == int(instance.parameters["Nx"])
+            continue
+        assert device.w == pytest.approx(microns(instance.parameters["w"]), abs=5e-5)
+        assert device.l == pytest.approx(microns(instance.parameters["l"]), abs=5e-5)
+        if device.model in MOS_MODELS:
+            assert device.ng == int(instance.parameters["ng"])
+            assert device.finger == pytest.approx(finger_um(instance), abs=5e-5)
+
+
+def test_a_name_written_twice_is_refused():
+    net = netlist.Netlist(committed_sizes())
+    net.res("A", "X", "Y", "nulling_res")
+    with pytest.raises(netlist.SizesError, match="twice"):
+        net.res("A", "X", "Z", "nulling_res")

@@ -100,24 +100,21 @@ def test_bench_named_nets_are_labelled(drawn):
 # the device list
 
 
-def test_devices_refuses_a_line_without_a_drawn_model(monkeypatch):
-    monkeypatch.setattr(ota.netlist, "build", lambda _: ["XMA D G S B sg13_hv_nmos w=1u l=1u ng=2"])
-    with pytest.raises(ota.LayoutError, match="no model"):
-        ota.devices({})
+def test_devices_refuses_a_sizes_file_the_netlist_refuses():
+    broken = sizes()
+    del broken["tail"]
+    with pytest.raises(ota.LayoutError, match="tail"):
+        ota.devices(broken)
 
 
-def test_devices_refuses_a_name_twice(monkeypatch):
-    line = "XMA D G S B sg13_lv_nmos w=1u l=1u ng=2"
-    monkeypatch.setattr(ota.netlist, "build", lambda _: [line, line])
-    with pytest.raises(ota.LayoutError, match="twice"):
-        ota.devices({})
+def test_devices_are_the_netlist_writers_own_records():
+    table = ota.devices(sizes())
+    lines = [line for line in ota.netlist.build(sizes()) if not line.startswith("*")]
+    assert [device.line() for device in table.values()] == lines
 
 
-def test_value_refuses_garbled_sizes():
-    assert ota._value("1.25u") == 1.25
-    for text in ("", "u", "1.2.3u", "abc", "1,2u"):
-        with pytest.raises(ota.LayoutError):
-            ota._value(text)
+def _size(text):
+    return float(text.rstrip("u"))
 
 
 def _table(*lines):
@@ -125,7 +122,8 @@ def _table(*lines):
     for line in lines:
         words = line.split()
         params = dict(word.split("=") for word in words[6:])
-        found[words[0][1:]] = ota.Device(words[0][1:], words[5], tuple(words[1:5]), params)
+        found[words[0][1:]] = ota.netlist.Device(words[0][1:], words[5], tuple(words[1:5]), w=_size(params["w"]),
+                                                 l=_size(params["l"]), ng=int(params["ng"]))
     return found
 
 
@@ -279,8 +277,8 @@ def test_the_pair_is_drawn_in_rows_of_one_device(units, rows, columns):
     table = {}
     for index in range(1, units + 1):
         for side in "PN":
-            table[f"Q{side}{index}"] = ota.Device(f"Q{side}{index}", "npn13G2", (f"F{side}", f"IN{side}", "E", "VSS"),
-                                                  {"nx": "1"})
+            table[f"Q{side}{index}"] = ota.netlist.Device(f"Q{side}{index}", "npn13G2",
+                                                          (f"F{side}", f"IN{side}", "E", "VSS"), nx=1)
     block, nets, members = ota._pair(pcell.new_layout(), table)
     assert len(block.rows) == rows and all(len(row) == columns and len(set(row)) == 1 for row in block.rows)
     assert [row[0] for row in block.rows] == list("ABBABAAB" if rows == 8 else "ABBA")
@@ -289,7 +287,7 @@ def test_the_pair_is_drawn_in_rows_of_one_device(units, rows, columns):
 
 
 def test_a_pair_of_an_odd_count_a_side_is_refused():
-    table = {f"Q{side}{index}": ota.Device(f"Q{side}{index}", "npn13G2", ("C", "B", "E", "VSS"), {"nx": "1"})
+    table = {f"Q{side}{index}": ota.netlist.Device(f"Q{side}{index}", "npn13G2", ("C", "B", "E", "VSS"), nx=1)
              for index in range(1, 4) for side in "PN"}
     with pytest.raises(ota.LayoutError, match="no row pattern"):
         ota._pair(pcell.new_layout(), table)
