@@ -9,7 +9,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CONFIGS := primitives integrator
 TEST_CELLS = $(shell $(PYTHON) layout/primitives.py --list)
 
-.PHONY: all views gds netlists sizing signoff test pytest clean check-rings $(addprefix signoff-,$(CONFIGS))
+.PHONY: all views gds netlists sizing signoff test pytest clean check-rings wiring $(addprefix signoff-,$(CONFIGS))
 
 all: views signoff
 
@@ -22,6 +22,11 @@ gds:
 # the plan's ring rule on the OTA's layout; it prints each finding and fails on any
 check-rings:
 	$(PYTHON) -m jointcells.checks.guard_rings build/gds/ota.gds
+
+# the layout's wiring and dummy targets on the netlist that signoff extracts; a miss is printed, not failed
+wiring: gds
+	signoff extract signoff/integrator.toml ota
+	$(PYTHON) -m jointcells.checks.wiring build/extracted/ota.spice
 
 # cells/ota.spice and cells/integrator.spice are committed; this only rewrites them from sizing/
 netlists:
