@@ -1,6 +1,6 @@
 """Matched MOS arrays: current mirrors and pairs in one row of common-centroid fingers."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -13,6 +13,7 @@ from jointcells.route import Block, box, cuts, grid_box, pin, via_stack
 FLAVOURS = ("lv", "hv")
 POLARITIES = ("n", "p")
 GATES = ("common", "separate")
+DUMMY_TIES = ("source", "rail")
 
 DEVICES = {
     ("lv", "n"): "nmos",
@@ -61,6 +62,7 @@ class MirrorSpec:
     devices: str
     gates: str
     ring: bool
+    dummies: str = "source"
 
     @property
     def model(self):
@@ -72,6 +74,15 @@ class MirrorSpec:
 
     def total_fingers(self):
         return sum(count for _, count in self.units())
+
+    def ends(self):
+        """Dummy letters before the first device letter and after the last."""
+        return len(self.pattern) - len(self.pattern.lstrip(DUMMY)), len(self.pattern) - len(self.pattern.rstrip(DUMMY))
+
+    def core(self):
+        """The same array without its end dummies, which rail dummies draw apart."""
+        lead, trail = self.ends()
+        return replace(self, pattern=self.pattern[lead:len(self.pattern) - trail])
 
     def device_fingers(self):
         """Fingers of each device, summed over its units."""
@@ -85,6 +96,8 @@ class MirrorSpec:
             name += f"_d{self.dummy_fingers}"
         if not self.ring:
             name += "_noring"
+        if self.dummies == "rail":
+            name += "_rail"
         return name
 
 
@@ -110,29 +123,18 @@ def pattern_devices(pattern):
     return LETTERS[:count]
 
 
-def check(flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common",
-          dummy_fingers=1, ring=True):
-    """Refuse parameters that cannot give a legal, matched array; returns them snapped."""
-    kit = load_kit()
+def device_kind(flavour, polarity):
+    """The PCell name for a flavour and polarity, refusing any other."""
     if flavour not in FLAVOURS:
         raise MirrorError(f"flavour {flavour!r} is not one of {', '.join(FLAVOURS)}")
     if polarity not in POLARITIES:
         raise MirrorError(f"polarity {polarity!r} is not one of {', '.join(POLARITIES)}")
-    if gates not in GATES:
-        raise MirrorError(f"gates {gates!r} is not one of {', '.join(GATES)}")
-    device = DEVICES[(flavour, polarity)]
+    return DEVICES[(flavour, polarity)]
 
-    devices = pattern_devices(pattern)
-    common_centroid(pattern, devices)
-    if pattern[0] != DUMMY or pattern[-1] != DUMMY:
-        raise PatternError(f"pattern {pattern!r} needs a dummy ({DUMMY}) at each end")
 
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise MirrorError(f"fingers = {fingers!r}: give an even count of at least 2 per pattern letter, "
-                          f"so that every unit starts and ends on a source its neighbours share")
-    if isinstance(dummy_fingers, bool) or not isinstance(dummy_fingers, int) or dummy_fingers < 1:
-        raise MirrorError(f"dummy_fingers = {dummy_fingers!r} is not a finger count")
-
+def finger_size(device, w, l):
+    """Finger width and length in nm as the PCell will draw them, refused below what the kit allows."""
+    kit = load_kit()
     for label, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise MirrorError(f"{label} = {value!r}: give it in um as a number")
@@ -152,9 +154,38 @@ def check(flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD",
         raise MirrorError(f"{device} finger width {w} um (snapped to {finger_nm} nm) is under {contacted} nm, "
                           f"where the PCell narrows the channel below its contacts; a matched array needs "
                           f"straight fingers")
+    return finger_nm, length_nm
+
+
+def check(flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common",
+          dummy_fingers=1, ring=True, dummies="source"):
+    """Refuse parameters that cannot give a legal, matched array; returns them snapped."""
+    device = device_kind(flavour, polarity)
+    if dummies not in DUMMY_TIES:
+        raise MirrorError(f"dummies {dummies!r} is not one of {', '.join(DUMMY_TIES)}")
+    if dummies == "rail" and not ring:
+        raise MirrorError("dummies='rail' ties the dummies to the ring's net, so it needs ring=True")
+    if gates not in GATES:
+        raise MirrorError(f"gates {gates!r} is not one of {', '.join(GATES)}")
+
+    devices = pattern_devices(pattern)
+    common_centroid(pattern, devices)
+    if pattern[0] != DUMMY or pattern[-1] != DUMMY:
+        raise PatternError(f"pattern {pattern!r} needs a dummy ({DUMMY}) at each end")
+    if dummies == "rail" and DUMMY in pattern.strip(DUMMY):
+        raise MirrorError(f"pattern {pattern!r} has an inner dummy, which shares diffusion with the devices "
+                          f"beside it and cannot be tied to the rail; use dummies='source'")
+
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise MirrorError(f"fingers = {fingers!r}: give an even count of at least 2 per pattern letter, "
+                          f"so that every unit starts and ends on a source its neighbours share")
+    if isinstance(dummy_fingers, bool) or not isinstance(dummy_fingers, int) or dummy_fingers < 1:
+        raise MirrorError(f"dummy_fingers = {dummy_fingers!r} is not a finger count")
+
+    finger_nm, length_nm = finger_size(device, w, l)
     return MirrorSpec(flavour=flavour, polarity=polarity, device=device, finger_nm=finger_nm,
                       length_nm=length_nm, fingers=fingers, dummy_fingers=dummy_fingers, pattern=pattern,
-                      devices=devices, gates=gates, ring=bool(ring))
+                      devices=devices, gates=gates, ring=bool(ring), dummies=dummies)
 
 
 def _boxes(layout, cell, layer):
@@ -185,21 +216,111 @@ def _nets(spec):
     return gate_nets, rail_nets, kinds
 
 
+@dataclass(frozen=True)
+class Routing:
+    """Track and pad sizes shared by the MOS rows, in nm."""
+    metal_space: int
+    track_space: int
+    pad_least: int
+    track: int
+    overlap: int
+
+    @property
+    def pitch(self):
+        return self.track + self.track_space
+
+    @property
+    def extension(self):
+        return self.track
+
+
+def routing():
+    kit = load_kit()
+    via_least = kit.rule_nm("V1.a") + 2 * max(kit.rule_nm("V1.c1"), kit.rule_nm("Mn.c1"))
+    return Routing(metal_space=kit.rule_nm("M1.b"), track_space=kit.rule_nm("Mn.b"),
+                   pad_least=kit.rule_nm("Cnt.a") + 2 * max(kit.rule_nm("Cnt.d"), kit.rule_nm("M1.c1")),
+                   track=max(TRACK_NM, via_least), overlap=2 * kit.grid_nm)
+
+
+@dataclass(frozen=True)
+class Part:
+    """One placed MOS PCell: its Activ, Metal1 rails and gates in the parent's coordinates."""
+    activ: db.Box
+    rails: tuple
+    polys: tuple
+
+
+def place_part(layout, parent, cell, fingers, left=None, right=None):
+    """Place a MOS PCell with its Activ bottom at y = 0 and its Activ's left (or right) edge at x."""
+    activ = _boxes(layout, cell, "Activ")
+    rails = _boxes(layout, cell, "Metal1")
+    polys = _boxes(layout, cell, "GatPoly")
+    if len(activ) != 1 or len(rails) != fingers + 1 or len(polys) != fingers:
+        raise MirrorError(f"{cell.name} with {fingers} fingers came back with {len(activ)} Activ shapes, "
+                          f"{len(rails)} rails and {len(polys)} gates")
+    x = left - activ[0].left if left is not None else right - activ[0].right
+    shift = db.Vector(x, -activ[0].bottom)
+    parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
+    return Part(activ=activ[0].moved(shift), rails=tuple(rail.moved(shift) for rail in rails),
+                polys=tuple(poly.moved(shift) for poly in polys))
+
+
+def gate_pad(cell, poly, pad_bottom, pad_top, sizes):
+    """A contacted poly pad under one gate, joined to it by poly where the gate ends above the pad."""
+    grid = load_kit().grid_nm
+    width = max(sizes.pad_least, poly.width())
+    width += (width - poly.width()) % (2 * grid)
+    pad = db.Box(poly.left - (width - poly.width()) // 2, pad_bottom,
+                 poly.right + (width - poly.width()) // 2, pad_top)
+    via_stack(cell, "GatPoly", "Metal1", pad)
+    if poly.bottom > pad_top:
+        box(cell, "GatPoly", db.Box(poly.left, pad_top - sizes.overlap, poly.right, poly.bottom + sizes.overlap))
+    return pad
+
+
+def tie_dummy(cell, part, pad_bottom, pad_top, sizes):
+    """Gates and rails of a rail dummy joined by one Metal1 bar at the pad level; returns the bar."""
+    half = sizes.extension // 2
+    bar = db.Box()
+    for poly in part.polys:
+        bar += gate_pad(cell, poly, pad_bottom, pad_top, sizes)
+    for rail in part.rails:
+        centre = rail.center().x
+        box(cell, "Metal1", db.Box(centre - half, pad_bottom, centre + half, rail.bottom + sizes.overlap))
+        bar += db.Box(centre - half, pad_bottom, centre + half, pad_top)
+    box(cell, "Metal1", bar)
+    return bar
+
+
+def strap_to_ring(cell, bar, ring, sizes):
+    """Metal1 from a dummy's bar sideways onto the nearer side of the ring."""
+    if bar.center().x < ring.inner.center().x:
+        strap = db.Box(ring.outer.left, bar.bottom, bar.left + sizes.overlap, bar.top)
+    else:
+        strap = db.Box(bar.right - sizes.overlap, bar.bottom, ring.outer.right, bar.top)
+    box(cell, "Metal1", strap)
+    return strap
+
+
 def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD",
-                 gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None):
+                 gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None, dummies="source"):
     """One row of MOS fingers in a common-centroid pattern, gate contacts drawn, in its own guard ring.
 
     w and l are per finger in um; fingers counts the fingers of every pattern letter, and each dummy
     letter gets dummy_fingers. Sources, drains and gates end on Metal2 tracks above and below the row.
     With ring false no ring and no B pin are drawn, and the caller's ring must tie the bulk.
+    With dummies="source" the end dummies are fingers of the array's own PCell on S. With "rail" the
+    dummies at each end are a PCell of their own, Act.b from the devices, every terminal on the ring (B).
     """
-    spec = check(flavour, polarity, w, l, fingers, pattern, gates, dummy_fingers, ring)
+    spec = check(flavour, polarity, w, l, fingers, pattern, gates, dummy_fingers, ring, dummies)
     cell_name = name or spec.default_name()
     if layout.has_cell(cell_name):
         raise MirrorError(f"cell {cell_name} already exists in this layout; place it again instead")
     kit = load_kit()
-    total = spec.total_fingers()
-    gate_nets, rail_nets, kinds = _nets(spec)
+    rail_dummies = spec.dummies == "rail"
+    drawn = spec.core() if rail_dummies else spec
+    total = drawn.total_fingers()
+    gate_nets, rail_nets, kinds = _nets(drawn)
 
     # the fingers
     device = pcell.place(layout, spec.device, w=spec.finger_nm * total / 1000, l=spec.length_nm / 1000, ng=total)
@@ -208,14 +329,12 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     if len(rails) != total + 1 or len(polys) != total:
         raise MirrorError(f"{spec.device} with {total} fingers came back with {len(rails)} rails and "
                           f"{len(polys)} gates")
-    metal_space = kit.rule_nm("M1.b")
-    track_space = kit.rule_nm("Mn.b")
-    pad_least = kit.rule_nm("Cnt.a") + 2 * max(kit.rule_nm("Cnt.d"), kit.rule_nm("M1.c1"))
-    via_least = kit.rule_nm("V1.a") + 2 * max(kit.rule_nm("V1.c1"), kit.rule_nm("Mn.c1"))
-    track = max(TRACK_NM, via_least)
-    pitch = track + track_space
-    extension = track
-    overlap = 2 * kit.grid_nm
+    sizes = routing()
+    metal_space = sizes.metal_space
+    track = sizes.track
+    pitch = sizes.pitch
+    extension = sizes.extension
+    overlap = sizes.overlap
     rail_pitch = rails[1].left - rails[0].left
     if rail_pitch - extension < metal_space:
         raise MirrorError(f"rail pitch {rail_pitch} nm leaves no room for Metal1 of {extension} nm to the vias")
@@ -223,6 +342,20 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     top = layout.create_cell(cell_name)
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     block = Block(top)
+
+    # rail dummies, each end a PCell of its own one Activ space from the devices
+    ends = []
+    if rail_dummies:
+        gap = kit.rule_nm("Act.b")
+        activ = _boxes(layout, device, "Activ")[0]
+        for count, side in zip(spec.ends(), ("left", "right")):
+            dummy_count = count * spec.dummy_fingers
+            dummy = pcell.place(layout, spec.device, w=spec.finger_nm * dummy_count / 1000,
+                                l=spec.length_nm / 1000, ng=dummy_count)
+            if side == "left":
+                ends.append(place_part(layout, top, dummy, dummy_count, right=activ.left - gap))
+            else:
+                ends.append(place_part(layout, top, dummy, dummy_count, left=activ.right + gap))
 
     rails_top = max(rail.top for rail in rails)
     rails_bottom = min(rail.bottom for rail in rails)
@@ -245,13 +378,7 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     # gate contacts
     pads = []
     for poly, net, kind in zip(polys, gate_nets, kinds):
-        width = max(pad_least, poly.width())
-        width += (width - poly.width()) % (2 * kit.grid_nm)
-        pad = db.Box(poly.left - (width - poly.width()) // 2, pad_bottom,
-                     poly.right + (width - poly.width()) // 2, pad_top)
-        via_stack(top, "GatPoly", "Metal1", pad)
-        if poly.bottom > pad_top:
-            box(top, "GatPoly", db.Box(poly.left, pad_top - overlap, poly.right, poly.bottom + overlap))
+        pad = gate_pad(top, poly, pad_bottom, pad_top, sizes)
         pads.append(pad)
         if kind == "end":
             continue
@@ -271,16 +398,18 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     lowest = min(bottom for bottom, _ in bottom_rows.values()) if "inner" in kinds else pad_bottom
     first = kinds.index("device")
     last = total - 1 - kinds[::-1].index("device")
-    for outer, ends in ((rails[0], range(first)), (rails[-1], range(last + 1, total))):
+    outers = () if rail_dummies else ((rails[0], range(first)), (rails[-1], range(last + 1, total)))
+    for outer, end_fingers in outers:
         centre = outer.center().x
         box(top, "Metal1", db.Box(centre - extension // 2, lowest, centre + extension // 2, outer.bottom + overlap))
         run = db.Box(centre - extension // 2, pad_bottom, centre + extension // 2, pad_top)
-        for index in ends:
+        for index in end_fingers:
             run += pads[index]
         box(top, "Metal1", run)
         if "inner" in kinds:
             row_bottom, row_top = bottom_rows["S"]
             cuts(top, "Metal1", db.Box(centre - extension // 2, row_bottom, centre + extension // 2, row_top))
+    bars = [tie_dummy(top, part, pad_bottom, pad_top, sizes) for part in ends]
 
     # tracks and pins
     for net, (row_bottom, row_top) in top_rows.items():
@@ -305,6 +434,9 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
             for made in pins:
                 block.add(made)
         block.ring = tie
+        for bar in bars:
+            strap_to_ring(top, bar, tie, sizes)
     block.spec = spec
     block.device = device
+    block.rail_dummies = [part.activ for part in ends]
     return block
