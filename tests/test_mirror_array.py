@@ -1,3 +1,4 @@
+import hashlib
 from fractions import Fraction
 
 import klayout.db as db
@@ -6,6 +7,7 @@ import pytest
 from jointcells import gds, pcell
 from jointcells.mirror_array import PATTERNS, MirrorError, mirror_array
 from jointcells.pattern import PatternError
+from jointcells.pdk import load_kit
 from layout.testcells import mirror_array as testcells
 from layouts import GRID, check_refused, flat, layer_index, off_grid, read, write_block
 
@@ -27,6 +29,59 @@ def expected_pins(point):
 def test_cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror")
     return {name: build(folder, name, **point)[1] for name, point in testcells.POINTS.items()}
+
+
+def shape_digest(layout, cell):
+    """Hash of every shape and text below a cell, flattened and sorted, so that write order does not count."""
+    lines = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape, trans = shapes.shape(), shapes.trans()
+            if shape.is_text():
+                text = shape.text.transformed(trans)
+                lines.append(f"{info.layer}/{info.datatype} text {text.string} {text.trans.disp}")
+            else:
+                lines.append(f"{info.layer}/{info.datatype} {shape.polygon.transformed(trans)}")
+            shapes.next()
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
+def extract_devices(layout, cell):
+    """Every MOS finger as the position of its gate and the names of its source, drain and gate nets.
+
+    Nets take their names from the labels on Metal1 and Metal2; a net without one is '#' and its id.
+    The cell is flattened in place.
+    """
+    cell.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_polygon_layer(layer_index(layout, name), name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
+    labels = {name: l2n.make_text_layer(layer_index(layout, name + ".text"), name + "_text")
+              for name in ("Metal1", "Metal2")}
+    gate = layers["Activ"] & layers["GatPoly"]
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"), {"SD": diffusion, "G": gate, "P": layers["GatPoly"]})
+    for shapes in (diffusion, layers["GatPoly"], layers["Metal1"], layers["Metal2"], layers["Metal3"]):
+        l2n.connect(shapes)
+    for lower, upper in ((diffusion, "Cont"), (layers["GatPoly"], "Cont")):
+        l2n.connect(lower, layers[upper])
+    for lower, upper in (("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"),
+                         ("Via2", "Metal3")):
+        l2n.connect(layers[lower], layers[upper])
+    for metal, text in labels.items():
+        l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+    found = []
+    for device in next(l2n.netlist().each_circuit_top_down()).each_device():
+        names = {}
+        for terminal in ("S", "D", "G"):
+            net = device.net_for_terminal(terminal)
+            names[terminal] = net.name or f"#{net.cluster_id}"
+        where = device.trans.disp / layout.dbu
+        found.append((db.Point(round(where.x), round(where.y)), names))
+    return found
 
 
 def gate_centroids(layout, cell):
@@ -207,6 +262,41 @@ def test_same_cell_twice_in_one_layout_is_refused():
 
 # output
 
+# digests of the five test cells as written at commit 11ccbfe, before dummies= was added
+SOURCE_DIGESTS = {
+    "tc_mirror_array_min": "5712a66c0cf1b56e95e3ee9698d7bf6f9093833373ab420798cdafea7db29795",
+    "tc_mirror_array_typ": "fe66e1ed7d27c8635577e485676ece55934713b4f9087198fb82ea97fef5befd",
+    "tc_mirror_array_max": "ac569aebbaac0df0a76917d4c0763d93d1481faf8a6d1ab78d41038dea7afbb3",
+    "tc_mirror_array_hvn": "dcda947d85912abda88b3a960770199a78132ceb7be3244265ccb8b91c8dea7a",
+    "tc_mirror_array_hvp": "bb655baa9b42a8d2473905cbbd8e834fe8b3afff6e19c82432c029b22ac9a3a8",
+}
+
+
+@pytest.mark.parametrize("name", SOURCE_DIGESTS)
+def test_default_dummies_draw_what_they_drew_before_the_option(name, tmp_path):
+    point = testcells.POINTS[name]
+    assert "dummies" not in point
+    _, default = build(tmp_path, name, **point)
+    _, source = build(tmp_path / "source", name, dummies="source", **point)
+    assert default.read_bytes() == source.read_bytes()
+    assert shape_digest(*read(default)) == SOURCE_DIGESTS[name]
+
+
+def test_shape_digest_sees_a_moved_shape_and_a_renamed_label(tmp_path):
+    _, path = build(tmp_path, "digest", **testcells.POINTS["tc_mirror_array_min"])
+    layout, top = read(path)
+    before = shape_digest(layout, top)
+    metal2 = top.shapes(layer_index(layout, "Metal2"))
+    shape = next(iter(metal2.each()))
+    metal2.replace(shape, shape.box.moved(db.Vector(GRID, 0)))
+    moved = shape_digest(layout, top)
+    assert moved != before
+    texts = top.shapes(layer_index(layout, "Metal2.text"))
+    label = next(iter(texts.each()))
+    texts.replace(label, db.Text("X" + label.text_string, label.text_trans))
+    assert shape_digest(layout, top) not in (before, moved)
+
+
 def test_same_parameters_give_the_same_bytes(tmp_path):
     paths = []
     for run in range(2):
@@ -270,3 +360,79 @@ def test_the_source_track_runs_between_the_first_two_drains(pattern, order):
     tops = [block.pin(net).box.bottom for net in order]
     assert tops == sorted(tops)
     assert len(set(tops)) == len(tops)
+
+
+# rail dummies
+
+RAIL_POINTS = [
+    dict(flavour="lv", polarity="n", w=1.0, l=0.5, pattern="DABBAD"),
+    dict(flavour="lv", polarity="p", w=0.3, l=0.13, pattern="DABBBBAD", dummy_fingers=2),
+    dict(flavour="hv", polarity="n", w=0.5, l=0.45, pattern="DDABCCBADD", gates="separate"),
+    dict(flavour="hv", polarity="p", w=2.0, l=0.4, fingers=4, pattern="DABBAABBAD"),
+]
+
+
+@pytest.mark.parametrize("point", RAIL_POINTS)
+def test_rail_dummies_have_their_own_diffusion(point, tmp_path):
+    drawn, block, path = write_block(tmp_path / "rail.gds", mirror_array, dummies="rail", **point)
+    assert block.cell.name == block.spec.default_name() and block.cell.name.endswith("_rail")
+    fingers = flat(drawn, block.device, "Activ")
+    assert fingers.count() == 1
+    layout, top = read(path)
+    activ = flat(layout, top, "Activ") & db.Region(block.ring.inner)
+    boxes = sorted((polygon.bbox() for polygon in activ.each()), key=lambda shape: shape.left)
+    assert boxes == [block.rail_dummies[0], fingers.bbox(), block.rail_dummies[1]]
+    space = load_kit().rule_nm("Act.b")
+    assert [second.left - first.right for first, second in zip(boxes, boxes[1:])] == [space, space]
+
+
+@pytest.mark.parametrize("point", RAIL_POINTS)
+def test_every_rail_dummy_terminal_is_on_the_ring(point, tmp_path):
+    block, path = build(tmp_path, "rail", dummies="rail", **point)
+    layout, top = read(path)
+    devices = extract_devices(layout, top)
+    lead, trail = block.spec.ends()
+    dummy_fingers = point.get("dummy_fingers", 1)
+    for dummy, count in zip(block.rail_dummies, (lead, trail)):
+        inside = [nets for where, nets in devices if dummy.contains(where)]
+        assert len(inside) == count * dummy_fingers
+        assert all(set(nets.values()) == {"B"} for nets in inside), inside
+    fingers = [nets for where, nets in devices if not any(dummy.contains(where) for dummy in block.rail_dummies)]
+    assert len(fingers) == sum(block.spec.device_fingers().values())
+    assert all("B" not in nets.values() for nets in fingers)
+    assert all("S" in (nets["S"], nets["D"]) and nets["G"] != "S" for nets in fingers)
+
+
+def test_source_dummies_sit_on_the_source_as_before(tmp_path):
+    block, path = build(tmp_path, "source", pattern="DABBAD")
+    layout, top = read(path)
+    on_source = [nets for _, nets in extract_devices(layout, top) if set(nets.values()) == {"S"}]
+    assert len(on_source) == 2 and block.rail_dummies == []
+
+
+def test_extraction_names_a_broken_dummy_tie(tmp_path):
+    # cut the left dummy's strap to the ring, which must leave that dummy on a net of its own
+    block, path = build(tmp_path, "cut", dummies="rail", pattern="DABBAD")
+    layout, top = read(path)
+    dummy = block.rail_dummies[0]
+    gap = db.Box(block.ring.inner.left, dummy.bottom - 5000, dummy.left - 400, dummy.top)
+    metal1 = top.shapes(layer_index(layout, "Metal1"))
+    straps = [shape for shape in metal1.each_overlapping(gap)
+              if shape.is_box() and shape.box.left == block.ring.outer.left]
+    assert len(straps) == 1
+    metal1.erase(straps[0])
+    nets = [nets for where, nets in extract_devices(layout, top) if dummy.contains(where)]
+    assert nets and all("B" not in names.values() for names in nets)
+
+
+@pytest.mark.parametrize("parameters, words", [
+    (dict(dummies="Rail"), "dummies"),
+    (dict(dummies=""), "dummies"),
+    (dict(dummies=None), "dummies"),
+    (dict(dummies=True), "dummies"),
+    (dict(dummies="rail", ring=False), "ring=True"),
+    (dict(dummies="rail", pattern="DABDBAD"), "inner dummy"),
+    (dict(dummies="rail", pattern="DABCDCBAD"), "inner dummy"),
+])
+def test_bad_dummies_are_refused_before_anything_is_drawn(parameters, words, tmp_path):
+    check_refused(tmp_path, MirrorError, words, mirror_array, **parameters)
