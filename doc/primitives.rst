@@ -83,7 +83,7 @@ The input pair of the OTA is 8 rows of 12 units in rows of one device, A B B A B
 Mirror array
 ------------
 
-``mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None)`` draws matched MOS devices as the fingers of one PCell on a shared Activ. ``flavour`` selects sg13_lv or sg13_hv devices and ``polarity`` NMOS or PMOS. ``w`` and ``l`` are per finger, and ``fingers`` is the even number of fingers for each letter of the pattern, so that every unit starts and ends on a source shared with its neighbour. The pattern is one row with a dummy at each end, and devices are lettered A, B, C, E and on. Dummies have gate, source and drain on ``S``.
+``mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pattern="DABBAD", gates="common", name=None, dummy_fingers=1, ring=True, ring_width_um=None, dummies="source")`` draws matched MOS devices as the fingers of one PCell on a shared Activ. ``flavour`` selects sg13_lv or sg13_hv devices and ``polarity`` NMOS or PMOS. ``w`` and ``l`` are per finger, and ``fingers`` is the even number of fingers for each letter of the pattern, so that every unit starts and ends on a source shared with its neighbour. The pattern is one row with a dummy at each end, and devices are lettered A, B, C, E and on. By default the dummies are fingers of the same PCell with gate, source and drain on ``S``.
 
 The PCells draw no gate contacts, so every finger gets its own poly pad, contact and Metal1 below the row. Drains and sources leave on Metal2 tracks above the row, gates on Metal2 tracks below it. With two or more devices the source track runs between the first two drain tracks (``DA``, ``S``, ``DB``, then the rest), so that the drains of a pair never run side by side: in the OTA's extracted layout the folding nodes' coupling across the folding-source row fell from 14.4 fF to none, and the sink nodes' from 18.8 fF to 0.3 fF. The bulk is tied by the array's own guard ring: ptap for NMOS, ntap in an NWell over the whole array for PMOS. ``ring=False`` leaves the ring, and the bulk, to the caller.
 
@@ -101,12 +101,56 @@ The PCells draw no gate contacts, so every finger gets its own poly pad, contact
      - common gate, or one gate for each device with ``gates="separate"``
    * - ``S``
      - Metal2
-     - common source and the dummies
+     - common source, and the dummies by default
    * - ``B``
      - Metal1
-     - the guard ring
+     - the guard ring, and the dummies with ``dummies="rail"``
 
 ``PATTERNS`` lists the patterns the library offers: ``DABBAD``, ``DABBBBAD``, ``DABBAABBAD``, ``DABDBAD``, ``DABCCBAD`` and ``DABCDCBAD``. A width or length below the kit's minimum, a finger under 0.3 um after snapping, or an odd finger count is refused before anything is drawn.
+
+With ``dummies="rail"`` the dummies at each end of the pattern are a PCell of their own, with the devices' finger width and length and ``dummy_fingers`` fingers for each dummy letter, placed Act.b (0.21 um) from the devices' Activ. Their gates, sources and drains are joined on Metal1 at the level of the gate pads and strapped sideways onto the ring, so every dummy terminal is on ``B`` and no dummy adds diffusion to ``S``. The pins stay as above, the cell name ends in ``_rail``, and ``block.rail_dummies`` holds the Activ box of the dummies at each end (empty by default). A pattern with an inner dummy is refused, because that dummy shares diffusion with the devices beside it, and so is ``ring=False``, which leaves the dummies no rail. Any other value of ``dummies`` is refused. The default draws the same shapes as before the option existed, which the tests check against digests of the five test cells taken at commit 11ccbfe.
+
+MOS row
+~~~~~~~
+
+``mos_row(layout, flavour, polarity, devices, name=None, dummy_fingers=1, ring_width_um=None)`` draws unlike devices of one flavour and polarity side by side in one guard ring, for bias devices that need no common centroid. ``devices`` lists ``RowDevice(drain, gate, source, w, l, fingers=1)``, or dicts with those keys, with ``w`` and ``l`` per finger in um. Each device is a PCell of its own, Act.b from its neighbours, so devices on different sources never share diffusion. The row starts and ends with a dummy of ``dummy_fingers`` fingers, sized as the device beside it, so a row has two dummies whatever its length. Finger widths and lengths may differ from one device to the next, any finger count from one up is drawn, and the Activ of every device starts at the same height.
+
+Each net has one Metal2 track and one pin of its own name. Sources and drains go up to tracks above the row and gates down to tracks below it, each track only as long as its connections (and at least long enough for Mn.d), and tracks that do not overlap share a line at least Mn.b apart. A net that is both a gate and a source or drain, such as a diode's, is joined from its lower track to its upper one on Metal3 at its first source or drain rail, and only the upper track carries the pin. The ring's net is the rail, ``VSS`` in a ptap ring for NMOS and ``VDD`` in an ntap ring for PMOS. It ties every bulk and both dummies, and a source, drain or gate on the rail goes to a track that runs onto both sides of the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - net
+   * - every net of the devices but the rail, by its own name
+     - Metal2
+     - its one track above the row, or below it for a net that is only a gate
+   * - ``VSS`` or ``VDD``
+     - Metal1
+     - the guard ring, with every bulk, both dummies and the rail's tracks
+
+The returned ``Block`` carries:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - holds
+   * - ``pins``
+     - one ``Pin`` for each net, by name
+   * - ``ring``
+     - the guard ring's block, with its ``outer`` and ``inner`` boxes
+   * - ``rail``
+     - ``"VSS"`` or ``"VDD"``
+   * - ``spec``
+     - the checked row: ``flavour``, ``polarity``, ``device``, ``model``, ``rail``, ``dummy_fingers`` and ``members``, one ``RowMember`` for each device with its nets and its snapped ``finger_nm``, ``length_nm`` and ``fingers``
+   * - ``parts``
+     - the Activ box of each device, in the order given
+   * - ``rail_dummies``
+     - the Activ boxes of the two dummies, left then right
+
+``RowError``, a kind of ``MirrorError``, refuses before anything is drawn: an unknown flavour or polarity, an empty list or anything that is not a list, a device that is neither a ``RowDevice`` nor a dict of its fields, a net name that does not start with a letter and go on in letters, digits and underscores, a net that differs from the rail or from another net only in case (netlists fold case), a drain and source on one net, a finger count under one, and every finger width and length that the mirror array refuses.
 
 Resistor array
 --------------
@@ -172,6 +216,12 @@ Test cells
    * - ``tc_mirror_array_hvp``
      - hv PMOS, three outputs and an inner dummy
      - 117
+   * - ``tc_mirror_array_rail``
+     - lv NMOS, 1 / 0.5 um, ``DABBAD``, ``dummies="rail"``, source on a signal net
+     - 65.1
+   * - ``tc_mos_row``
+     - lv PMOS row of five devices on sources ``VDD`` and ``SC``, three on gate ``VB``, finger widths of 0.5, 1 and 2 um, lengths of 0.5 and 1 um
+     - 131
    * - ``tc_resistor_array_min``
      - 0.5 x 0.5 um, two units, ``ABBA`` with dummies
      - 52.9

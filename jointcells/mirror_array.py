@@ -343,7 +343,7 @@ def mirror_array(layout, flavour="lv", polarity="n", w=1.0, l=0.5, fingers=2, pa
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     block = Block(top)
 
-    # rail dummies, each end a PCell of its own one Activ space from the devices
+    # rail dummies, Act.b from the fingers
     ends = []
     if rail_dummies:
         gap = kit.rule_nm("Act.b")

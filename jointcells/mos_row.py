@@ -173,16 +173,13 @@ def mos_row(layout, flavour, polarity, devices, name=None, dummy_fingers=1, ring
     top = layout.create_cell(cell_name)
     block = Block(top)
 
-    # placement, left to right
-    first, last = spec.members[0], spec.members[-1]
-    dummy_cells = [pcell.place(layout, spec.device, w=member.finger_nm * spec.dummy_fingers / 1000,
-                               l=member.length_nm / 1000, ng=spec.dummy_fingers) for member in (first, last)]
+    # placement, left to right; each dummy takes the size of the device beside it
+    row_order = ([(spec.members[0], spec.dummy_fingers)] + [(member, member.fingers) for member in spec.members]
+                      + [(spec.members[-1], spec.dummy_fingers)])
     parts, x = [], 0
-    for cell, fingers in ([(dummy_cells[0], spec.dummy_fingers)]
-                          + [(pcell.place(layout, spec.device, w=member.finger_nm * member.fingers / 1000,
-                                          l=member.length_nm / 1000, ng=member.fingers), member.fingers)
-                             for member in spec.members]
-                          + [(dummy_cells[1], spec.dummy_fingers)]):
+    for member, fingers in row_order:
+        cell = pcell.place(layout, spec.device, w=member.finger_nm * fingers / 1000, l=member.length_nm / 1000,
+                           ng=fingers)
         part = place_part(layout, top, cell, fingers, left=x)
         parts.append(part)
         x = part.activ.right + gap
