@@ -150,7 +150,7 @@ The returned ``Block`` carries:
    * - ``rail_dummies``
      - the Activ boxes of the two dummies, left then right
 
-``RowError``, a kind of ``MirrorError``, refuses before anything is drawn: an unknown flavour or polarity, an empty list or anything that is not a list, a device that is neither a ``RowDevice`` nor a dict of its fields, a net name that does not start with a letter and go on in letters, digits and underscores, a net that differs from the rail or from another net only in case (netlists fold case), a drain and source on one net, a finger count under one, and every finger width and length that the mirror array refuses.
+Before anything is drawn, ``RowError`` (a subclass of ``MirrorError``) refuses an unknown flavour or polarity, an empty list or anything that is not a list, a device that is neither a ``RowDevice`` nor a dict of its fields, a net name that does not start with a letter and go on in letters, digits and underscores, a net that differs from the rail or from another net only in case (netlists fold case), a drain and source on one net, a finger count under one, and every finger width and length that the mirror array refuses.
 
 Resistor array
 --------------
@@ -169,7 +169,7 @@ Pins are the top and bottom plate of each capacitor, top first (``TA`` on TopMet
 Test cells
 ----------
 
-``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fab1d, which ended SIGNOFF PASS in 17 s, and those of the two single-device cells, added later, from the same command at commit ffe7359, which ended SIGNOFF PASS with all 20 cells clean in DRC, LVS and extraction.
+``layout/primitives.py`` writes every primitive at three or more fixed points to ``build/gds/``, each with a hand-written schematic in ``cells/``. ``signoff/primitives.toml`` signs them off with DRC on the kit's deck, LVS, extraction, and benches on the extracted netlists at tt, ss 125 C and ff -40 C. The areas below come from ``signoff run signoff/primitives.toml`` at commit 09fab1d, which ended SIGNOFF PASS in 17 s, and those of the two single-device cells, added later, from the same command at commit ffe7359, which ended SIGNOFF PASS with all 20 cells clean in DRC, LVS and extraction. Those of ``tc_mirror_array_rail`` and ``tc_mos_row`` come from the same command at commit 5847450, which ended SIGNOFF PASS in 88 s with all 23 cells clean in DRC, LVS and extraction and all eight specification rows met. In the extracted netlist of ``tc_mirror_array_rail`` the eight device fingers are the only devices on ``S`` and both dummies have every terminal on ``B``, and in that of ``tc_mos_row`` both dummies have every terminal on ``VDD``.
 
 .. list-table::
    :header-rows: 1
