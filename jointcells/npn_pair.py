@@ -1,5 +1,6 @@
 """Matched npn13G2 pairs in a common-centroid array with their own substrate ring."""
 
+import math
 import zlib
 from dataclasses import dataclass
 
@@ -9,7 +10,7 @@ from jointcells import pcell
 from jointcells.guard_ring import guard_ring
 from jointcells.pattern import DUMMY, PatternError, common_centroid, unit_counts, with_dummies
 from jointcells.pdk import load_kit
-from jointcells.route import Block, RouteError, box, pin, via_stack
+from jointcells.route import METALS, Block, RouteError, box, levels_between, pin, via_stack
 
 DEVICES = "AB"
 PINS = ("CA", "BA", "EA", "CB", "BB", "EB", "SUB")
@@ -19,11 +20,17 @@ TRACK_NM = 300
 EMITTER_TRACK_OFFSET_NM = 400
 EMITTER_PAD_NM = 500
 STUB_NM = 400
-BUS_NM = 500
-BUS_PITCH_NM = 1000
+BUS_NM = 300
+BUS_PITCH_NM = 800
 BUS_EDGE_NM = 500
 # buses from the array's edge inward, A on the left and B on the right
 BUS_ORDER = ("C", "B", "E")
+
+# a row of one device: narrow tracks, each terminal on its own metal and the base highest
+ROW_TRACK_NM = 200
+ROW_LAYERS = {"C": "Metal3", "B": "Metal5", "E": "Metal4"}
+# the two base tracks that face each other across the middle couple less on Metal3
+MIDDLE_BASE_LAYER = "Metal3"
 
 
 @dataclass(frozen=True)
@@ -51,6 +58,7 @@ class TrackLevels:
     base_far: int
     emitter_collector_side: int
     emitter_base_side: int
+    emitter_middle: int
 
 
 def _shape_under(region, point, what, device):
@@ -121,6 +129,7 @@ def track_levels(unit):
         base_far=unit.base.bottom - space - TRACK_NM // 2 - step,
         emitter_collector_side=middle + EMITTER_TRACK_OFFSET_NM,
         emitter_base_side=middle - EMITTER_TRACK_OFFSET_NM,
+        emitter_middle=middle,
     )
     for level in (levels.emitter_collector_side, levels.emitter_base_side):
         if level - TRACK_NM // 2 < unit.emitter.bottom or level + TRACK_NM // 2 > unit.emitter.top:
@@ -184,11 +193,74 @@ def far_device(level, height):
     return DEVICES[0]
 
 
+def row_layers(level, height):
+    """Metal of each terminal's track in a row of one device, the row counted from the bottom."""
+    layers = dict(ROW_LAYERS)
+    if level in (height // 2 - 1, height // 2):
+        layers["B"] = MIDDLE_BASE_LAYER
+    return layers
+
+
+def island_nm():
+    """Side of the smallest square of Metal2 to Metal5 that meets Mn.d, in whole pairs of grid steps."""
+    kit = load_kit()
+    area = round(kit.rule_um("Mn.d") * 1e6)
+    side = math.isqrt(area - 1) + 1
+    return side + (-side) % (2 * kit.grid_nm)
+
+
+def landing_stack(cell, bottom, top, landing):
+    """A via stack whose inner levels, which no track or strip joins, are grown to Mn.d squares."""
+    via_stack(cell, bottom, top, landing)
+    grow = max((island_nm() - min(landing.width(), landing.height())) // 2, 0)
+    for level in levels_between(bottom, top)[1:-1]:
+        box(cell, level, landing.enlarged(grow, grow))
+
+
+def single_device_row(cell, rows, row_index, unit, levels, placement, bus_x, track_ys, span):
+    """Tracks of a row of one device: collector and base in the gaps next to their strips, emitter over its pads."""
+    height = len(rows)
+    row = rows[row_index]
+    device = (set(row) & set(DEVICES)).pop()
+    layers = row_layers(height - 1 - row_index, height)
+    x = unit.centre_x
+    half = TRACK_NM // 2
+    reach = {
+        "C": (db.Box(x - half, levels.collector_near - half, x + half, levels.collector_near + half),
+              db.Box(x - half, unit.collector.bottom, x + half, levels.collector_near), "Metal1"),
+        "B": (db.Box(x - half, levels.base_near - half, x + half, levels.base_near + half),
+              db.Box(x - half, levels.base_near, x + half, unit.base.top), "Metal1"),
+        "E": (db.Box(x - half, levels.emitter_middle - half, x + half, levels.emitter_middle + half), None, "Metal2"),
+    }
+    first_x, last_x = span
+    for terminal, (landing, riser, bottom) in reach.items():
+        net = terminal + device
+        layer = layers[terminal]
+        y = (placement(row_index, 0) * landing.center()).y
+        track_ys[net].append(y)
+        if device == DEVICES[0]:
+            left, right = bus_x[net] - half, last_x + half
+        else:
+            left, right = first_x - half, bus_x[net] + half
+        box(cell, layer, db.Box(left, y - ROW_TRACK_NM // 2, right, y + ROW_TRACK_NM // 2))
+        if layer != "Metal4":
+            low, high = sorted((layer, "Metal4"), key=METALS.index)
+            landing_stack(cell, low, high, db.Box(bus_x[net] - half, y - half, bus_x[net] + half, y + half))
+        for column, letter in enumerate(row):
+            if letter != device:
+                continue
+            turn = placement(row_index, column)
+            landing_stack(cell, bottom, layer, landing.transformed(turn))
+            if riser is not None:
+                box(cell, "Metal1", riser.transformed(turn))
+
+
 def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None, ring=True):
     """An npn13G2 pair, one PCell instance per pattern letter, routed to CA BA EA CB BB EB and SUB.
 
     Rows below the middle are drawn upside down so that collector tracks face the array's
-    top and bottom edges and base tracks face each other across the middle. The substrate
+    top and bottom edges and base tracks face each other across the middle. A row of one
+    device draws only its own three tracks, narrow and on the metals of row_layers. The substrate
     ring sits as close to the units' own Activ rings as Act.b allows unless ring_space_um
     (from the units' pSD) says otherwise. With ring=False the array has no substrate ring and no
     SUB pin, and dummies, which are tied to the ring, are refused.
@@ -207,8 +279,9 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
     unit = unit_geometry(layout, device)
     levels = track_levels(unit)
     innermost = unit.pitch_x // 2 - BUS_EDGE_NM - (len(BUS_ORDER) - 1) * BUS_PITCH_NM - BUS_NM // 2
-    if 2 * innermost < kit.rule_nm("Mn.b"):
-        raise RouteError(f"npn13G2 Nx={nx} units {unit.pitch_x} nm wide leave no room for three buses")
+    if innermost - island_nm() // 2 < kit.rule_nm("Mn.b"):
+        raise RouteError(f"npn13G2 Nx={nx} units {unit.pitch_x} nm wide leave no room for three buses "
+                         "beside the end units' Metal4 landings")
     cell = layout.create_cell(name)
     block = Block(cell)
     block.units = {letter: [] for letter in DEVICES + DUMMY}
@@ -235,11 +308,11 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
     if ring:
         substrate = guard_ring(layout, array_box, kind="ptap", space_um=ring_space_um, parent=cell, label=False)
 
-    # row tracks: collectors and bases on Metal2, emitters on Metal3, each reaching its bus
+    # row tracks of both devices: collectors and bases on Metal2, emitters on Metal3, each reaching its bus
     half = TRACK_NM // 2
     first_x = unit.centre_x
     last_x = (columns - 1) * unit.pitch_x + unit.centre_x
-    # buses run on Metal4 over the outer half of the end columns, where nothing else uses Metal4
+    # buses run on Metal4 over the outer half of the end columns, clear of the end units' Metal4 landings
     bus_x = {}
     for index, terminal in enumerate(BUS_ORDER):
         offset = unit.pitch_x // 2 - BUS_EDGE_NM - index * BUS_PITCH_NM
@@ -253,18 +326,15 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
         level = height - 1 - row_index
         present = sorted(set(row) & set(DEVICES))
         if len(present) == 1:
-            # a row of one device draws only that device's tracks, each at the level nearest its strip
-            only = present[0]
-            relative = {"C" + only: levels.collector_near, "B" + only: levels.base_near,
-                        "E" + only: levels.emitter_base_side}
-        else:
-            far = far_device(level, height)
-            near = DEVICES[1 - DEVICES.index(far)]
-            relative = {
-                "C" + near: levels.collector_near, "C" + far: levels.collector_far,
-                "B" + near: levels.base_near, "B" + far: levels.base_far,
-                "E" + far: levels.emitter_collector_side, "E" + near: levels.emitter_base_side,
-            }
+            single_device_row(cell, rows, row_index, unit, levels, placement, bus_x, track_ys, (first_x, last_x))
+            continue
+        far = far_device(level, height)
+        near = DEVICES[1 - DEVICES.index(far)]
+        relative = {
+            "C" + near: levels.collector_near, "C" + far: levels.collector_far,
+            "B" + near: levels.base_near, "B" + far: levels.base_far,
+            "E" + far: levels.emitter_collector_side, "E" + near: levels.emitter_base_side,
+        }
         turn = placement(row_index, 0)
         for net, offset in relative.items():
             y = (turn * db.Point(0, offset)).y
@@ -275,8 +345,8 @@ def npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None
                 left, right = first_x - TRACK_NM, bus_x[net]
             layer = "Metal3" if net.startswith("E") else "Metal2"
             box(cell, layer, db.Box(left, y - half, right, y + half))
-            via_stack(cell, layer, "Metal4",
-                      db.Box(bus_x[net] - BUS_NM // 2, y - half, bus_x[net] + BUS_NM // 2, y + half))
+            landing_stack(cell, layer, "Metal4",
+                          db.Box(bus_x[net] - BUS_NM // 2, y - half, bus_x[net] + BUS_NM // 2, y + half))
 
         x = unit.centre_x
         for column, letter in enumerate(row):

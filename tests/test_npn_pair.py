@@ -3,7 +3,10 @@ import pytest
 
 from jointcells import pcell
 from jointcells.checks.guard_rings import judge
-from jointcells.npn_pair import PINS, npn_pair
+from jointcells import npn_pair as npn_pair_module
+from jointcells.npn_pair import (
+    MIDDLE_BASE_LAYER, PINS, ROW_LAYERS, ROW_TRACK_NM, island_nm, npn_pair, row_layers)
+from jointcells.pdk import load_kit
 from jointcells.pattern import PatternError, two_device_grid
 from jointcells.route import RouteError
 from layouts import (
@@ -131,19 +134,59 @@ def test_dummies_without_the_ring_are_refused():
 
 
 def _long_tracks(layout, cell, layer, least_nm):
-    region = pcell.layer_region(layout, cell, layer).merged()
+    """Single boxes at least least_nm long in x; a Metal4 track merges with its bus, so shapes are not merged."""
+    region = pcell.layer_region(layout, cell, layer)
     return [polygon.bbox() for polygon in region.each() if polygon.bbox().width() >= least_nm]
 
 
-@pytest.mark.parametrize("pattern, emitter_tracks", [
-    ("AAAA/BBBB/BBBB/AAAA", 4),     # rows of one device: one emitter track a row
-    ("ABAB/BABA/BABA/ABAB", 8),     # checkerboard: both devices' tracks in every row
+@pytest.mark.parametrize("pattern, tracks", [
+    # rows of one device: collectors on Metal3, emitters on Metal4, bases on Metal5 but Metal3 in the middle rows
+    ("AAAA/BBBB/BBBB/AAAA", {"Metal2": 0, "Metal3": 6, "Metal4": 4, "Metal5": 2}),
+    # checkerboard: both devices' tracks in every row, collectors and bases on Metal2, emitters on Metal3
+    ("ABAB/BABA/BABA/ABAB", {"Metal2": 16, "Metal3": 8, "Metal4": 0, "Metal5": 0}),
 ])
-def test_a_row_of_one_device_draws_only_its_own_tracks(pattern, emitter_tracks):
+def test_a_row_of_one_device_draws_only_its_own_tracks(pattern, tracks):
     layout = pcell.new_layout()
     block = npn_pair(layout, pattern)
     least = 3 * block.unit.pitch_x
-    assert len(_long_tracks(layout, block.cell, "Metal3", least)) == emitter_tracks
-    # collectors and bases of rows of one device: two Metal2 tracks a row; both devices: four
-    assert len(_long_tracks(layout, block.cell, "Metal2", least)) == 2 * emitter_tracks
+    found = {layer: _long_tracks(layout, block.cell, layer, least) for layer in tracks}
+    assert {layer: len(boxes) for layer, boxes in found.items()} == tracks
+    if "AAAA" in pattern:
+        assert {track.height() for boxes in found.values() for track in boxes} == {ROW_TRACK_NM}
 
+
+@pytest.mark.parametrize("height, middle", [(8, {3, 4}), (4, {1, 2}), (5, {1, 2}), (2, {0, 1})])
+def test_only_the_bases_facing_across_the_middle_leave_metal5(height, middle):
+    for level in range(height):
+        layers = row_layers(level, height)
+        assert layers["B"] == (MIDDLE_BASE_LAYER if level in middle else ROW_LAYERS["B"]), level
+        assert layers["C"] == ROW_LAYERS["C"] and layers["E"] == ROW_LAYERS["E"]
+
+
+def test_island_is_the_least_square_of_mn_d_on_whole_grid_pairs():
+    side = island_nm()
+    area = round(load_kit().rule_um("Mn.d") * 1e6)
+    assert side * side >= area and (side - 2 * GRID) ** 2 < area
+    assert side % (2 * GRID) == 0
+
+
+def test_every_metal_island_of_the_rows_meets_its_area():
+    layout = pcell.new_layout()
+    block = npn_pair(layout, "AAAA/BBBB/BBBB/AAAA")
+    area = round(load_kit().rule_um("Mn.d") * 1e6)
+    for layer in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        region = pcell.layer_region(layout, block.cell, layer).merged()
+        small = [polygon.bbox() for polygon in region.each() if polygon.area() < area]
+        assert not small, (layer, small[:5])
+
+
+@pytest.mark.parametrize("edge, drawn", [(750, True), (755, False)])
+def test_buses_keep_mn_b_from_the_end_units_landings(monkeypatch, edge, drawn):
+    # with 5.8 um units, a bus edge of 750 nm leaves exactly Mn.b between the innermost bus and the landings
+    monkeypatch.setattr(npn_pair_module, "BUS_EDGE_NM", edge)
+    layout = pcell.new_layout()
+    if drawn:
+        npn_pair(layout, "AB/BA")
+    else:
+        with pytest.raises(RouteError, match="no room for three buses"):
+            npn_pair(layout, "AB/BA")
