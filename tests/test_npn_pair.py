@@ -134,7 +134,7 @@ def test_dummies_without_the_ring_are_refused():
 
 
 def _long_tracks(layout, cell, layer, least_nm):
-    """Single boxes at least least_nm long in x; a Metal4 track merges with its bus, so shapes are not merged."""
+    """Boxes at least least_nm long in x, left unmerged because a Metal4 track merges with its bus."""
     region = pcell.layer_region(layout, cell, layer)
     return [polygon.bbox() for polygon in region.each() if polygon.bbox().width() >= least_nm]
 
