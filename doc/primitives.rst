@@ -61,7 +61,7 @@ npn13G2 pair
 
 ``npn_pair(layout, pattern, nx=1, dummies=False, name=None, ring_space_um=None, ring=True)`` places one npn13G2 PCell instance for every letter of the pattern and never uses ``m``, because the kit's mismatch model draws a 10 % area error for each instance. The pattern must give A and B equal unit counts about one centroid, and a dummy must reach the edge of the array through other dummies. ``dummies=True`` adds a border of dummies, whose collector, base and emitter are tied to the substrate. ``ring=False`` leaves out the substrate ring and the ``SUB`` pin, for the OTA's deleted-ring fault, and refuses dummies.
 
-The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so that neighbouring units share their own Activ and pSD rings. Rows below the middle are drawn upside down. Collector and base tracks run on Metal2 along each row and emitter tracks on Metal3, and the device that takes the far track alternates from row to row, so that A and B have the same wire lengths on the same layers. Metal4 buses over the end columns gather each net, A on the left and B on the right. A ptap guard ring encloses the whole array, 10 nm outside the units' pSD.
+The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so that neighbouring units share their own Activ and pSD rings. Rows below the middle are drawn upside down. In a row with both devices, collector and base tracks run on Metal2 along the row and emitter tracks on Metal3, and the device that takes the far track alternates from row to row, so that A and B have the same wire lengths on the same layers. Metal4 buses over the end columns, 0.3 um wide at a 0.8 um pitch, gather each net, A on the left and B on the right. A ptap guard ring encloses the whole array, 10 nm outside the units' pSD.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +76,59 @@ The units sit at the pitch read from the PCell (5.80 x 6.21 um at Nx = 1), so th
      - Metal1
      - the substrate ring, and every dummy
 
-A row that holds units of one device only draws that device's three tracks, each at the level nearest its strips; a row with both devices draws all six. Rows of one device thus keep the two sides' collectors, bases and emitters from running side by side.
+A row that holds units of one device only draws that device's three tracks, and a row with both devices draws all six. Rows of one device thus keep the two sides' collectors, bases and emitters from running side by side. Their tracks are 0.2 um wide, and collector, base and emitter each take their own metal outside the two middle rows.
 
-The input pair of the OTA is 8 rows of 12 units in rows of one device, A B B A B A A B from the top (test cell ``tc_npn_pair_rows``), without dummies, 48 units a side. The order is common-centroid to second order in y (the sums of the row indices and of their squares are equal for A and B), each row is symmetric in x, and each side has 18 of the 36 edge units. It replaced the checkerboard ``two_device_grid(8, 12)`` (``tc_npn_pair_max``), whose six tracks in every row coupled the two sides. Extracted by ``signoff run signoff/primitives.toml`` (pex, parasitics ``c``), each collector carries 43.4 fF of wiring in rows against 111.5 fF in the checkerboard, and the coupling between the sides falls from 48.7 fF to 0.0 fF between the collectors, 54.5 fF to 1.5 fF between the bases and 56.2 fF to 2.7 fF between the emitters. Its offset row over 60 mismatch samples at tt is -1.51 mV to 1.71 mV (mean -/+ 3 sigma) against -1.57 mV to 1.60 mV for the checkerboard; the mean moves by about 0.1 mV, the rows' own systematic share, against the row's 1.8 mV. A dummy border would take the checkerboard from 3747 um2 to 5388 um2. With an odd number of active rows in a checkerboard the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
+.. list-table::
+   :header-rows: 1
+
+   * - track in a row of one device
+     - metal
+     - place
+   * - collector
+     - Metal3
+     - in the gap, next to the collector strips
+   * - base
+     - Metal5, or Metal3 in the two rows whose bases face each other across the middle
+     - in the gap, next to the base strips
+   * - emitter
+     - Metal4
+     - over the middle of the emitters' Metal2
+
+Collector and base reach their tracks by a Metal1 riser and a via stack at every unit, and the emitter by a stack from its Metal2. A landing that no track or strip joins on its metal is grown to a 0.38 um square, the least that meets Mn.d (0.144 um2). The two facing base tracks stay on Metal3 because on Metal5 they couple more to each other. The currents are small against the kit's limits, which stand in the process specification (``SG13G2_os_process_spec.pdf`` in ``$PDK_ROOT/ihp-sg13g2/libs.doc/doc``, section 2.15, for 11 years at 105 C) and not in the layout rules. Metal2 to Metal5 lines of 0.2 to 0.3 um carry 0.6 mA, Metal1 lines of 0.16 to 0.36 um carry 0.36 mA, and each Via1 to Via4 cut carries 0.4 mA. With at most 1.5 uA a unit on any terminal, a row track carries at most 18 uA and a bus at most 72 uA.
+
+The input pair of the OTA is 8 rows of 12 units in rows of one device, A B B A B A A B from the top (test cell ``tc_npn_pair_rows``), without dummies, 48 units a side. The order is common-centroid to second order in y (the sums of the row indices and of their squares are equal for A and B), each row is symmetric in x, and each side has 18 of the 36 edge units. It replaced the checkerboard ``two_device_grid(8, 12)`` (``tc_npn_pair_max``), whose six tracks in every row coupled the two sides. Extracted by ``signoff run signoff/primitives.toml`` (pex, parasitics ``c``), each collector carried 43.4 fF of wiring in rows against 111.5 fF in the checkerboard, and the coupling between the sides fell from 48.7 fF to 0.0 fF between the collectors, 54.5 fF to 1.5 fF between the bases and 56.2 fF to 2.7 fF between the emitters. These figures precede the lighter tracks below. Its offset row over 60 mismatch samples at tt is -1.51 mV to 1.71 mV (mean -/+ 3 sigma) against -1.57 mV to 1.60 mV for the checkerboard; the mean moves by about 0.1 mV, the rows' own systematic share, against the row's 1.8 mV. A dummy border would take the checkerboard from 3747 um2 to 5388 um2. With an odd number of active rows in a checkerboard the middle row cannot be balanced, and A's risers there are 0.8 um longer per unit.
+
+The narrow tracks on Metal3 to Metal5 lowered the wiring of ``tc_npn_pair_rows`` as below. Both columns come from ``make gds`` and ``signoff extract signoff/primitives.toml tc_npn_pair_rows``, at commit 11ccbfe before the change and at commit 0d5bf1b after it. Each figure is the sum of a net's capacitances to every other net and to the substrate in ``build/extracted/tc_npn_pair_rows.spice``, added up by a one-off command that is not kept. The joined emitter is ``EA`` and ``EB`` taken as one net, as in the OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - before (fF)
+     - after (fF)
+   * - ``BA``, ``BB`` each
+     - 45.1
+     - 42.0
+   * - ``EA``, ``EB`` each
+     - 49.8
+     - 49.8
+   * - ``EA`` and ``EB`` joined
+     - 94.1
+     - 91.8
+   * - ``CA``, ``CB`` each
+     - 43.4
+     - 40.3
+   * - ``BA`` to ``BB``
+     - 1.5
+     - 2.7
+   * - ``CA`` to ``CB``
+     - 0.0
+     - 1.5
+   * - ``EA`` to ``EB``
+     - 2.7
+     - 3.9
+
+Most of what remains is set by the units and by the length of the tracks, not by their metal. The PCell's own strips and emitter Metal2 lie under every one of the 96 units. Each net of a side has four row tracks of about 65 um, and narrowing a track from 0.3 um to 0.2 um changes little, because its fringe dominates. A higher metal lowers a track's capacitance to the substrate, but the via landings that it needs at every unit give much of that back. The capacitance between the two sides rises by up to 1.5 fF. Each emitter alone keeps its 49.8 fF, and the joined emitter gains only from the larger share that lies between ``EA`` and ``EB``.
 
 Mirror array
 ------------
