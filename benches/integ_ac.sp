@@ -4,6 +4,7 @@ Integrator response: trim code chosen from replica units at the corner, 100 kHz 
 .csparam vdd_v = {vdd}
 .csparam r_units = 4
 .csparam c_fixed_units = 24.65
+.csparam trim_bits = 4
 
 Xdut vdd 0 inp inn outp outn vgp vgn vcm ibias trimb0 trimb1 trimb2 trimb3 integrator
 Vdd vdd 0 {vdd}
@@ -45,31 +46,35 @@ set wr_vecnames
 ac lin 1 1meg 1meg
 let r_unit = -1 / real(i(Vrunit))
 let c_unit = -imag(i(Vcunit)) / (2 * pi * real(frequency))
-wrdata integ_ac_replica.dat r_unit c_unit r_units c_fixed_units
 
-* every code of the trim bank, TRIMB low for a bit that is on
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let rest = $code
-  let on3 = rest >= 8
-  let rest = rest - 8 * on3
-  let on2 = rest >= 4
-  let rest = rest - 4 * on2
-  let on1 = rest >= 2
-  let on0 = rest - 2 * on1
-  let level0 = vdd_v * (1 - on0)
-  let level1 = vdd_v * (1 - on1)
-  let level2 = vdd_v * (1 - on2)
-  let level3 = vdd_v * (1 - on3)
-  alter Vtrimb0 dc = $&level0
-  alter Vtrimb1 dc = $&level1
-  alter Vtrimb2 dc = $&level2
-  alter Vtrimb3 dc = $&level3
-  ac dec 20 100k 2meg
-  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-  let h_re = real(h)
-  let h_im = imag(h)
-  wrdata integ_ac_code_{$code}.dat h_re h_im
+* the code whose R C lies nearest 15.625 ns; a target half a step from two codes goes to the lower one
+let last_code = 2 ^ trim_bits - 1
+let place = 15.625e-9 / (r_units * r_unit * c_unit) - c_fixed_units
+let trim_code = ceil(place - 0.5 - 1e-9)
+if trim_code < 0
+  let trim_code = 0
 end
+if trim_code > last_code
+  let trim_code = last_code
+end
+wrdata integ_ac_replica.dat r_unit c_unit r_units c_fixed_units trim_bits trim_code
+
+* TRIMB low for a bit that is on
+let bit = 0
+let rest = trim_code
+while bit < trim_bits
+  let on = rest - 2 * floor(rest / 2)
+  let rest = floor(rest / 2)
+  let level = vdd_v * (1 - on)
+  alter Vtrimb$&bit dc = $&level
+  let bit = bit + 1
+end
+
+ac dec 5 100k 2meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let h_re = real(h)
+let h_im = imag(h)
+wrdata integ_ac.dat h_re h_im
 .endc
 
 .end

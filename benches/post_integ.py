@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim code and largest deviation from the ideal response of the first integrator, from its AC runs."""
+"""Trim code and largest deviation from the ideal response of the first integrator, from its AC run."""
 
 import math
 import os
@@ -8,9 +8,10 @@ from pathlib import Path
 
 NAME = "post_integ"
 REPLICA_FILE = "integ_ac_replica.dat"
-REPLICA_COLUMNS = ("frequency", "r_unit", "c_unit", "r_units", "c_fixed_units")
-CODE_COLUMNS = ("frequency", "h_re", "h_im")
-CODES = range(16)
+SWEEP_FILE = "integ_ac.dat"
+REPLICA_COLUMNS = ("frequency", "r_unit", "c_unit", "r_units", "c_fixed_units", "trim_bits", "trim_code")
+SWEEP_COLUMNS = ("frequency", "h_re", "h_im")
+MOST_BITS = 8
 TARGET_RC_S = 15.625e-9
 NOMINAL_R_OHM = 15.625e3
 NOMINAL_C_F = 1e-12
@@ -22,10 +23,6 @@ ROUNDING_MARGIN = 1e-9
 # the shared reader sits beside this script
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wrdata import DataError, read_columns, report_lines  # noqa: E402
-
-
-def code_file(code):
-    return f"integ_ac_code_{code:02d}.dat"
 
 
 def run_folder(arguments):
@@ -43,8 +40,14 @@ def run_folder(arguments):
     return folder
 
 
+def whole(name, value, path, least, most):
+    if value != int(value) or not least <= value <= most:
+        raise DataError(f"{name} is {value:g} in {path}, it must be a whole number from {least} to {most}")
+    return int(value)
+
+
 def replica(path):
-    """Measured unit resistor and trim capacitor, with the unit counts of the integrator."""
+    """Measured unit resistor and trim capacitor, the unit counts of the integrator and the code the deck applied."""
     columns = read_columns(path, REPLICA_COLUMNS, least_rows=1)
     rows = len(columns["frequency"])
     if rows != 1:
@@ -56,13 +59,15 @@ def replica(path):
             raise DataError(f"{name} is {values[name]:g} in {path}, it must be positive")
     if values["c_fixed_units"] < 0:
         raise DataError(f"c_fixed_units is {values['c_fixed_units']:g} in {path}, it must not be negative")
-    return values
+    bits = whole("trim_bits", values.pop("trim_bits"), path, 1, MOST_BITS)
+    applied = whole("trim_code", values.pop("trim_code"), path, 0, 2 ** bits - 1)
+    return values, bits, applied
 
 
-def trim(r_unit, c_unit, r_units, c_fixed_units):
+def trim(r_unit, c_unit, r_units, c_fixed_units, bits):
     """Code whose R C lies nearest the target, as the modulator's calibration picks it, and that R C."""
     resistance = r_units * r_unit
-    last = CODES[-1]
+    last = 2 ** bits - 1
 
     def rc(code):
         return resistance * (c_fixed_units + code) * c_unit
@@ -110,15 +115,16 @@ def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
         folder = run_folder(arguments)
-        code, rc = trim(**replica(folder / REPLICA_FILE))
+        units, bits, applied = replica(folder / REPLICA_FILE)
+        code, rc = trim(**units, bits=bits)
 
-        # every code is read, so that a run with a broken sweep fails whichever code is chosen
-        bands = []
-        for each in CODES:
-            path = folder / code_file(each)
-            bands.append(in_band(path, read_columns(path, CODE_COLUMNS)))
+        # the deck chooses the code itself and sweeps only that one, so its choice is checked here
+        if applied != code:
+            raise DataError(
+                f"the deck swept code {applied}, where the replica in {REPLICA_FILE} gives code {code}")
 
-        deviation, frequency = largest_deviation(bands[code])
+        path = folder / SWEEP_FILE
+        deviation, frequency = largest_deviation(in_band(path, read_columns(path, SWEEP_COLUMNS)))
         lines = report_lines({
             "response_error_pct": deviation * 100,
             "trim_code": code,

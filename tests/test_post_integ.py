@@ -139,9 +139,11 @@ def test_sweep_must_cover_the_band(tmp_path, first, last, accepted):
 
 # trim code
 
-@pytest.mark.parametrize("c_fixed_units, code", [(32.0, 0), (17.0, 15), (24.0, 8), (32.49, 0), (16.51, 15)])
+@pytest.mark.parametrize("c_fixed_units, code", [
+    (32.0, 0), (17.0, 15), (24.0, 8), (32.49, 0), (16.51, 15), (24.49, 8), (24.51, 7)])
 def test_code_nearest_the_target(tmp_path, c_fixed_units, code):
     replica = cases.Replica(c_fixed_units=c_fixed_units)
+    assert replica.nearest() == code
     found = figures(cases.integ_run(tmp_path, replica))
     assert found["trim_code"] == code
     assert found["rc_ns"] == pytest.approx(replica.rc(code) * 1e9, rel=1e-5)
@@ -170,7 +172,7 @@ def test_target_beyond_half_a_step_is_refused(tmp_path, c_fixed_units, reason):
         "above_15_of_25.6"])
 def test_target_exactly_half_a_step_from_a_code(tmp_path, r_units, c_fixed_units, code, units):
     replica = cases.Replica(r_units=r_units, c_fixed_units=c_fixed_units)
-    found = figures(cases.integ_run(tmp_path, replica))
+    found = figures(cases.integ_run(tmp_path, replica, code=code))
     assert found["trim_code"] == code
     held = c_fixed_units + code
     assert found["rc_ns"] == pytest.approx(15.625 * held / units, rel=1e-5)
@@ -182,6 +184,30 @@ def test_measured_spread_moves_the_code(tmp_path):
     found = figures(cases.integ_run(tmp_path, replica))
     assert found["trim_code"] == 5
     assert found["rc_ns"] == pytest.approx(15.625 * 1.1 * 29 / 32, rel=1e-5)
+
+
+# five bits double the range, so 32 units of 1/64 of the target reach from 64 - 31 to 64 units
+@pytest.mark.parametrize("c_fixed_units, code", [(64.0, 0), (33.0, 31), (44.49, 20), (44.51, 19)])
+def test_bit_count_sets_the_range(tmp_path, c_fixed_units, code):
+    replica = cases.Replica(r_units=4.0, c_fixed_units=c_fixed_units, bits=5)
+    assert replica.nearest() == code
+    found = figures(cases.integ_run(tmp_path, replica))
+    assert found["trim_code"] == code
+    assert found["rc_ns"] == pytest.approx(replica.rc(code) * 1e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("c_fixed_units", [64.51, 32.49])
+def test_five_bit_target_beyond_the_range_is_refused(tmp_path, c_fixed_units):
+    replica = cases.Replica(r_units=4.0, c_fixed_units=c_fixed_units, bits=5)
+    refused(cases.integ_run(tmp_path, replica), reason=OUTSIDE)
+
+
+@pytest.mark.parametrize("c_fixed_units, chosen, applied", [
+    (24.0, 8, 7), (24.0, 8, 9), (32.0, 0, 1), (17.0, 15, 14)])
+def test_sweep_at_another_code_is_refused(tmp_path, c_fixed_units, chosen, applied):
+    replica = cases.Replica(c_fixed_units=c_fixed_units)
+    reason = rf"the deck swept code {applied}, where the replica in integ_ac_replica\.dat gives code {chosen}"
+    refused(cases.integ_run(tmp_path, replica, code=applied), reason=reason)
 
 
 # refused runs
@@ -198,29 +224,32 @@ def renamed(name, column, other):
     return changed(name, lambda lines: [lines[0].replace(column, other), *lines[1:]])
 
 
-def replica_with(**values):
-    return lambda folder: cases.write_replica(folder, cases.Replica(**values))
+def replica_with(code=8, **values):
+    return lambda folder: cases.write_replica(folder, cases.Replica(**values), code)
 
 
 def narrow_code(frequency):
-    return lambda folder: cases.write_code(folder, 8, cases.NOMINAL_RC_S, cases.ideal, frequency)
+    return lambda folder: cases.write_sweep(folder, cases.NOMINAL_RC_S, cases.ideal, frequency)
 
 
-CHOSEN = cases.code_file(8)
-OTHER = cases.code_file(3)
+SWEEP = cases.SWEEP_FILE
 BROKEN = {
     "missing_replica": (missing(cases.REPLICA_FILE), r"cannot read \S+integ_ac_replica\.dat \(No such file"),
-    "missing_chosen_code": (missing(CHOSEN), r"cannot read \S+integ_ac_code_08\.dat"),
-    "missing_other_code": (missing(OTHER), r"cannot read \S+integ_ac_code_03\.dat"),
-    "missing_column": (renamed(CHOSEN, "h_im", "v(out)"), "has no column h_im"),
+    "missing_sweep": (missing(SWEEP), r"cannot read \S+integ_ac\.dat \(No such file"),
+    "empty_sweep": (changed(SWEEP, lambda lines: []), r"integ_ac\.dat is empty"),
+    "missing_column": (renamed(SWEEP, "h_im", "v(out)"), "has no column h_im"),
     "missing_replica_column": (renamed(cases.REPLICA_FILE, "c_unit", "c"), "has no column c_unit"),
-    "garbled": (changed(CHOSEN, lambda lines: with_field(lines, 5, 1, lines[5].split()[1].replace("e", "x"))),
+    "missing_code_column": (renamed(cases.REPLICA_FILE, "trim_code", "code"), "has no column trim_code"),
+    "missing_bits_column": (renamed(cases.REPLICA_FILE, "trim_bits", "bits"), "has no column trim_bits"),
+    "garbled": (changed(SWEEP, lambda lines: with_field(lines, 5, 1, lines[5].split()[1].replace("e", "x"))),
                 "is not a number"),
     "garbled_replica": (changed(cases.REPLICA_FILE, lambda lines: with_field(lines, 1, 2, "3.125e-14f")),
                         "is not a number"),
-    "nan": (changed(OTHER, lambda lines: with_field(lines, 5, 2, "nan")), "holds nan"),
-    "falling": (changed(CHOSEN, lambda lines: [*lines[:6], lines[5], *lines[6:]]), "does not increase"),
-    "replica_two_rows": (lambda folder: cases.write_replica(folder, cases.Replica(), rows=2),
+    "garbled_code": (changed(cases.REPLICA_FILE, lambda lines: with_field(lines, 1, 6, "8.0e+0x")),
+                     "is not a number"),
+    "nan": (changed(SWEEP, lambda lines: with_field(lines, 5, 2, "nan")), "holds nan"),
+    "falling": (changed(SWEEP, lambda lines: [*lines[:6], lines[5], *lines[6:]]), "does not increase"),
+    "replica_two_rows": (lambda folder: cases.write_replica(folder, cases.Replica(), 8, rows=2),
                          "holds 2 rows, where the replica is measured once"),
     "replica_no_rows": (changed(cases.REPLICA_FILE, lambda lines: lines[:1]), "too few rows"),
     "starts_late": (narrow_code(post_cases.log_grid(2e5, 2e6)), "runs from 200000 to 2e[+]06 Hz"),
@@ -231,6 +260,12 @@ BROKEN = {
     "negative_c_unit": (replica_with(c_unit=-31.25e-15), "c_unit is -3.125e-14 in .*, it must be positive"),
     "zero_r_units": (replica_with(r_units=0.0), "r_units is 0 in .*, it must be positive"),
     "negative_c_fixed_units": (replica_with(c_fixed_units=-1.0), "c_fixed_units is -1 in .*, it must not be"),
+    "fractional_code": (replica_with(code=8.5), "trim_code is 8.5 in .*, it must be a whole number from 0 to 15"),
+    "code_past_the_bank": (replica_with(code=16), "trim_code is 16 in .*, it must be a whole number from 0 to 15"),
+    "negative_code": (replica_with(code=-1), "trim_code is -1 in .*, it must be a whole number from 0 to 15"),
+    "no_bits": (replica_with(bits=0), "trim_bits is 0 in .*, it must be a whole number from 1 to 8"),
+    "fractional_bits": (replica_with(bits=4.5), "trim_bits is 4.5 in .*, it must be a whole number from 1 to 8"),
+    "too_many_bits": (replica_with(bits=9), "trim_bits is 9 in .*, it must be a whole number from 1 to 8"),
 }
 
 
@@ -253,8 +288,8 @@ def test_run_folder_is_read_from_signoff_dir(tmp_path):
 
 def test_broken_run_is_refused_by_the_child_process(tmp_path):
     cases.integ_run(tmp_path)
-    (tmp_path / CHOSEN).unlink()
-    refused(tmp_path, reason="integ_ac_code_08.dat", process=True)
+    (tmp_path / SWEEP).unlink()
+    refused(tmp_path, reason="integ_ac.dat", process=True)
 
 
 def test_missing_signoff_dir_is_refused():

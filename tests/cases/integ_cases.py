@@ -6,13 +6,10 @@ from dataclasses import dataclass
 from post_cases import log_grid, write_table
 
 NOMINAL_RC_S = 15.625e-9
-CODES = range(16)
+BITS = 4
 REPLICA_FILE = "integ_ac_replica.dat"
+SWEEP_FILE = "integ_ac.dat"
 REPLICA_HZ = 1e3
-
-
-def code_file(code):
-    return f"integ_ac_code_{code:02d}.dat"
 
 
 @dataclass
@@ -23,9 +20,15 @@ class Replica:
     c_unit: float = 31.25e-15
     r_units: float = 8.0
     c_fixed_units: float = 24.0
+    bits: float = BITS
 
     def rc(self, code):
         return self.r_units * self.r_unit * (self.c_fixed_units + code) * self.c_unit
+
+    def nearest(self):
+        """Code of least |R C - target| by search, the lower of two equal ones."""
+        codes = range(2 ** int(self.bits))
+        return min(codes, key=lambda code: (abs(self.rc(code) - NOMINAL_RC_S), code))
 
 
 def ideal(frequency, rc):
@@ -47,30 +50,31 @@ def deviated(deviation):
     return lambda frequency, rc: ideal(frequency, rc) * (1 + deviation(frequency))
 
 
-def write_replica(folder, replica, rows=1):
+def write_replica(folder, replica, code, rows=1):
     return write_table(folder / REPLICA_FILE, {
         "frequency": [REPLICA_HZ * 10 ** row for row in range(rows)],
         "r_unit": [replica.r_unit] * rows,
         "c_unit": [replica.c_unit] * rows,
         "r_units": [replica.r_units] * rows,
         "c_fixed_units": [replica.c_fixed_units] * rows,
+        "trim_bits": [replica.bits] * rows,
+        "trim_code": [code] * rows,
     })
 
 
-def write_code(folder, code, rc, response, frequency):
+def write_sweep(folder, rc, response, frequency):
     values = [response(f, rc) for f in frequency]
-    return write_table(folder / code_file(code), {
+    return write_table(folder / SWEEP_FILE, {
         "frequency": frequency,
         "h_re": [value.real for value in values],
         "h_im": [value.imag for value in values],
     })
 
 
-def integ_run(folder, replica=None, response=ideal, first=1e5, last=2e6):
-    """Replica file and one sweep per code, each code's response taken with its own R C."""
+def integ_run(folder, replica=None, response=ideal, first=1e5, last=2e6, code=None):
+    """Replica file with the code the deck applied, by default the nearest, and the sweep at that code."""
     replica = replica or Replica()
-    write_replica(folder, replica)
-    frequency = log_grid(first, last)
-    for code in CODES:
-        write_code(folder, code, replica.rc(code), response, frequency)
+    code = replica.nearest() if code is None else code
+    write_replica(folder, replica, code)
+    write_sweep(folder, replica.rc(code), response, log_grid(first, last))
     return folder
