@@ -24,7 +24,6 @@ Einn inn stimn servo 0 -0.5
 .options rshunt=1e12
 
 .control
-op
 ac dec 40 10 2g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_db = db(gain)

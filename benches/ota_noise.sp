@@ -22,7 +22,6 @@ Einn inn vcm servo 0 -0.5
 .options rshunt=1e12
 
 .control
-op
 noise v(outp, outn) Vin dec 20 1k 10meg
 setplot noise1
 set wr_singlescale
