@@ -47,7 +47,7 @@ ac lin 1 1meg 1meg
 let r_unit = -1 / real(i(Vrunit))
 let c_unit = -imag(i(Vcunit)) / (2 * pi * real(frequency))
 
-* the code whose R C lies nearest 15.625 ns; a target half a step from two codes goes to the lower one
+* the code whose R C lies nearest 15.625 ns, the lower one where the target lies half way between two
 let last_code = 2 ^ trim_bits - 1
 let place = 15.625e-9 / (r_units * r_unit * c_unit) - c_fixed_units
 let trim_code = ceil(place - 0.5 - 1e-9)
