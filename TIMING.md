@@ -122,7 +122,7 @@ At tt the offset run's operating point now converges in 24 or 25 Newton iteratio
 | ss_hot | 12.12 | 13.83 | 103 lost |
 | ff_hot | 13.33 | 14.75 | 85 lost |
 
-The hot runs are slower in 9 of 10 pairs with unchanged iteration counts, which points to a sparse-matrix ordering that the first factorization fixes from the node set. That cause was not checked.
+The hot runs are slower in 9 of 10 pairs with unchanged iteration counts, which points to a sparse-matrix ordering that the first factorization fixes from the node set. That cause was not checked. On the schematic (`signoff sim signoff/integrator.toml ota_offset --schematic --corner tt,ss_hot,ff_hot --samples 10`, against the same with the 11ccbfe deck) no run at tt stepped against all 10 before, and the 30 figures agree within 1e-5 mV.
 
 ## Changes that were not made
 
