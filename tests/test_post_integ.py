@@ -228,7 +228,7 @@ def replica_with(code=8, **values):
     return lambda folder: cases.write_replica(folder, cases.Replica(**values), code)
 
 
-def narrow_code(frequency):
+def narrow_sweep(frequency):
     return lambda folder: cases.write_sweep(folder, cases.NOMINAL_RC_S, cases.ideal, frequency)
 
 
@@ -252,10 +252,10 @@ BROKEN = {
     "replica_two_rows": (lambda folder: cases.write_replica(folder, cases.Replica(), 8, rows=2),
                          "holds 2 rows, where the replica is measured once"),
     "replica_no_rows": (changed(cases.REPLICA_FILE, lambda lines: lines[:1]), "too few rows"),
-    "starts_late": (narrow_code(post_cases.log_grid(2e5, 2e6)), "runs from 200000 to 2e[+]06 Hz"),
-    "stops_early": (narrow_code(post_cases.log_grid(1e5, 1.5e6)), "does not cover"),
-    "band_without_points": (narrow_code([1e4, 1e7]), "at least 2 points from 100000 to 2e[+]06 Hz, it holds 0"),
-    "one_point_in_band": (narrow_code([1e4, 1e6, 1e7]), "it holds 1"),
+    "starts_late": (narrow_sweep(post_cases.log_grid(2e5, 2e6)), "runs from 200000 to 2e[+]06 Hz"),
+    "stops_early": (narrow_sweep(post_cases.log_grid(1e5, 1.5e6)), "does not cover"),
+    "band_without_points": (narrow_sweep([1e4, 1e7]), "at least 2 points from 100000 to 2e[+]06 Hz, it holds 0"),
+    "one_point_in_band": (narrow_sweep([1e4, 1e6, 1e7]), "it holds 1"),
     "zero_r_unit": (replica_with(r_unit=0.0), "r_unit is 0 in .*, it must be positive"),
     "negative_c_unit": (replica_with(c_unit=-31.25e-15), "c_unit is -3.125e-14 in .*, it must be positive"),
     "zero_r_units": (replica_with(r_units=0.0), "r_units is 0 in .*, it must be positive"),
