@@ -31,7 +31,7 @@ def read_values(path):
         if len(row) < 3:
             raise BadInput(f"{path}:{count}: short line")
         number(row[2], f"{path}:{count}")
-        values[(row[0], row[1])] = row[2]
+        values[(row[1], row[0])] = row[2]
     if not values:
         raise BadInput(f"{path}: no values")
     return values

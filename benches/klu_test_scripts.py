@@ -41,7 +41,8 @@ def test_last_digit_apart_fails(tmp_path, capsys):
                     {("ota_ac/tt", "dc_gain_db"): "8.566979e+01"})
     assert klu_compare.main([str(default), str(klu)]) == 1
     out = capsys.readouterr().out
-    assert "dc_gain tt: 85.66978 / 85.66979" in out
+    assert "tt dc_gain: 85.66978 / 85.66979" in out
+    assert "largest dc_gain: 1e-05 at tt" in out
     assert "ota_ac/tt dc_gain_db: 8.566978e+01 / 8.566979e+01" in out
 
 
