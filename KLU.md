@@ -140,7 +140,7 @@ python3 benches/klu_cputime.py sum build/klu/cpu.csv build/signoff/wip_sparse
 python3 benches/klu_cputime.py sum build/klu/cpu.csv build/signoff/wip_klu
 python3 benches/klu_nulling.py build/signoff/wip_sparse/spec/ota_ac/CORNER OUT [--klu] [--extra '.options gminfactor=3']
 signoff sim signoff/wip_klugmin.toml ota_op --corner ff_hot
-.venv/bin/python -m pytest benches/klu_test_scripts.py
+.venv/bin/python -m pytest tests/test_klu_scripts.py
 ```
 
 The watcher ran in the form it had before the `watch` and `sum` subcommands were added, with the same polling. `signoff/wip_klugmin.toml` is `wip_klu.toml` with `options = "klu gminfactor=3"`. The `wip_` configurations are not committed.
