@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 """Draw the OTA from the library's primitives: build/gds/ota.gds from sizing/ota.json.
 
-    python3 layout/ota.py [--sizes sizing/ota.json] [--out build/gds/ota.gds]
+    python3 layout/ota.py [--sizes sizing/ota.json] [--out build/gds/ota.gds] [--sizes-only]
 
-The devices come from cells/netlist.py's build() on the same sizes file, so that layout and schematic are one
-list. Every device is drawn by a primitive: the input pair by npn_pair, each MOS row by mirror_array, each
-resistor by resistor_array and each capacitor by capacitor_array. The blocks stand in columns above and below
-one horizontal channel; each net of the cell is one Metal3 track in the channel, reached from its pins by a
-Metal4 stub from above and a Metal4-then-Metal2 stub from below. Every net carries its name as a text on its
-track, and each of the ten ports a pin shape as well, so that the extracted netlist keeps the schematic's names.
+The devices come from cells/netlist.py's records on the same sizes file, so that layout and schematic are one
+list. The parts stand in horizontal bands, symmetric about x = 0: the PMOS folding band over the npn pair, the
+tail under it, the sinks and second stage below, with their loads and the bias rows further down and the
+passives at the sides. MOS rows of one band and tie type share one guard ring. Each net reaches a Metal3 track
+in the channel next to its band by a Metal4 stub; nets in several channels are joined by Metal4 trunks.
 """
 
 import argparse
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -22,47 +20,36 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "layout"))
 
 from jointcells import gds, pcell  # noqa: E402
 from jointcells.capacitor_array import capacitor_array  # noqa: E402
+from jointcells.guard_ring import guard_ring  # noqa: E402
 from jointcells.mirror_array import mirror_array  # noqa: E402
 from jointcells.npn_pair import npn_pair  # noqa: E402
 from jointcells.pdk import load_kit  # noqa: E402
 from jointcells.resistor_array import resistor_array  # noqa: E402
-from jointcells.route import box, cuts, pin, shape_layer  # noqa: E402
+from jointcells.route import box, cuts  # noqa: E402
+import channels  # noqa: E402
+from channels import Part, Router, RouteFailure, Stub  # noqa: E402
 import netlist  # noqa: E402
 
 PORTS = netlist.PINS.split()
-SUPPLIES = ("VDD", "VSS")
+SUPPLIES = channels.SUPPLIES
 
-# drawing pitches, nm
-STUB_NM = 400            # Metal4 and Metal2 stubs
-SUPPLY_STUB_NM = 1000    # supplies and the nets that carry the second stage's current
-TRACK_NM = 400           # Metal3 tracks in the channel
-SUPPLY_TRACK_NM = 2000
-TRACK_SPACE_NM = 600
-PAD_NM = 460             # Metal2 and Metal3 pads of a via stack: 0.4 x 0.46 um holds the minimum area
-BLOCK_GAP_NM = 2000      # between blocks of one column and between columns
-WELL_GAP_NM = 3000       # between a PMOS block and any other
-CHANNEL_MARGIN_NM = 2000  # between the channel's outer tracks and the blocks
+BLOCK_GAP_NM = 2000      # between parts of a band
+WELL_GAP_NM = 3000       # beside an n-well
+GROUP_GAP_NM = 1000      # between rows inside one guard ring
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
 WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
-# nets whose track lies alone just above VSS, three times the usual space from its neighbours
+# the emitters' node moves with the input common mode, so its track keeps three spaces from its neighbours
 LONE_NETS = ("E",)
-# parts whose supply and signal currents are large enough for wide stubs
-HIGH_CURRENT = {"pair", "MTAIL_MTREF", "MFSP_MFSN", "MSFP_MSFN", "MOSP_MOSN", "MOLP_MOLN", "ROS"}
+# the pair's buses leave the array on the side of the band they serve
+PAIR_SIDES = {"FP": "up", "FN": "up", "INP": "up", "INN": "up", "E": "down", "VSS": "down"}
 
 
 class LayoutError(ValueError):
     """A device list or floorplan the generator cannot draw."""
-
-
-class LaneError(LayoutError):
-    """A column too narrow for its stubs; column is its index."""
-
-    def __init__(self, message, column):
-        super().__init__(message)
-        self.column = column
 
 
 def devices(sizes):
@@ -71,31 +58,6 @@ def devices(sizes):
         return {device.name: device for device in netlist.devices(sizes)}
     except netlist.SizesError as error:
         raise LayoutError(str(error)) from None
-
-
-# ---------------------------------------------------------------------------------------------------------------
-# blocks
-
-
-@dataclass
-class Stub:
-    net: str
-    layer: str           # layer of the pin shape
-    box: db.Box          # where the stub may start, in the block's own coordinates
-
-
-@dataclass
-class Part:
-    """One primitive cell in the OTA: its devices, its pins by net and its place."""
-    name: str
-    cell: db.Cell
-    devices: tuple
-    stubs: list
-    polarity: str = ""   # "p" for blocks in an n-well
-    outer_only: bool = False   # uses Metal4: no stub may pass over it
-    box: db.Box = None   # bounding box in the block's own coordinates
-    origin: tuple = (0, 0)
-    side: str = ""
 
 
 def _strip_labels(layout, cell):
@@ -111,7 +73,10 @@ def _strip_labels(layout, cell):
             cell.shapes(index).clear()
 
 
-def _mos_row(layout, name, members, table):
+# parts
+
+
+def _mos_row(layout, name, members, table, ring=True):
     """mirror_array for one device or a matched row; returns the block and its nets by pin."""
     first = table[members[0]]
     model = first.model
@@ -141,7 +106,8 @@ def _mos_row(layout, name, members, table):
     else:
         raise LayoutError(f"row {name}: no pattern for fingers {fingers}")
     block = mirror_array(layout, "lv", polarity, w=finger, l=lengths.pop(), fingers=per_letter,
-                         pattern=pattern, gates="common" if len(gates) == 1 else "separate", name=f"ota_{name}")
+                         pattern=pattern, gates="common" if len(gates) == 1 else "separate", name=f"ota_{name}",
+                         ring=ring)
     nets = {"S": sources.pop(), "B": "VSS" if polarity == "n" else "VDD"}
     for letter, member in zip("AB", members):
         device = table[member]
@@ -213,7 +179,7 @@ def _pair(layout, table):
     return block, nets, tuple(units + others)
 
 
-def _stubs(block, nets):
+def _stubs(block, nets, sides=None):
     """A stub for every pin; a ring's pin stands for the whole lower side of the ring's Metal1."""
     ring = getattr(block, "ring", None)
     ring_pins = set(ring.pins) if ring is not None else set()
@@ -224,11 +190,64 @@ def _stubs(block, nets):
         for made in pins:
             shape = made.box
             if pin_name in ring_pins:
-                margin = ring.inner.left - ring.outer.left
-                shape = db.Box(ring.inner.left + margin, ring.outer.bottom, ring.inner.right - margin,
-                               ring.inner.bottom)
-            stubs.append(Stub(nets[pin_name], made.layer, shape))
+                shape = _ring_side(ring)
+            net = nets[pin_name]
+            stubs.append(Stub(net, made.layer, shape, (sides or {}).get(net, "")))
     return stubs
+
+
+def _ring_side(ring):
+    margin = ring.inner.left - ring.outer.left
+    return db.Box(ring.inner.left + margin, ring.outer.bottom, ring.inner.right - margin, ring.inner.bottom)
+
+
+def _group(layout, name, rows, table):
+    """MOS rows of one tie type side by side in one guard ring; returns the part."""
+    cell = layout.create_cell(f"ota_{name}")
+    polarity = None
+    stubs = []
+    members = []
+    x = 0
+    for row in rows:
+        row_name = "_".join(row)
+        block, nets, kind = _mos_row(layout, row_name, row, table, ring=False)
+        if polarity not in (None, kind):
+            raise LayoutError(f"group {name}: NMOS and PMOS rows cannot share one ring")
+        polarity = kind
+        _strip_labels(layout, block.cell)
+        bbox = block.cell.bbox()
+        offset = db.Trans(x - bbox.left, -bbox.bottom)
+        cell.insert(db.CellInstArray(block.cell.cell_index(), offset))
+        nets = {pin_name: net for pin_name, net in nets.items() if pin_name != "B"}
+        for stub in _stubs(block, nets):
+            stubs.append(Stub(stub.net, stub.layer, stub.box.transformed(offset)))
+        members.extend(row)
+        x += bbox.width() + GROUP_GAP_NM
+    ring = guard_ring(layout, cell.bbox(), kind="ptap" if polarity == "n" else "ntap", parent=cell, label=False)
+    stubs.append(Stub("VSS" if polarity == "n" else "VDD", "Metal1", _ring_side(ring)))
+    return Part(name, cell, tuple(members), stubs, polarity=polarity)
+
+
+# the MOS rows of each ring, left to right; a row of two is a matched pair drawn by one mirror_array
+GROUPS = {
+    "fold": [("MHCP",), ("MFCP",), ("MFSP", "MFSN"), ("MFCN",), ("MHCN",)],
+    "clamp_p": [("MLCP",)],
+    "clamp_n": [("MLCN",)],
+    "tail": [("MTLEV",), ("MTCAS",), ("MTAIL", "MTREF"), ("MTSS",)],
+    "sink": [("MSCP",), ("MSFP", "MSFN"), ("MSCN",)],
+    "second": [("MNSD",), ("MOSP", "MOSN"), ("MNCD",)],
+    "load": [("MNSS",), ("MNCS",), ("MOLP", "MOLN"), ("MPWD",), ("MPBD",)],
+    "pbias": [("MGI",), ("MGD",), ("MGPS",), ("MTREFS",), ("MTREFT",), ("MTLEVS",), ("MNLS",)],
+    "nbias": [("MNB",), ("MPBS",), ("MPWS",), ("MNLD",), ("MG1",), ("MG2",), ("MGND",)],
+    "cmfb": [("MCFS",), ("MCFBS",), ("MCFTS", "MCFTR"), ("MCFBR",), ("MCFR",)],
+    "cmfb_p": [("MCFPS", "MCFPR")],
+    "cmfb_load": [("MFBD",), ("MCLD",), ("MCLO",)],
+    "cml": [("MCLS",), ("MCLT",), ("MCLR",)],
+    "ref_p": [("MSTT",), ("MHR",), ("MCR",), ("MLRS",), ("MSLD", "MSLO")],
+    "ref_low": [("MLR",), ("MHRS",), ("MSTB",)],
+    "servo": [("MSVB", "MSVV"), ("MSVT",), ("MSVF",), ("MSVFS",)],
+}
+RESISTORS = [("RSP", "RSN"), ("RZP", "RZN")]
 
 
 def parts(layout, table):
@@ -246,26 +265,22 @@ def parts(layout, table):
         made[part.name] = part
 
     block, nets, members = _pair(layout, table)
-    add(Part("pair", block.cell, members, _stubs(block, nets), outer_only=True))
+    pair = Part("pair", block.cell, members, _stubs(block, nets, PAIR_SIDES))
+    # nothing else may run over the array between its buses
+    buses = [made_pin.box for pins in block.pins.values() for made_pin in pins if made_pin.layer == "Metal4"]
+    inner = db.Box(max(bus.right for bus in buses if bus.center().x < block.cell.bbox().center().x),
+                   block.ring.inner.bottom,
+                   min(bus.left for bus in buses if bus.center().x > block.cell.bbox().center().x),
+                   block.ring.inner.top)
+    pair.keepout.append(("Metal4", inner.enlarged(-400, -1000)))
+    add(pair)
 
-    rows = [tuple("M" + name for name in row) for row in netlist.ROWS_OF_TWO]
-    rows.append(("MTAIL", "MTREF"))
-    in_rows = {member for row in rows for member in row}
-    mos = [name for name, device in table.items() if device.model.startswith("sg13_lv")]
-    for name in mos:
-        if name in in_rows:
-            continue
-        rows.append((name,))
-    for row in rows:
-        row_name = "_".join(row)
-        block, nets, polarity = _mos_row(layout, row_name, row, table)
-        add(Part(row_name, block.cell, row, _stubs(block, nets), polarity=polarity))
+    for name, rows in GROUPS.items():
+        add(_group(layout, name, rows, table))
 
     resistors = [name for name, device in table.items() if device.model == "rppd"]
-    groups = [("RSP", "RSN"), ("RZP", "RZN")]
-    grouped = {member for group in groups for member in group}
-    groups += [(name,) for name in resistors if name not in grouped]
-    for group in groups:
+    grouped = {member for group in RESISTORS for member in group}
+    for group in RESISTORS + [(name,) for name in resistors if name not in grouped]:
         row_name = "_".join(group)
         block, nets = _resistor(layout, row_name, group, table)
         add(Part(row_name, block.cell, group, _stubs(block, nets)))
@@ -274,7 +289,10 @@ def parts(layout, table):
         if device.model != "cap_cmim":
             continue
         block, nets = _capacitor(layout, name, name, table)
-        add(Part(name, block.cell, (name,), _stubs(block, nets), outer_only=True))
+        part = Part(name, block.cell, (name,), _stubs(block, nets))
+        mim = pcell.layer_region(layout, block.cell, "MIM").bbox()
+        part.keepout.append(("Metal4", mim))
+        add(part)
 
     missing = sorted(set(table) - taken)
     if missing:
@@ -282,342 +300,191 @@ def parts(layout, table):
     return made
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# floorplan: columns left to right, each a list of parts from the channel outward
+# floorplan: bands from the top down, each a list of columns left to right, each column a list of parts from
+# the bottom up; a part named with ":flip" is mirrored about its horizontal axis, ":mirror" about its vertical
 
-# the column holding each of these parts is centred on x = 0, the cell's axis
-CENTRES = {"top": "pair", "bottom": "MFSP_MFSN"}
-
-TOP = [
-    ["MCLS", "MCLR", "MCLT", "MCLD", "MCLO"],
-    ["CCL"],
-    ["RCFD", "MCFTS_MCFTR"],
-    ["MCFS", "MCFR", "MCFBS", "MCFBR", "MFBD"],
-    ["CCP"],
-    ["MFCP", "MHCP", "MLCP"],
-    ["pair"],
-    ["MFCN", "MHCN", "MLCN"],
-    ["CCN"],
-    ["MHR", "MCR", "MLR", "MLRS", "MSTT"],
-    ["RU", "RM", "RL"],
-    ["MHRS", "MSTB", "MSVT", "MSVF", "MSVFS"],
-    ["MSVB_MSVV", "MSLD_MSLO"],
-    ["CSV"],
-]
-BOTTOM = [
-    ["CTS"],
-    ["RTS"],
-    ["MTREFT", "MTREFS", "MTLEVS", "MTSS"],
-    ["MTAIL_MTREF", "MCFPS_MCFPR"],
-    ["MSCP", "MTLEV", "MTCAS"],
-    ["MFSP_MFSN", "MOSP_MOSN", "RZP_RZN", "MSFP_MSFN", "MOLP_MOLN", "RSP_RSN"],
-    ["MSCN", "MNCD", "MNCS"],
-    ["ROS", "MNSD", "MNSS"],
-    ["MG2", "MG1", "MGND", "MGD", "MGPS", "MGI"],
-    ["RG"],
-    ["MNB", "MPBS", "MPBD", "MPWS", "MPWD", "MNLS", "MNLD"],
+BANDS = [
+    [["CCL"], ["RCFD"], ["RU"], ["RM"], ["RL"], ["CSV"], ["RTS"], ["CTS"]],
+    [["cml", "cmfb"], ["cmfb_load"], ["ref_p"]],
+    [["ref_low"], ["clamp_p"], ["fold:flip"], ["clamp_n"], ["servo"]],
+    [["RZP_RZN", "CCP"], ["pair"], ["CCN:mirror"]],
+    [["cmfb_p:flip", "tail"]],
+    [["sink"], ["second"]],
+    [["RSP_RSN"], ["load"]],
+    [["RG"], ["nbias", "pbias"], ["ROS"]],
 ]
 
-
-def lane_clear(x, width, net, taken):
-    """True when a stub centred at x keeps its space from every stub of another net already given a lane."""
-    space = load_kit().rule_nm("Mn.b") + 90
-    return all(abs(x - other) >= (width + other_width) // 2 + space
-               or (other_net == net and other == x and other_width == width)
-               for other, other_width, other_net in taken)
+TRANSFORMS = {"": db.Trans.R0, "flip": db.Trans.M0, "mirror": db.Trans.M90, "both": db.Trans.R180}
 
 
-def stub_width(net, part=None):
-    if part is not None and part.name not in HIGH_CURRENT:
-        return STUB_NM
-    return SUPPLY_STUB_NM if net in WIDE_NETS else STUB_NM
+def _entry(text):
+    name, _, transform = text.partition(":")
+    if transform not in TRANSFORMS:
+        raise LayoutError(f"floorplan: {text} has no transform {transform!r}")
+    return name, transform
 
 
-@dataclass
-class Lane:
-    part: Part
-    stub: Stub
-    x: int = 0           # centre, top coordinates
-    width: int = 0
-    anchor: db.Box = None  # the pin shape, top coordinates
-
-
-def place(made, top=TOP, bottom=BOTTOM, channel_height=0, extra=None, centres=CENTRES):
-    """Origins of every part: columns above the channel (y >= channel top) and below it (y <= 0).
-
-    Each side's columns stand left to right with the one that holds its centre part centred on x = 0; each part
-    is centred in its column, and stacked from the channel outward."""
-    listed = [name for column in top + bottom for name in column]
+def check_floorplan(made, bands):
+    listed = [_entry(name)[0] for band in bands for column in band for name in column]
     if sorted(listed) != sorted(made):
         missing = sorted(set(made) - set(listed))
-        extra_names = sorted(set(listed) - set(made))
+        unknown = sorted(set(listed) - set(made))
         twice = sorted({name for name in listed if listed.count(name) > 1})
-        raise LayoutError(f"floorplan: missing {missing}, unknown {extra_names}, twice {twice}")
-    columns = []
-    for side, rows in (("top", top), ("bottom", bottom)):
-        centre = [index for index, column in enumerate(rows) if centres[side] in column]
-        if len(centre) != 1:
-            raise LayoutError(f"floorplan: no {side} column holds {centres[side]}")
-        widths = []
-        for column in rows:
-            members = [made[name] for name in column]
-            for position, part in enumerate(members):
-                if part.outer_only and position != len(members) - 1:
-                    raise LayoutError(f"floorplan: {part.name} uses Metal4 and must be the outermost of its column")
-            lanes = sum(stub_width(stub.net, part) + 400 for part in members for stub in part.stubs)
-            width = max(max(part.box.width() for part in members), lanes + 2000)
-            width += (extra or {}).get(len(columns) + len(widths), 0)
-            widths.append(width + width % 20)
-        lefts = [0] * len(rows)
-        lefts[centre[0]] = -widths[centre[0]] // 2
-        for index in range(centre[0] - 1, -1, -1):
-            lefts[index] = lefts[index + 1] - BLOCK_GAP_NM - widths[index]
-        for index in range(centre[0] + 1, len(rows)):
-            lefts[index] = lefts[index - 1] + widths[index - 1] + BLOCK_GAP_NM
-        for column, x, width in zip(rows, lefts, widths):
-            members = [made[name] for name in column]
-            y = 0
-            previous = None
-            for part in members:
-                gap = 0
-                if previous is not None:
-                    gap = WELL_GAP_NM if "p" in (previous.polarity, part.polarity) else BLOCK_GAP_NM
-                spread = width - part.box.width()
-                number = len(columns)
-                if number in (extra or {}) and len(members) > 1:
-                    # a column too narrow for its stubs with its parts one above the other: stagger them
-                    shift = spread * members.index(part) // (len(members) - 1)
-                else:
-                    shift = spread // 2
-                shift -= shift % 10
-                left = x + shift - part.box.left
-                if side == "top":
-                    bottom_edge = channel_height + CHANNEL_MARGIN_NM + y + gap
-                    part.origin = (left, bottom_edge - part.box.bottom)
-                else:
-                    top_edge = -CHANNEL_MARGIN_NM - y - gap
-                    part.origin = (left, top_edge - part.box.top)
-                y += gap + part.box.height()
-                part.side = side
-                previous = part
-            columns.append((side, x, x + width, members))
-    return columns
+        raise LayoutError(f"floorplan: missing {missing}, unknown {unknown}, twice {twice}")
 
 
-def moved(rect, origin):
-    return rect.moved(origin[0], origin[1])
+def place(made, bands, heights):
+    """Place every part; heights are the channels' from the top (one more than bands).
+
+    Returns the channels as (bottom, top) and the placed width as (left, right)."""
+    check_floorplan(made, bands)
+    if len(heights) != len(bands) + 1:
+        raise LayoutError(f"{len(bands)} bands need {len(bands) + 1} channel heights, not {len(heights)}")
+    y = 0
+    ranges = []
+    span = [0, 0]
+    for index, band in enumerate(bands):
+        ranges.append((y - heights[index], y))
+        y -= heights[index]
+        columns = []
+        for column in band:
+            entries = [_entry(text) for text in column]
+            width = max(made[name].box.width() for name, _ in entries)
+            height = sum(made[name].box.height() for name, _ in entries)
+            height += BLOCK_GAP_NM * (len(entries) - 1)
+            columns.append((entries, width + width % 20, height))
+        band_height = max(height for _, _, height in columns)
+        band_height += band_height % 20
+        gaps = []
+        for left, right in zip(columns, columns[1:]):
+            polar = {made[name].polarity for name, _ in left[0] + right[0]}
+            gaps.append(WELL_GAP_NM if "p" in polar else BLOCK_GAP_NM)
+        total = sum(width for _, width, _ in columns) + sum(gaps)
+        x = -total // 2
+        x -= x % 10
+        for number, (entries, width, height) in enumerate(columns):
+            bottom = y - band_height + (band_height - height) // 2
+            bottom -= bottom % 10
+            for name, transform in entries:
+                part = made[name]
+                turned = db.Trans(TRANSFORMS[transform], 0, 0)
+                shape = turned * part.box
+                left = x + (width - shape.width()) // 2
+                left -= left % 10
+                part.trans = db.Trans(left - shape.left, bottom - shape.bottom) * turned
+                part.band = index
+                bottom += shape.height() + BLOCK_GAP_NM
+            span = [min(span[0], x), max(span[1], x + width)]
+            x += width + (gaps[number] if number < len(gaps) else 0)
+        y -= band_height
+    ranges.append((y - heights[-1], y))
+    return ranges, tuple(span)
 
 
-def _fit(wanted, targets, by_target):
-    """Lanes for one column's stubs, or None: nearest their targets, or else earliest right end first."""
-    grid = 10
-    taken = []
-    if by_target:
-        # the narrowest pins first, so that pads keep their only places
-        order = sorted(wanted, key=lambda lane: (lane.high - lane.low, lane.low))
-    else:
-        order = sorted(wanted, key=lambda lane: (lane.high, lane.low))
-    for lane in order:
-        first = lane.low + (-lane.low) % grid
-        choices = range(first, lane.high + 1, grid) if lane.low < lane.high else [lane.low]
-        if by_target:
-            target = min(max(targets.get(lane.stub.net, (lane.low + lane.high) // 2), lane.low), lane.high)
-            choices = sorted(choices, key=lambda x: abs(x - target))
-            # a stub of the same net and width already in range: share its lane
-            shared = [x for x, width, net in taken
-                      if net == lane.stub.net and width == lane.width and lane.low <= x <= lane.high]
-            choices = shared + list(choices)
-        for x in choices:
-            if lane_clear(x, lane.width, lane.stub.net, taken):
-                lane.x = x
-                taken.append((x, lane.width, lane.stub.net))
-                break
-        else:
-            return None
-    return wanted
+def route(layout, made, bands, heights):
+    placed = list(made.values())
+    ranges, span = place(made, bands, heights)
+    router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS)
+    router.register_parts(layout)
+    strap_span = straps_x(span)
+    reserve_straps(router, ranges, strap_span)
+    router.lanes_for()
+    router.place_stubs()
+    router.place_trunks()
+    router.pack(supply_reach(strap_span))
+    return router, ranges, span
 
 
-def assign_lanes(columns, targets):
-    """Give every stub of a column its own x lane over its pin; stubs near their net's other pins."""
-    lanes = []
-    for number, (side, left, right, members) in enumerate(columns):
-        wanted = []
-        for part in members:
-            for stub in part.stubs:
-                anchor = moved(stub.box, part.origin)
-                width = stub_width(stub.net, part)
-                if stub.layer == "Metal4":
-                    width = anchor.width()
-                elif anchor.width() < width:
-                    width = anchor.width() - anchor.width() % 20
-                lane = Lane(part, stub, width=width, anchor=anchor)
-                lane.low = anchor.left + width // 2
-                lane.high = anchor.right - width // 2
-                if stub.layer == "Metal4":
-                    lane.low = lane.high = anchor.center().x
-                if lane.high < lane.low:
-                    raise LayoutError(f"{part.name}: pin of {stub.net} is narrower than its stub")
-                wanted.append(lane)
-        fitted = _fit(wanted, targets, True) or _fit(wanted, targets, False)
-        if fitted is None:
-            raise LaneError(f"column of {', '.join(part.name for part in members)}: no lanes for all "
-                            f"{len(wanted)} stubs", number)
-        lanes.extend(fitted)
-    return lanes
+# supplies: a Metal5 strap of each supply down either side, joined by TopMetal1 across the top and bottom
+
+def straps_x(span):
+    """Centre x of each supply's strap on each side: {net: (left, right)}."""
+    left, right = span
+    step = channels.STRAP_NM + channels.STRAP_SPACE_NM
+    outer = channels.STRAP_SPACE_NM + channels.STRAP_NM // 2
+    return {"VSS": (left - outer, right + outer), "VDD": (left - outer - step, right + outer + step)}
 
 
-def net_targets(made):
-    """Where each net's stubs should gather: the mean centre of the parts it touches."""
-    xs = {}
-    for part in made.values():
-        centre = moved(part.box, part.origin).center().x
-        for stub in part.stubs:
-            xs.setdefault(stub.net, []).append(centre)
-    return {net: sum(values) // len(values) for net, values in xs.items()}
+def supply_reach(strap_span):
+    half = channels.STRAP_NM // 2
+    return (strap_span["VDD"][0] - half, strap_span["VDD"][1] + half)
 
 
-def tracks(lanes):
-    """Metal3 tracks: the supplies alone, every other net packed left edge first; returns [(width, [nets])]."""
-    spans = {}
-    for lane in lanes:
-        low, high = spans.get(lane.stub.net, (lane.x, lane.x))
-        spans[lane.stub.net] = (min(low, lane.x - lane.width // 2), max(high, lane.x + lane.width // 2))
-    # the emitters' node E moves with the input common mode: any coupling from it into the tail's reference
-    # (DT, XT, GT) turns the input common mode into tail current, so its track lies alone next to VSS
-    alone = [net for net in LONE_NETS if net in spans]
-    order = (["VDD"] + sorted((net for net in spans if net not in SUPPLIES and net not in alone),
-                              key=lambda net: spans[net]) + alone + ["VSS"])
-    rows = []
-    for net in order:
-        if net not in spans:
-            raise LayoutError(f"net {net} has no stub")
-        low, high = spans[net]
-        width = SUPPLY_TRACK_NM if net in SUPPLIES else (SUPPLY_STUB_NM if net in WIDE_NETS else TRACK_NM)
-        for row in rows:
-            if net in SUPPLIES or row[0] == SUPPLY_TRACK_NM or net in LONE_NETS or set(row[1]) & set(LONE_NETS):
-                continue
-            if row[2] + 2000 < low and row[0] == width:
-                row[1].append(net)
-                row[2] = high
-                break
-        else:
-            rows.append([width, [net], high])
-    return [(width, nets) for width, nets, _ in rows], spans
+def reserve_straps(router, ranges, strap_span):
+    """Keep the straps' Metal4 landings free in every channel."""
+    half = channels.STRAP_NM // 2
+    for bottom, top in ranges:
+        for net, xs in strap_span.items():
+            for x in xs:
+                router.occupancy.add("Metal4", db.Box(x - half, bottom, x + half, top), net)
 
 
-def spaces(rows):
-    """Space above each track and below the last: three times the usual next to a lone net's track."""
-    flags = [bool(set(nets) & set(LONE_NETS)) for _, nets in rows]
-    result = []
-    for index in range(len(rows) + 1):
-        near = flags[index - 1:index + 1] if index else flags[:1]
-        result.append(3 * TRACK_SPACE_NM if any(near) else TRACK_SPACE_NM)
-    return result
+def draw_straps(cell, router, ranges, centres, strap_span, bottom, top, cuts=cuts):
+    half = channels.STRAP_NM // 2
+    tm_half = channels.TOP_STRAP_NM // 2
+    # the top straps lie above and below every band, over no MIM
+    top_y = {"VDD": top + channels.STRAP_SPACE_NM + tm_half, "VSS": bottom - channels.STRAP_SPACE_NM - tm_half}
+    left_end = strap_span["VDD"][0] - half
+    right_end = strap_span["VDD"][1] + half
+    for net, xs in strap_span.items():
+        ys = [centres[key][0] for key in centres if key[1] == net]
+        low = min(ys + [top_y[net]]) - tm_half
+        high = max(ys + [top_y[net]]) + tm_half
+        for x in xs:
+            box(cell, "Metal5", db.Box(x - half, low, x + half, high))
+            for key, (y, width, _, _) in centres.items():
+                if key[1] != net:
+                    continue
+                landing = db.Box(x - half, y - width // 2, x + half, y + width // 2)
+                box(cell, "Metal4", landing)
+                cuts(cell, "Metal3", landing)
+                cuts(cell, "Metal4", landing)
+            via = db.Box(x - half, top_y[net] - tm_half, x + half, top_y[net] + tm_half)
+            cuts(cell, "Metal5", via)
+        box(cell, "TopMetal1", db.Box(left_end, top_y[net] - tm_half, right_end, top_y[net] + tm_half))
+    return top_y
 
 
-def _pad(cell, layer, rect):
-    """A metal pad over a via rectangle, tall enough for the layer's least area."""
-    grow = max(0, (PAD_NM - rect.height()) // 2)
-    box(cell, layer, db.Box(rect.left, rect.bottom - grow, rect.right, rect.top + grow))
-
-
-def draw_stub(cell, lane, track_y, side, transition_y):
-    """From the pin up its via stack to Metal4, along Metal4 to the channel, and onto the net's track."""
-    anchor, half = lane.anchor, lane.width // 2
-    layer = lane.stub.layer
-    if layer in ("Metal1", "Metal2"):
-        via = db.Box(lane.x - half, anchor.bottom, lane.x + half, anchor.top)
-        levels = ["Metal1", "Metal2", "Metal3"]
-        for level in levels[levels.index(layer):]:
-            if level != layer:
-                _pad(cell, level, via)
-            cuts(cell, level, via)
-        start = via
-    elif layer == "Metal4":
-        start = anchor
-    else:
-        raise LayoutError(f"no stub from {layer}")
-    track_half = lane.track_width // 2
-    if side == "top":
-        box(cell, "Metal4", db.Box(lane.x - half, track_y - track_half, lane.x + half, max(start.top, track_y + track_half)))
-        cuts(cell, "Metal3", db.Box(lane.x - half, track_y - track_half, lane.x + half, track_y + track_half))
-    else:
-        box(cell, "Metal4", db.Box(lane.x - half, min(start.bottom, transition_y - PAD_NM // 2), lane.x + half,
-                                   transition_y + PAD_NM // 2))
-        change = db.Box(lane.x - half, transition_y - PAD_NM // 2, lane.x + half, transition_y + PAD_NM // 2)
-        box(cell, "Metal3", change)
-        cuts(cell, "Metal3", change)
-        cuts(cell, "Metal2", change)
-        box(cell, "Metal2", db.Box(lane.x - half, change.bottom, lane.x + half, track_y + track_half))
-        cuts(cell, "Metal2", db.Box(lane.x - half, track_y - track_half, lane.x + half, track_y + track_half))
-
-
-def draw(sizes, top=TOP, bottom=BOTTOM):
+def draw(sizes, bands=BANDS):
     """The OTA's layout and top cell."""
     table = devices(sizes)
     layout = pcell.new_layout()
     made = parts(layout, table)
-    # a first placement for the lanes, then the channel's height from its tracks, then the final placement;
-    # a column too narrow for its stubs is widened a little at a time, a bounded number of times
-    extra = {}
-    channel = 0
-    for attempt in range(60):
-        try:
-            columns = place(made, top, bottom, channel_height=channel, extra=extra)
-            lanes = assign_lanes(columns, net_targets(made))
-        except LaneError as error:
-            if attempt == 59:
-                raise
-            # first stagger the column's parts, then widen it
-            extra[error.column] = extra[error.column] + 2000 if error.column in extra else 0
-            continue
-        rows, spans = tracks(lanes)
-        pitch_total = sum(width for width, _ in rows) + sum(spaces(rows))
-        needed = pitch_total + 2 * PAD_NM + TRACK_SPACE_NM
-        needed += needed % 10
-        if needed == channel:
+    heights = [2 * channels.CHANNEL_MARGIN_NM] * (len(bands) + 1)
+    for _ in range(20):
+        router, ranges, span = route(layout, made, bands, heights)
+        needed = router.heights(len(heights))
+        if needed == heights:
             break
-        channel = needed
+        heights = [max(old, new) for old, new in zip(heights, needed)]
     else:
-        raise LayoutError("the channel's height did not settle")
+        raise LayoutError("the channels' heights did not settle")
 
     cell = layout.create_cell("ota")
     for part in made.values():
-        cell.insert(db.CellInstArray(part.cell.cell_index(), db.Trans(part.origin[0], part.origin[1])))
+        cell.insert(db.CellInstArray(part.cell.cell_index(), part.trans))
 
-    # tracks from the top of the channel down; the lowest PAD_NM + space is where stubs from below change layer
-    gaps = spaces(rows)
-    y = channel - gaps[0]
-    track_of = {}
-    for (width, nets), gap in zip(rows, gaps[1:]):
-        centre = y - width // 2
-        centre -= centre % 10
-        for net in nets:
-            track_of[net] = (centre, width)
-        y -= width + gap
-    transition = PAD_NM // 2 + 10
-    for lane in lanes:
-        centre, width = track_of[lane.stub.net]
-        lane.track_width = width
-        draw_stub(cell, lane, centre, lane.part.side, transition)
+    centres = router.track_centres()
+    vias = channels.Cuts()
+    for lane in router.lanes:
+        y, width, _, _ = centres[(lane.channel, lane.stub.net)]
+        channels.draw_stub(cell, lane, y, width, vias)
+    for trunk in router.trunks:
+        upper = centres[(trunk.upper, trunk.net)]
+        lower = centres[(trunk.lower, trunk.net)]
+        channels.draw_trunk(cell, trunk, upper[0], lower[0], (upper[1], lower[1]), vias)
 
-    grid = 10
-    for net, (centre, width) in track_of.items():
-        low, high = spans[net]
-        low -= 500
-        high += 500
-        low -= low % grid
-        high += (-high) % grid
-        rect = db.Box(low, centre - width // 2, high, centre + width // 2)
-        if net in PORTS:
-            pin(cell, net, "Metal3", rect)
-        else:
-            box(cell, "Metal3", rect)
-            x = (low + high) // 2
-            cell.shapes(shape_layer(cell, "Metal3.text")).insert(db.Text(net, db.Trans(x - x % grid, centre)))
+    named = set()
+    for (channel, net), (y, width, left, right) in sorted(centres.items(), key=lambda item: item[0]):
+        rect = db.Box(left, y - width // 2, right, y + width // 2)
+        channels.label(cell, net, "Metal3", rect, port=net in PORTS and net not in named)
+        named.add(net)
+
+    strap_span = straps_x(span)
+    draw_straps(cell, router, ranges, centres, strap_span, ranges[-1][0], ranges[0][1], vias)
     layout.made = made
-    layout.rows = rows
-    layout.spans = spans
+    layout.router = router
+    layout.channels = ranges
     return layout, cell
 
 
@@ -627,15 +494,17 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ota.gds"))
     parser.add_argument("--sizes-only", action="store_true", help="print each part's size and stop")
     args = parser.parse_args(argv)
-    table = devices(netlist.load_sizes(args.sizes))
-    layout = pcell.new_layout()
-    made = parts(layout, table)
+    sizes = netlist.load_sizes(args.sizes)
     if args.sizes_only:
-        for part in made.values():
+        layout = pcell.new_layout()
+        for part in parts(layout, devices(sizes)).values():
             print(f"{part.name:24s} {part.box.width() / 1000:8.2f} {part.box.height() / 1000:8.2f} "
                   f"{len(part.stubs):3d} {part.polarity}")
         return 0
-    layout, cell = draw(netlist.load_sizes(args.sizes))
+    try:
+        layout, cell = draw(sizes)
+    except RouteFailure as error:
+        raise SystemExit(f"ota: {error}")
     print(gds.write(layout, cell, args.out))
     return 0
 

@@ -1,0 +1,456 @@
+"""Channel routing between bands of parts: Metal4 stubs and trunks, Metal3 tracks, and the supply straps."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from jointcells.pdk import load_kit
+from jointcells.route import box, cuts, pin, shape_layer
+
+STUB_NM = 400
+WIDE_STUB_NM = 1000
+TRACK_NM = 400
+WIDE_TRACK_NM = 1000
+SUPPLY_TRACK_NM = 1000
+TRACK_SPACE_NM = 600
+PAD_NM = 460
+CHANNEL_MARGIN_NM = 1000
+TRACK_END_NM = 300
+STRAP_NM = 3000
+TOP_STRAP_NM = 3000
+STRAP_SPACE_NM = 2000
+BUCKET_NM = 4000
+GRID_NM = 10
+SUPPLIES = ("VDD", "VSS")
+
+
+class RouteFailure(ValueError):
+    """A stub, trunk or track that found no legal place."""
+
+
+@dataclass
+class Stub:
+    net: str
+    layer: str
+    box: db.Box          # pin shape, in the part's own coordinates
+    direction: str = ""  # "up" or "down" in the part's own coordinates; empty takes the pin's side
+
+
+@dataclass
+class Part:
+    name: str
+    cell: db.Cell
+    devices: tuple
+    stubs: list
+    polarity: str = ""
+    box: db.Box = None
+    trans: db.Trans = field(default_factory=db.Trans)
+    band: int = 0
+    keepout: list = field(default_factory=list)   # (layer, box) kept free of other nets, own coordinates
+
+    def placed(self, rect):
+        return self.trans * rect
+
+    @property
+    def flipped(self):
+        return self.trans.is_mirror() != (self.trans.angle == 180)
+
+
+@dataclass
+class Lane:
+    part: Part
+    stub: Stub
+    anchor: db.Box
+    direction: str
+    channel: int
+    width: int
+    low: int
+    high: int
+    x: int = None
+    wide: bool = False
+
+
+@dataclass
+class Trunk:
+    net: str
+    upper: int           # channel index, the higher of the two
+    lower: int
+    width: int
+    x: int = None
+
+
+class Occupancy:
+    """Shapes by layer and net in x buckets, for the space checks of new shapes."""
+
+    def __init__(self):
+        self.buckets = {}
+        self.space = load_kit().rule_nm("Mn.b") + 90
+
+    def _keys(self, layer, rect):
+        for index in range(rect.left // BUCKET_NM - 1, rect.right // BUCKET_NM + 2):
+            yield layer, index
+
+    def add(self, layer, rect, net):
+        entry = (rect, net)
+        for key in self._keys(layer, rect):
+            self.buckets.setdefault(key, []).append(entry)
+
+    def clear(self, layer, rect, net):
+        space = self.space
+        for key in self._keys(layer, rect):
+            for other, other_net in self.buckets.get(key, ()):
+                gap_x = max(other.left - rect.right, rect.left - other.right)
+                gap_y = max(other.bottom - rect.top, rect.bottom - other.top)
+                gap = max(gap_x, gap_y)
+                if gap >= space:
+                    continue
+                if other_net is None or other_net != net:
+                    return False
+                if gap > 0:
+                    return False
+        return True
+
+
+def _even(value):
+    return value - value % (2 * GRID_NM)
+
+
+def pad_boxes(anchor, x, width):
+    """The via pads over a pin, by layer, from the pin's own layer up to Metal3."""
+    half = width // 2
+    via = db.Box(x - half, anchor.bottom, x + half, anchor.top)
+    grow = max(0, (PAD_NM - via.height()) // 2)
+    pad = db.Box(via.left, via.bottom - grow, via.right, via.top + grow)
+    return via, pad
+
+
+def direction_of(part, stub):
+    own = stub.direction
+    if not own:
+        own = "up" if stub.box.center().y > part.box.center().y else "down"
+    if part.flipped:
+        own = "down" if own == "up" else "up"
+    return own
+
+
+class Router:
+    """Routes the placed parts' stubs into the channels between their bands."""
+
+    def __init__(self, parts, channels, span, wide_nets=(), lone_nets=()):
+        self.parts = parts
+        self.channels = channels          # [(bottom, top)], top channel first
+        self.span = span                  # (left, right) of the routed area
+        self.wide_nets = set(wide_nets)
+        self.lone_nets = tuple(lone_nets)
+        self.occupancy = Occupancy()
+        self.lanes = []
+        self.trunks = []
+        self.rows = {}
+
+    # obstacles
+
+    def register_parts(self, layout):
+        kit = load_kit()
+        for part in self.parts:
+            pins = {}
+            for stub in part.stubs:
+                pins.setdefault(stub.layer, []).append((part.placed(stub.box), stub.net))
+            for layer in ("Metal2", "Metal3", "Metal4"):
+                index = layout.find_layer(*kit.layer(layer))
+                if index is None:
+                    continue
+                region = db.Region(part.cell.begin_shapes_rec(index)).merged().transformed(part.trans)
+                for polygon in region.each():
+                    shape = polygon.bbox()
+                    net = None
+                    for pin_box, pin_net in pins.get(layer, ()):
+                        if shape.overlaps(pin_box) or shape.contains(pin_box.center()):
+                            net = pin_net
+                            break
+                    if net is None:
+                        # a bounding box of an odd polygon would block too much; its pieces do not
+                        for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
+                            self.occupancy.add(layer, piece.bbox(), None)
+                    else:
+                        self.occupancy.add(layer, shape, net)
+            for layer, rect in part.keepout:
+                self.occupancy.add(layer, part.placed(rect), None)
+
+    # stubs
+
+    def _stub_width(self, net, anchor):
+        width = WIDE_STUB_NM if net in self.wide_nets else STUB_NM
+        if anchor.width() < width:
+            width = _even(anchor.width())
+        return width
+
+    def lanes_for(self):
+        for part in self.parts:
+            for stub in part.stubs:
+                anchor = part.placed(stub.box)
+                direction = direction_of(part, stub)
+                channel = part.band if direction == "up" else part.band + 1
+                if stub.layer == "Metal4":
+                    width = anchor.width()
+                    low = high = anchor.center().x
+                else:
+                    width = self._stub_width(stub.net, anchor)
+                    low = anchor.left + width // 2
+                    high = anchor.right - width // 2
+                    low += (-low) % GRID_NM
+                    high -= high % GRID_NM
+                if high < low:
+                    raise RouteFailure(f"{part.name}: pin of {stub.net} is narrower than its stub")
+                self.lanes.append(Lane(part, stub, anchor, direction, channel, width, low, high))
+
+    def _stub_shapes(self, lane, x):
+        """Shapes a stub at x takes: its pads and its Metal4 through the whole channel."""
+        bottom, top = self.channels[lane.channel]
+        half = lane.width // 2
+        shapes = []
+        anchor = lane.anchor
+        if lane.stub.layer == "Metal4":
+            start = anchor
+        else:
+            via, pad = pad_boxes(anchor, x, lane.width)
+            if lane.stub.layer == "Metal1":
+                shapes.append(("Metal2", pad))
+            shapes.append(("Metal3", pad))
+            start = pad
+        if lane.direction == "up":
+            shapes.append(("Metal4", db.Box(x - half, start.bottom, x + half, top)))
+        else:
+            shapes.append(("Metal4", db.Box(x - half, bottom, x + half, start.top)))
+        return shapes
+
+    def _clear(self, shapes, net):
+        return all(self.occupancy.clear(layer, rect, net) for layer, rect in shapes)
+
+    def _take(self, shapes, net):
+        for layer, rect in shapes:
+            self.occupancy.add(layer, rect, net)
+
+    def targets(self):
+        centres = {}
+        for lane in self.lanes:
+            centres.setdefault(lane.stub.net, []).append(lane.anchor.center().x)
+        return {net: sum(values) // len(values) for net, values in centres.items()}
+
+    def place_stubs(self):
+        targets = self.targets()
+        order = sorted(self.lanes, key=lambda lane: (lane.high - lane.low, lane.low))
+        for lane in order:
+            net = lane.stub.net
+            target = min(max(targets[net], lane.low), lane.high)
+            choices = range(lane.low, lane.high + 1, GRID_NM) if lane.high > lane.low else [lane.low]
+            choices = sorted(choices, key=lambda value: (abs(value - target), value))
+            # a pin walled in on its own side turns to the channel on the other side of its band
+            for direction in (lane.direction, "down" if lane.direction == "up" else "up"):
+                lane.direction = direction
+                lane.channel = lane.part.band if direction == "up" else lane.part.band + 1
+                if self._first_clear(lane, choices):
+                    break
+            else:
+                raise RouteFailure(f"{lane.part.name}: no lane for its {net} pin at {lane.anchor}")
+
+    def _first_clear(self, lane, choices):
+        for x in choices:
+            shapes = self._stub_shapes(lane, x)
+            if self._clear(shapes, lane.stub.net):
+                lane.x = x
+                self._take(shapes, lane.stub.net)
+                return True
+        return False
+
+    # trunks between channels
+
+    def place_trunks(self):
+        used = {}
+        for lane in self.lanes:
+            used.setdefault(lane.stub.net, {}).setdefault(lane.channel, []).append(lane.x)
+        left, right = self.span
+        for net in sorted(used):
+            if net in SUPPLIES:
+                continue
+            channels = sorted(used[net])
+            for upper, lower in zip(channels, channels[1:]):
+                xs = used[net][upper] + used[net][lower]
+                target = sum(xs) // len(xs)
+                target -= target % GRID_NM
+                width = WIDE_STUB_NM if net in self.wide_nets else STUB_NM
+                trunk = Trunk(net, upper, lower, width)
+                low = left + width
+                high = right - width
+                top = self.channels[upper][1]
+                bottom = self.channels[lower][0]
+                reach = max(target - low, high - target)
+                for step in range(0, reach + GRID_NM, GRID_NM):
+                    found = None
+                    for x in (target - step, target + step):
+                        if not low <= x <= high:
+                            continue
+                        shape = db.Box(x - width // 2, bottom, x + width // 2, top)
+                        if self.occupancy.clear("Metal4", shape, net):
+                            found = x
+                            self.occupancy.add("Metal4", shape, net)
+                            break
+                    if found is not None:
+                        trunk.x = found
+                        break
+                else:
+                    raise RouteFailure(f"no place for the {net} trunk between channels {upper} and {lower}")
+                self.trunks.append(trunk)
+
+    # tracks in each channel
+
+    def connections(self):
+        """Each channel's connection points by net: [(x, width)]."""
+        found = {}
+        for lane in self.lanes:
+            found.setdefault(lane.channel, {}).setdefault(lane.stub.net, []).append((lane.x, lane.width))
+        for trunk in self.trunks:
+            for channel in (trunk.upper, trunk.lower):
+                found.setdefault(channel, {}).setdefault(trunk.net, []).append((trunk.x, trunk.width))
+        return found
+
+    def track_width(self, net):
+        if net in SUPPLIES:
+            return SUPPLY_TRACK_NM
+        return WIDE_TRACK_NM if net in self.wide_nets else TRACK_NM
+
+    def pack(self, supply_span):
+        """Rows of tracks in every channel: [(width, [(net, left, right)])], top row first."""
+        self.rows = {}
+        for channel, nets in self.connections().items():
+            spans = {}
+            for net, points in nets.items():
+                if net in SUPPLIES:
+                    spans[net] = supply_span
+                    continue
+                left = min(x - width // 2 for x, width in points) - TRACK_END_NM
+                right = max(x + width // 2 for x, width in points) + TRACK_END_NM
+                if right - left < 2000:
+                    middle = (left + right) // 2
+                    left, right = middle - 1000, middle + 1000
+                spans[net] = (left - left % GRID_NM, right + (-right) % GRID_NM)
+            rows = []
+            others = sorted((net for net in spans if net not in SUPPLIES and net not in self.lone_nets),
+                            key=lambda net: (spans[net][0], net))
+            for net in others:
+                width = self.track_width(net)
+                low, high = spans[net]
+                for row in rows:
+                    if row[0] == width and row[1][-1][2] + 1000 <= low:
+                        row[1].append((net, low, high))
+                        break
+                else:
+                    rows.append((width, [(net, low, high)]))
+            ordered = []
+            if "VDD" in spans:
+                ordered.append((SUPPLY_TRACK_NM, [("VDD",) + spans["VDD"]]))
+            ordered += rows
+            for net in self.lone_nets:
+                if net in spans:
+                    ordered.append((self.track_width(net), [(net,) + spans[net]]))
+            if "VSS" in spans:
+                ordered.append((SUPPLY_TRACK_NM, [("VSS",) + spans["VSS"]]))
+            self.rows[channel] = ordered
+        return self.rows
+
+    def gaps(self, rows):
+        """Space above each row and below the last; three times the usual beside a lone net."""
+        flags = [any(net in self.lone_nets for net, _, _ in members) for _, members in rows]
+        result = []
+        for index in range(len(rows) + 1):
+            near = flags[max(index - 1, 0):index + 1]
+            result.append(3 * TRACK_SPACE_NM if any(near) else TRACK_SPACE_NM)
+        result[0] = max(result[0], CHANNEL_MARGIN_NM)
+        result[-1] = max(result[-1], CHANNEL_MARGIN_NM)
+        return result
+
+    def heights(self, count):
+        """Height each channel needs for its rows."""
+        needed = []
+        for channel in range(count):
+            rows = self.rows.get(channel, [])
+            if not rows:
+                needed.append(2 * CHANNEL_MARGIN_NM)
+                continue
+            total = sum(width for width, _ in rows) + sum(self.gaps(rows))
+            needed.append(total + total % GRID_NM)
+        return needed
+
+    def track_centres(self):
+        """Centre of every net's track in every channel: {(channel, net): (y, width, left, right)}."""
+        centres = {}
+        for channel, rows in self.rows.items():
+            bottom, top = self.channels[channel]
+            gaps = self.gaps(rows)
+            y = top - gaps[0]
+            for (width, members), gap in zip(rows, gaps[1:]):
+                centre = y - width // 2
+                centre -= centre % GRID_NM
+                for net, left, right in members:
+                    centres[(channel, net)] = (centre, width, left, right)
+                y -= width + gap
+        return centres
+
+
+class Cuts:
+    """Via areas drawn so far; an area that overlaps one already drawn gets no cuts of its own.
+
+    Overlapping areas belong to one net, because the occupancy check keeps other nets apart, and cuts of two
+    overlapping arrays would land at odd spaces."""
+
+    def __init__(self):
+        self.areas = {}
+
+    def __call__(self, cell, lower, rect):
+        drawn = self.areas.setdefault(lower, [])
+        if any(rect.overlaps(other) for other in drawn):
+            return None
+        drawn.append(rect)
+        return cuts(cell, lower, rect)
+
+
+def draw_stub(cell, lane, track_y, track_width, cuts=cuts):
+    """From the pin up its via stack to Metal3, along Metal4 to the channel, and onto the net's track."""
+    anchor, half = lane.anchor, lane.width // 2
+    layer = lane.stub.layer
+    x = lane.x
+    if layer in ("Metal1", "Metal2"):
+        via, pad = pad_boxes(anchor, x, lane.width)
+        levels = ["Metal1", "Metal2", "Metal3"]
+        for level in levels[levels.index(layer):]:
+            if level != layer:
+                box(cell, level, pad)
+            cuts(cell, level, via)
+        start = pad
+    elif layer == "Metal4":
+        start = anchor
+    else:
+        raise RouteFailure(f"no stub from {layer}")
+    track_half = track_width // 2
+    if lane.direction == "up":
+        box(cell, "Metal4", db.Box(x - half, start.bottom, x + half, max(start.top, track_y + track_half)))
+    else:
+        box(cell, "Metal4", db.Box(x - half, min(start.bottom, track_y - track_half), x + half, start.top))
+    cuts(cell, "Metal3", db.Box(x - half, track_y - track_half, x + half, track_y + track_half))
+
+
+def draw_trunk(cell, trunk, upper_y, lower_y, track_widths, cuts=cuts):
+    half = trunk.width // 2
+    upper_half, lower_half = (width // 2 for width in track_widths)
+    box(cell, "Metal4", db.Box(trunk.x - half, lower_y - lower_half, trunk.x + half, upper_y + upper_half))
+    cuts(cell, "Metal3", db.Box(trunk.x - half, upper_y - upper_half, trunk.x + half, upper_y + upper_half))
+    cuts(cell, "Metal3", db.Box(trunk.x - half, lower_y - lower_half, trunk.x + half, lower_y + lower_half))
+
+
+def label(cell, net, layer, rect, port):
+    if port:
+        pin(cell, net, layer, rect)
+        return
+    box(cell, layer, rect)
+    x = (rect.left + rect.right) // 2
+    y = (rect.top + rect.bottom) // 2
+    cell.shapes(shape_layer(cell, layer + ".text")).insert(db.Text(net, db.Trans(x - x % GRID_NM, y - y % GRID_NM)))
