@@ -7,7 +7,7 @@ import klayout.db as db
 from jointcells.pdk import load_kit
 from jointcells.route import box, cuts, pin, shape_layer
 
-STUB_NM = 400
+STUB_NM = 380          # under Mn.e's 0.39 um, so that stubs keep Mn.b and not the wide space
 WIDE_STUB_NM = 1000
 TRACK_NM = 400
 WIDE_TRACK_NM = 1000
@@ -16,8 +16,10 @@ TRACK_SPACE_NM = 600
 PAD_NM = 460
 CHANNEL_MARGIN_NM = 1000
 TRACK_END_NM = 300
+RAIL_NM = 1500
+RAIL_SPACE_NM = 800
+RAIL_INSET_NM = 700      # from the channel's edge, so that a rail keeps Mn.f from a MIM plate's Metal5
 STRAP_NM = 3000
-TOP_STRAP_NM = 3000
 STRAP_SPACE_NM = 2000
 BUCKET_NM = 4000
 GRID_NM = 10
@@ -47,6 +49,7 @@ class Part:
     trans: db.Trans = field(default_factory=db.Trans)
     band: int = 0
     keepout: list = field(default_factory=list)   # (layer, box) kept free of other nets, own coordinates
+    mim: bool = False
 
     def placed(self, rect):
         return self.trans * rect
@@ -83,8 +86,11 @@ class Occupancy:
     """Shapes by layer and net in x buckets, for the space checks of new shapes."""
 
     def __init__(self):
+        kit = load_kit()
         self.buckets = {}
-        self.space = load_kit().rule_nm("Mn.b") + 90
+        self.space = kit.rule_nm("Mn.b")
+        self.wide_space = kit.rule_nm("Mn.e")
+        self.wide = kit.rule_nm("Mn_e_w")
 
     def _keys(self, layer, rect):
         for index in range(rect.left // BUCKET_NM - 1, rect.right // BUCKET_NM + 2):
@@ -96,12 +102,13 @@ class Occupancy:
             self.buckets.setdefault(key, []).append(entry)
 
     def clear(self, layer, rect, net):
-        space = self.space
+        wide = min(rect.width(), rect.height()) > self.wide
         for key in self._keys(layer, rect):
             for other, other_net in self.buckets.get(key, ()):
                 gap_x = max(other.left - rect.right, rect.left - other.right)
                 gap_y = max(other.bottom - rect.top, rect.bottom - other.top)
                 gap = max(gap_x, gap_y)
+                space = self.wide_space if wide or min(other.width(), other.height()) > self.wide else self.space
                 if gap >= space:
                     continue
                 if other_net is None or other_net != net:
@@ -115,13 +122,21 @@ def _even(value):
     return value - value % (2 * GRID_NM)
 
 
+def pad_width(anchor, width):
+    """Width of the pads over a pin: the pin's own height, and long enough for the metal's least area."""
+    area = load_kit().rule_um("Mn.d") * 1e6
+    height = max(anchor.height(), 1)
+    least = int(-(-area // height))
+    least += (-least) % (2 * GRID_NM)
+    return max(width, least)
+
+
 def pad_boxes(anchor, x, width):
-    """The via pads over a pin, by layer, from the pin's own layer up to Metal3."""
+    """The via and pad over a pin, from the pin's own layer up to Metal3."""
     half = width // 2
     via = db.Box(x - half, anchor.bottom, x + half, anchor.top)
-    grow = max(0, (PAD_NM - via.height()) // 2)
-    pad = db.Box(via.left, via.bottom - grow, via.right, via.top + grow)
-    return via, pad
+    pad_half = pad_width(anchor, width) // 2
+    return via, db.Box(x - pad_half, anchor.bottom, x + pad_half, anchor.top)
 
 
 def direction_of(part, stub):
@@ -179,7 +194,7 @@ class Router:
     # stubs
 
     def _stub_width(self, net, anchor):
-        width = WIDE_STUB_NM if net in self.wide_nets else STUB_NM
+        width = WIDE_STUB_NM if net in self.wide_nets and anchor.width() >= WIDE_STUB_NM else STUB_NM
         if anchor.width() < width:
             width = _even(anchor.width())
         return width
@@ -195,8 +210,9 @@ class Router:
                     low = high = anchor.center().x
                 else:
                     width = self._stub_width(stub.net, anchor)
-                    low = anchor.left + width // 2
-                    high = anchor.right - width // 2
+                    reach = (pad_width(anchor, width) if stub.layer != "Metal3" else width) // 2
+                    low = anchor.left + reach
+                    high = anchor.right - reach
                     low += (-low) % GRID_NM
                     high -= high % GRID_NM
                 if high < low:
@@ -215,8 +231,8 @@ class Router:
             via, pad = pad_boxes(anchor, x, lane.width)
             if lane.stub.layer == "Metal1":
                 shapes.append(("Metal2", pad))
-            shapes.append(("Metal3", pad))
-            start = pad
+            shapes.append(("Metal3", pad if lane.stub.layer != "Metal3" else via))
+            start = via
         if lane.direction == "up":
             shapes.append(("Metal4", db.Box(x - half, start.bottom, x + half, top)))
         else:
@@ -239,19 +255,36 @@ class Router:
     def place_stubs(self):
         targets = self.targets()
         order = sorted(self.lanes, key=lambda lane: (lane.high - lane.low, lane.low))
+        placed = set()
         for lane in order:
             net = lane.stub.net
             target = min(max(targets[net], lane.low), lane.high)
             choices = range(lane.low, lane.high + 1, GRID_NM) if lane.high > lane.low else [lane.low]
-            choices = sorted(choices, key=lambda value: (abs(value - target), value))
             # a pin walled in on its own side turns to the channel on the other side of its band
             for direction in (lane.direction, "down" if lane.direction == "up" else "up"):
                 lane.direction = direction
                 lane.channel = lane.part.band if direction == "up" else lane.part.band + 1
-                if self._first_clear(lane, choices):
+                crossed = self._crossed(lane, placed)
+                ranked = sorted(choices, key=lambda value: (self._blocks(value, lane.width, crossed),
+                                                            abs(value - target), value))
+                if self._first_clear(lane, ranked):
                     break
             else:
                 raise RouteFailure(f"{lane.part.name}: no lane for its {net} pin at {lane.anchor}")
+            placed.add(id(lane))
+
+    def _crossed(self, lane, placed):
+        """Pins of other nets, not yet given a lane, that a stub from this pin passes over."""
+        bottom, top = self.channels[lane.channel]
+        low, high = (lane.anchor.top, top) if lane.direction == "up" else (bottom, lane.anchor.bottom)
+        return [other for other in self.lanes if id(other) not in placed and other.stub.net != lane.stub.net
+                and low <= other.anchor.center().y <= high]
+
+    @staticmethod
+    def _blocks(x, width, crossed):
+        """How many narrow pins a stub at x would stand over; a pin's own lanes are its whole width."""
+        return sum(1 for other in crossed
+                   if other.anchor.left - width < x < other.anchor.right + width and other.high - other.low < 20000)
 
     def _first_clear(self, lane, choices):
         for x in choices:
@@ -318,14 +351,17 @@ class Router:
             return SUPPLY_TRACK_NM
         return WIDE_TRACK_NM if net in self.wide_nets else TRACK_NM
 
-    def pack(self, supply_span):
-        """Rows of tracks in every channel: [(width, [(net, left, right)])], top row first."""
+    def pack(self):
+        """Rows of tracks in every channel: [(width, [(net, left, right)])], top row first.
+
+        The supplies take no track: their stubs end on the channel's Metal5 rails."""
         self.rows = {}
+        self.supplies = {}
         for channel, nets in self.connections().items():
             spans = {}
             for net, points in nets.items():
                 if net in SUPPLIES:
-                    spans[net] = supply_span
+                    self.supplies.setdefault(channel, set()).add(net)
                     continue
                 left = min(x - width // 2 for x, width in points) - TRACK_END_NM
                 right = max(x + width // 2 for x, width in points) + TRACK_END_NM
@@ -334,8 +370,7 @@ class Router:
                     left, right = middle - 1000, middle + 1000
                 spans[net] = (left - left % GRID_NM, right + (-right) % GRID_NM)
             rows = []
-            others = sorted((net for net in spans if net not in SUPPLIES and net not in self.lone_nets),
-                            key=lambda net: (spans[net][0], net))
+            others = sorted((net for net in spans if net not in self.lone_nets), key=lambda net: (spans[net][0], net))
             for net in others:
                 width = self.track_width(net)
                 low, high = spans[net]
@@ -345,16 +380,10 @@ class Router:
                         break
                 else:
                     rows.append((width, [(net, low, high)]))
-            ordered = []
-            if "VDD" in spans:
-                ordered.append((SUPPLY_TRACK_NM, [("VDD",) + spans["VDD"]]))
-            ordered += rows
             for net in self.lone_nets:
                 if net in spans:
-                    ordered.append((self.track_width(net), [(net,) + spans[net]]))
-            if "VSS" in spans:
-                ordered.append((SUPPLY_TRACK_NM, [("VSS",) + spans["VSS"]]))
-            self.rows[channel] = ordered
+                    rows.append((self.track_width(net), [(net,) + spans[net]]))
+            self.rows[channel] = rows
         return self.rows
 
     def gaps(self, rows):
@@ -369,16 +398,28 @@ class Router:
         return result
 
     def heights(self, count):
-        """Height each channel needs for its rows."""
+        """Height each channel needs for its rows and rails."""
         needed = []
+        rails = 2 * RAIL_NM + RAIL_SPACE_NM + 2 * RAIL_INSET_NM
         for channel in range(count):
             rows = self.rows.get(channel, [])
-            if not rows:
-                needed.append(2 * CHANNEL_MARGIN_NM)
-                continue
-            total = sum(width for width, _ in rows) + sum(self.gaps(rows))
+            total = 2 * CHANNEL_MARGIN_NM
+            if rows:
+                total = sum(width for width, _ in rows) + sum(self.gaps(rows))
+            if self.supplies.get(channel):
+                total = max(total, rails)
             needed.append(total + total % GRID_NM)
         return needed
+
+    def rail_centres(self):
+        """Centre of each supply rail: {(channel, net): y}; VDD along the top of a channel, VSS along its foot."""
+        centres = {}
+        for channel, nets in self.supplies.items():
+            bottom, top = self.channels[channel]
+            for net in nets:
+                y = top - RAIL_INSET_NM - RAIL_NM // 2 if net == "VDD" else bottom + RAIL_INSET_NM + RAIL_NM // 2
+                centres[(channel, net)] = y - y % GRID_NM
+        return centres
 
     def track_centres(self):
         """Centre of every net's track in every channel: {(channel, net): (y, width, left, right)}."""
@@ -413,19 +454,21 @@ class Cuts:
         return cuts(cell, lower, rect)
 
 
-def draw_stub(cell, lane, track_y, track_width, cuts=cuts):
-    """From the pin up its via stack to Metal3, along Metal4 to the channel, and onto the net's track."""
+def draw_stub(cell, lane, track_y, track_width, cuts=cuts, rail=False):
+    """From the pin up its via stack to Metal3, along Metal4 to the channel, and onto the net's track.
+
+    With rail true the stub ends on a Metal5 rail instead of a Metal3 track."""
     anchor, half = lane.anchor, lane.width // 2
     layer = lane.stub.layer
     x = lane.x
-    if layer in ("Metal1", "Metal2"):
+    if layer in ("Metal1", "Metal2", "Metal3"):
         via, pad = pad_boxes(anchor, x, lane.width)
         levels = ["Metal1", "Metal2", "Metal3"]
         for level in levels[levels.index(layer):]:
             if level != layer:
                 box(cell, level, pad)
             cuts(cell, level, via)
-        start = pad
+        start = via
     elif layer == "Metal4":
         start = anchor
     else:
@@ -435,7 +478,7 @@ def draw_stub(cell, lane, track_y, track_width, cuts=cuts):
         box(cell, "Metal4", db.Box(x - half, start.bottom, x + half, max(start.top, track_y + track_half)))
     else:
         box(cell, "Metal4", db.Box(x - half, min(start.bottom, track_y - track_half), x + half, start.top))
-    cuts(cell, "Metal3", db.Box(x - half, track_y - track_half, x + half, track_y + track_half))
+    cuts(cell, "Metal4" if rail else "Metal3", db.Box(x - half, track_y - track_half, x + half, track_y + track_half))
 
 
 def draw_trunk(cell, trunk, upper_y, lower_y, track_widths, cuts=cuts):

@@ -24,8 +24,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from jointcells import gds, pcell  # noqa: E402
 from jointcells.capacitor_array import capacitor_array  # noqa: E402
-from jointcells.guard_ring import guard_ring  # noqa: E402
 from jointcells.mirror_array import mirror_array  # noqa: E402
+from jointcells.mos_row import RowDevice, mos_row  # noqa: E402
 from jointcells.npn_pair import npn_pair  # noqa: E402
 from jointcells.pdk import load_kit  # noqa: E402
 from jointcells.resistor_array import resistor_array  # noqa: E402
@@ -39,7 +39,6 @@ SUPPLIES = channels.SUPPLIES
 
 BLOCK_GAP_NM = 2000      # between parts of a band
 WELL_GAP_NM = 3000       # beside an n-well
-GROUP_GAP_NM = 1000      # between rows inside one guard ring
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
 WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
 # the emitters' node moves with the input common mode, so its track keeps three spaces from its neighbours
@@ -76,7 +75,7 @@ def _strip_labels(layout, cell):
 # parts
 
 
-def _mos_row(layout, name, members, table, ring=True):
+def _mos_row(layout, name, members, table):
     """mirror_array for one device or a matched row; returns the block and its nets by pin."""
     first = table[members[0]]
     model = first.model
@@ -107,7 +106,7 @@ def _mos_row(layout, name, members, table, ring=True):
         raise LayoutError(f"row {name}: no pattern for fingers {fingers}")
     block = mirror_array(layout, "lv", polarity, w=finger, l=lengths.pop(), fingers=per_letter,
                          pattern=pattern, gates="common" if len(gates) == 1 else "separate", name=f"ota_{name}",
-                         ring=ring)
+                         dummies="rail")
     nets = {"S": sources.pop(), "B": "VSS" if polarity == "n" else "VDD"}
     for letter, member in zip("AB", members):
         device = table[member]
@@ -201,51 +200,51 @@ def _ring_side(ring):
     return db.Box(ring.inner.left + margin, ring.outer.bottom, ring.inner.right - margin, ring.inner.bottom)
 
 
-def _group(layout, name, rows, table):
-    """MOS rows of one tie type side by side in one guard ring; returns the part."""
-    cell = layout.create_cell(f"ota_{name}")
-    polarity = None
-    stubs = []
-    members = []
-    x = 0
-    for row in rows:
-        row_name = "_".join(row)
-        block, nets, kind = _mos_row(layout, row_name, row, table, ring=False)
-        if polarity not in (None, kind):
-            raise LayoutError(f"group {name}: NMOS and PMOS rows cannot share one ring")
-        polarity = kind
-        _strip_labels(layout, block.cell)
-        bbox = block.cell.bbox()
-        offset = db.Trans(x - bbox.left, -bbox.bottom)
-        cell.insert(db.CellInstArray(block.cell.cell_index(), offset))
-        nets = {pin_name: net for pin_name, net in nets.items() if pin_name != "B"}
-        for stub in _stubs(block, nets):
-            stubs.append(Stub(stub.net, stub.layer, stub.box.transformed(offset)))
-        members.extend(row)
-        x += bbox.width() + GROUP_GAP_NM
-    ring = guard_ring(layout, cell.bbox(), kind="ptap" if polarity == "n" else "ntap", parent=cell, label=False)
-    stubs.append(Stub("VSS" if polarity == "n" else "VDD", "Metal1", _ring_side(ring)))
-    return Part(name, cell, tuple(members), stubs, polarity=polarity)
+def _row(layout, name, members, table):
+    """Unlike devices of one polarity side by side in one ring, a rail dummy at each end; returns the part."""
+    models = {table[member].model for member in members}
+    if len(models) != 1 or not models <= {"sg13_lv_nmos", "sg13_lv_pmos"}:
+        raise LayoutError(f"row {name}: one MOS model is needed, not {sorted(models)}")
+    polarity = "n" if models.pop() == "sg13_lv_nmos" else "p"
+    rail = "VSS" if polarity == "n" else "VDD"
+    row = []
+    for member in members:
+        device = table[member]
+        drain, gate, source, bulk = device.nets
+        if bulk != rail:
+            raise LayoutError(f"{member}: bulk {bulk} is not the ring's {rail}")
+        row.append(RowDevice(drain, gate, source, device.finger, device.l, device.ng))
+    block = mos_row(layout, "lv", polarity, row, name=f"ota_{name}")
+    nets = {pin_name: pin_name for pin_name in block.pins}
+    stubs = _stubs(block, nets)
+    # a net on both sides of the row climbs on Metal3 across its track, and its stub starts there instead
+    risers = [polygon.bbox() for polygon in pcell.layer_region(layout, block.cell, "Metal3").merged().each()]
+    for index, stub in enumerate(stubs):
+        ends = [riser for riser in risers if stub.layer == "Metal2" and stub.box.bottom <= riser.top <= stub.box.top
+                and stub.box.left <= riser.left and riser.right <= stub.box.right]
+        if ends:
+            riser = ends[0]
+            stubs[index] = Stub(stub.net, "Metal3", db.Box(riser.left, stub.box.bottom, riser.right, stub.box.top),
+                                stub.direction)
+    return Part(name, block.cell, tuple(members), stubs, polarity=polarity)
 
 
-# the MOS rows of each ring, left to right; a row of two is a matched pair drawn by one mirror_array
-GROUPS = {
-    "fold": [("MHCP",), ("MFCP",), ("MFSP", "MFSN"), ("MFCN",), ("MHCN",)],
-    "clamp_p": [("MLCP",)],
-    "clamp_n": [("MLCN",)],
-    "tail": [("MTLEV",), ("MTCAS",), ("MTAIL", "MTREF"), ("MTSS",)],
-    "sink": [("MSCP",), ("MSFP", "MSFN"), ("MSCN",)],
-    "second": [("MNSD",), ("MOSP", "MOSN"), ("MNCD",)],
-    "load": [("MNSS",), ("MNCS",), ("MOLP", "MOLN"), ("MPWD",), ("MPBD",)],
-    "pbias": [("MGI",), ("MGD",), ("MGPS",), ("MTREFS",), ("MTREFT",), ("MTLEVS",), ("MNLS",)],
-    "nbias": [("MNB",), ("MPBS",), ("MPWS",), ("MNLD",), ("MG1",), ("MG2",), ("MGND",)],
-    "cmfb": [("MCFS",), ("MCFBS",), ("MCFTS", "MCFTR"), ("MCFBR",), ("MCFR",)],
-    "cmfb_p": [("MCFPS", "MCFPR")],
-    "cmfb_load": [("MFBD",), ("MCLD",), ("MCLO",)],
-    "cml": [("MCLS",), ("MCLT",), ("MCLR",)],
-    "ref_p": [("MSTT",), ("MHR",), ("MCR",), ("MLRS",), ("MSLD", "MSLO")],
-    "ref_low": [("MLR",), ("MHRS",), ("MSTB",)],
-    "servo": [("MSVB", "MSVV"), ("MSVT",), ("MSVF",), ("MSVFS",)],
+# matched rows, each a common-centroid mirror_array in its own ring
+MATCHED = [("MTAIL", "MTREF")] + [tuple("M" + name for name in row) for row in netlist.ROWS_OF_TWO]
+# rows of unlike devices, each device on its own diffusion, left to right
+ROWS = {
+    "fold_p": ("MHCP", "MFCP"),
+    "fold_n": ("MFCN", "MHCN"),
+    "clamp_p": ("MLCP",),
+    "clamp_n": ("MLCN",),
+    "tail": ("MTLEV", "MTCAS", "MTSS"),
+    "sink": ("MSCP", "MNSD", "MNCD", "MSCN"),
+    "cmfb_n": ("MCFS", "MCFBS", "MCFBR", "MCFR", "MCLS", "MCLT", "MCLR"),
+    "cmfb_p": ("MFBD", "MCLD", "MCLO"),
+    "bias_p": ("MGI", "MGD", "MGPS", "MTREFS", "MTREFT", "MTLEVS", "MNLS", "MNSS", "MNCS", "MPWD", "MPBD",
+               "MSTT", "MHR", "MCR", "MLRS"),
+    "bias_n": ("MNB", "MPBS", "MPWS", "MNLD", "MG1", "MG2", "MGND", "MLR", "MHRS", "MSTB", "MSVT", "MSVF",
+               "MSVFS"),
 }
 RESISTORS = [("RSP", "RSN"), ("RZP", "RZN")]
 
@@ -275,8 +274,12 @@ def parts(layout, table):
     pair.keepout.append(("Metal4", inner.enlarged(-400, -1000)))
     add(pair)
 
-    for name, rows in GROUPS.items():
-        add(_group(layout, name, rows, table))
+    for row in MATCHED:
+        name = "_".join(row)
+        block, nets, polarity = _mos_row(layout, name, row, table)
+        add(Part(name, block.cell, row, _stubs(block, nets), polarity=polarity))
+    for name, members in ROWS.items():
+        add(_row(layout, name, members, table))
 
     resistors = [name for name, device in table.items() if device.model == "rppd"]
     grouped = {member for group in RESISTORS for member in group}
@@ -289,7 +292,7 @@ def parts(layout, table):
         if device.model != "cap_cmim":
             continue
         block, nets = _capacitor(layout, name, name, table)
-        part = Part(name, block.cell, (name,), _stubs(block, nets))
+        part = Part(name, block.cell, (name,), _stubs(block, nets), mim=True)
         mim = pcell.layer_region(layout, block.cell, "MIM").bbox()
         part.keepout.append(("Metal4", mim))
         add(part)
@@ -304,15 +307,16 @@ def parts(layout, table):
 # the bottom up; a part named with ":flip" is mirrored about its horizontal axis, ":mirror" about its vertical
 
 BANDS = [
-    [["CCL"], ["RCFD"], ["RU"], ["RM"], ["RL"], ["CSV"], ["RTS"], ["CTS"]],
-    [["cml", "cmfb"], ["cmfb_load"], ["ref_p"]],
-    [["ref_low"], ["clamp_p"], ["fold:flip"], ["clamp_n"], ["servo"]],
-    [["RZP_RZN", "CCP"], ["pair"], ["CCN:mirror"]],
-    [["cmfb_p:flip", "tail"]],
-    [["sink"], ["second"]],
-    [["RSP_RSN"], ["load"]],
-    [["RG"], ["nbias", "pbias"], ["ROS"]],
+    [["cmfb_p"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"], ["clamp_n:flip"],
+     ["MCFTS_MCFTR", "MSVB_MSVV"], ["MSLD_MSLO"]],
+    [["RCFD", "CSV"], ["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CCL"]],
+    [["RZP_RZN"], ["tail"], ["MCFPS_MCFPR:flip", "MTAIL_MTREF"], ["sink"]],
+    [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
+    [["RSP_RSN:flip"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"]],
+    [["cmfb_n"], ["bias_n"]],
 ]
+# the column holding one of these parts is centred on the axis
+AXIS = ("pair", "MFSP_MFSN", "MTAIL_MTREF", "MSFP_MSFN", "MOLP_MOLN")
 
 TRANSFORMS = {"": db.Trans.R0, "flip": db.Trans.M0, "mirror": db.Trans.M90, "both": db.Trans.R180}
 
@@ -361,6 +365,12 @@ def place(made, bands, heights):
             gaps.append(WELL_GAP_NM if "p" in polar else BLOCK_GAP_NM)
         total = sum(width for _, width, _ in columns) + sum(gaps)
         x = -total // 2
+        lefts = [sum(width for _, width, _ in columns[:number]) + sum(gaps[:number])
+                 for number in range(len(columns))]
+        for number, (entries, width, _) in enumerate(columns):
+            if any(name in AXIS for name, _ in entries):
+                x = -lefts[number] - width // 2
+                break
         x -= x % 10
         for number, (entries, width, height) in enumerate(columns):
             bottom = y - band_height + (band_height - height) // 2
@@ -386,63 +396,56 @@ def route(layout, made, bands, heights):
     ranges, span = place(made, bands, heights)
     router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS)
     router.register_parts(layout)
-    strap_span = straps_x(span)
-    reserve_straps(router, ranges, strap_span)
     router.lanes_for()
     router.place_stubs()
     router.place_trunks()
-    router.pack(supply_reach(strap_span))
+    router.pack()
     return router, ranges, span
 
 
-# supplies: a Metal5 strap of each supply down either side, joined by TopMetal1 across the top and bottom
-
-def straps_x(span):
-    """Centre x of each supply's strap on each side: {net: (left, right)}."""
-    left, right = span
-    step = channels.STRAP_NM + channels.STRAP_SPACE_NM
-    outer = channels.STRAP_SPACE_NM + channels.STRAP_NM // 2
-    return {"VSS": (left - outer, right + outer), "VDD": (left - outer - step, right + outer + step)}
+# supplies: a Metal5 rail of each supply along every channel that needs it, joined by TopMetal1 straps that
+# cross every band where no MIM lies
 
 
-def supply_reach(strap_span):
+def strap_places(made, ranges, span):
+    """Centre x of the VDD and VSS straps: the nearest pair to the axis whose TopMetal1 clears every MIM."""
+    kit = load_kit()
+    plates = [part.placed(part.cell.bbox()) for part in made.values() if part.mim]
     half = channels.STRAP_NM // 2
-    return (strap_span["VDD"][0] - half, strap_span["VDD"][1] + half)
+    space = kit.rule_nm("TM1.b")
+    pitch = channels.STRAP_NM + channels.STRAP_SPACE_NM
+    top, bottom = ranges[0][1], ranges[-1][0]
+
+    def clear(x):
+        strap = db.Box(x - half - space, bottom, x + half + space, top)
+        return not any(strap.overlaps(plate) for plate in plates)
+
+    for step in range(0, span[1] - span[0], 1000):
+        for centre in (step, -step):
+            places = {"VDD": centre - pitch // 2, "VSS": centre + pitch // 2}
+            if all(clear(x) for x in places.values()):
+                return {net: x - x % channels.GRID_NM for net, x in places.items()}
+    raise LayoutError("no place for the supply straps clear of every MIM capacitor")
 
 
-def reserve_straps(router, ranges, strap_span):
-    """Keep the straps' Metal4 landings free in every channel."""
-    half = channels.STRAP_NM // 2
-    for bottom, top in ranges:
-        for net, xs in strap_span.items():
-            for x in xs:
-                router.occupancy.add("Metal4", db.Box(x - half, bottom, x + half, top), net)
-
-
-def draw_straps(cell, router, ranges, centres, strap_span, bottom, top, cuts=cuts):
-    half = channels.STRAP_NM // 2
-    tm_half = channels.TOP_STRAP_NM // 2
-    # the top straps lie above and below every band, over no MIM
-    top_y = {"VDD": top + channels.STRAP_SPACE_NM + tm_half, "VSS": bottom - channels.STRAP_SPACE_NM - tm_half}
-    left_end = strap_span["VDD"][0] - half
-    right_end = strap_span["VDD"][1] + half
-    for net, xs in strap_span.items():
-        ys = [centres[key][0] for key in centres if key[1] == net]
-        low = min(ys + [top_y[net]]) - tm_half
-        high = max(ys + [top_y[net]]) + tm_half
-        for x in xs:
-            box(cell, "Metal5", db.Box(x - half, low, x + half, high))
-            for key, (y, width, _, _) in centres.items():
-                if key[1] != net:
-                    continue
-                landing = db.Box(x - half, y - width // 2, x + half, y + width // 2)
-                box(cell, "Metal4", landing)
-                cuts(cell, "Metal3", landing)
-                cuts(cell, "Metal4", landing)
-            via = db.Box(x - half, top_y[net] - tm_half, x + half, top_y[net] + tm_half)
-            cuts(cell, "Metal5", via)
-        box(cell, "TopMetal1", db.Box(left_end, top_y[net] - tm_half, right_end, top_y[net] + tm_half))
-    return top_y
+def draw_supplies(cell, router, places, cuts=cuts):
+    """Rails, straps and the vias between them; returns each supply's first rail for its pin."""
+    rails = router.rail_centres()
+    half = channels.RAIL_NM // 2
+    strap_half = channels.STRAP_NM // 2
+    left, right = router.span
+    first = {}
+    for (channel, net), y in sorted(rails.items()):
+        rect = db.Box(left, y - half, right, y + half)
+        channels.label(cell, net, "Metal5", rect, port=net not in first)
+        first.setdefault(net, rect)
+        x = places[net]
+        cuts(cell, "Metal5", db.Box(x - strap_half, y - half, x + strap_half, y + half))
+    for net, x in places.items():
+        ys = [y for (_, rail_net), y in rails.items() if rail_net == net]
+        if ys:
+            box(cell, "TopMetal1", db.Box(x - strap_half, min(ys) - half, x + strap_half, max(ys) + half))
+    return first
 
 
 def draw(sizes, bands=BANDS):
@@ -453,10 +456,10 @@ def draw(sizes, bands=BANDS):
     heights = [2 * channels.CHANNEL_MARGIN_NM] * (len(bands) + 1)
     for _ in range(20):
         router, ranges, span = route(layout, made, bands, heights)
-        needed = router.heights(len(heights))
+        needed = [max(old, new) for old, new in zip(heights, router.heights(len(heights)))]
         if needed == heights:
             break
-        heights = [max(old, new) for old, new in zip(heights, needed)]
+        heights = needed
     else:
         raise LayoutError("the channels' heights did not settle")
 
@@ -465,8 +468,13 @@ def draw(sizes, bands=BANDS):
         cell.insert(db.CellInstArray(part.cell.cell_index(), part.trans))
 
     centres = router.track_centres()
+    rails = router.rail_centres()
     vias = channels.Cuts()
     for lane in router.lanes:
+        if lane.stub.net in SUPPLIES:
+            y = rails[(lane.channel, lane.stub.net)]
+            channels.draw_stub(cell, lane, y, channels.RAIL_NM, vias, rail=True)
+            continue
         y, width, _, _ = centres[(lane.channel, lane.stub.net)]
         channels.draw_stub(cell, lane, y, width, vias)
     for trunk in router.trunks:
@@ -480,8 +488,7 @@ def draw(sizes, bands=BANDS):
         channels.label(cell, net, "Metal3", rect, port=net in PORTS and net not in named)
         named.add(net)
 
-    strap_span = straps_x(span)
-    draw_straps(cell, router, ranges, centres, strap_span, ranges[-1][0], ranges[0][1], vias)
+    draw_supplies(cell, router, strap_places(made, ranges, span), vias)
     layout.made = made
     layout.router = router
     layout.channels = ranges
