@@ -7,7 +7,7 @@ import klayout.db as db
 from jointcells.pdk import load_kit
 from jointcells.route import box, cuts, pin, shape_layer
 
-STUB_NM = 380          # under Mn.e's 0.39 um, so that stubs keep Mn.b and not the wide space
+STUB_NM = 380
 WIDE_STUB_NM = 1000
 TRACK_NM = 400
 WIDE_TRACK_NM = 1000
@@ -56,7 +56,8 @@ class Part:
 
     @property
     def flipped(self):
-        return self.trans.is_mirror() != (self.trans.angle == 180)
+        """True when the part's own up points down."""
+        return (self.trans * db.Point(0, 1)).y < (self.trans * db.Point(0, 0)).y
 
 
 @dataclass
@@ -91,6 +92,7 @@ class Occupancy:
         self.space = kit.rule_nm("Mn.b")
         self.wide_space = kit.rule_nm("Mn.e")
         self.wide = kit.rule_nm("Mn_e_w")
+        self.run = kit.rule_nm("Mn_e_cr")
 
     def _keys(self, layer, rect):
         for index in range(rect.left // BUCKET_NM - 1, rect.right // BUCKET_NM + 2):
@@ -108,7 +110,12 @@ class Occupancy:
                 gap_x = max(other.left - rect.right, rect.left - other.right)
                 gap_y = max(other.bottom - rect.top, rect.bottom - other.top)
                 gap = max(gap_x, gap_y)
-                space = self.wide_space if wide or min(other.width(), other.height()) > self.wide else self.space
+                # Mn.e holds wherever two lines run side by side for more than Mn.e's run, whatever their width
+                if gap_x >= gap_y:
+                    run = min(rect.top, other.top) - max(rect.bottom, other.bottom)
+                else:
+                    run = min(rect.right, other.right) - max(rect.left, other.left)
+                space = self.wide_space if run > self.run or wide else self.space
                 if gap >= space:
                     continue
                 if other_net is None or other_net != net:

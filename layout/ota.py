@@ -309,11 +309,12 @@ def parts(layout, table):
 BANDS = [
     [["cmfb_p"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"], ["clamp_n:flip"],
      ["MCFTS_MCFTR", "MSVB_MSVV"], ["MSLD_MSLO"]],
-    [["RCFD", "CSV"], ["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CCL"]],
-    [["RZP_RZN"], ["tail"], ["MCFPS_MCFPR:flip", "MTAIL_MTREF"], ["sink"]],
+    [["RCFD"], ["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
+    [["RZP_RZN"], ["tail"], ["MTAIL_MTREF"], ["sink"]],
     [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
     [["RSP_RSN:flip"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"]],
     [["cmfb_n"], ["bias_n"]],
+    [["MCFPS_MCFPR"]],
 ]
 # the column holding one of these parts is centred on the axis
 AXIS = ("pair", "MFSP_MFSN", "MTAIL_MTREF", "MSFP_MSFN", "MOLP_MOLN")
