@@ -261,7 +261,7 @@ class Router:
 
     def place_stubs(self):
         targets = self.targets()
-        order = sorted(self.lanes, key=lambda lane: (lane.high - lane.low, lane.low))
+        order = sorted(self.lanes, key=lambda lane: (lane.stub.layer != "Metal4", lane.high - lane.low, lane.low))
         placed = set()
         for lane in order:
             net = lane.stub.net
