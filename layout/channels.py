@@ -9,14 +9,14 @@ from jointcells.route import box, cuts, pin, shape_layer
 
 STUB_NM = 380
 WIDE_STUB_NM = 1000
-TRACK_NM = 400
+TRACK_NM = 300
 WIDE_TRACK_NM = 1000
 SUPPLY_TRACK_NM = 1000
-TRACK_SPACE_NM = 600
+TRACK_SPACE_NM = 400
 PAD_NM = 460
-CHANNEL_MARGIN_NM = 1000
+CHANNEL_MARGIN_NM = 500
 TRACK_END_NM = 300
-RAIL_NM = 1500
+RAIL_NM = 1300
 RAIL_SPACE_NM = 800
 RAIL_INSET_NM = 700      # from the channel's edge, so that a rail keeps Mn.f from a MIM plate's Metal5
 STRAP_NM = 3000

@@ -40,7 +40,7 @@ SUPPLIES = channels.SUPPLIES
 BLOCK_GAP_NM = 2000      # between parts of a band
 WELL_GAP_NM = 3000       # beside an n-well
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
-WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
+WIDE_NETS = set(SUPPLIES) | {"OS"}
 # the emitters' node moves with the input common mode, so its track keeps three spaces from its neighbours
 LONE_NETS = ("E",)
 # the pair's buses leave the array on the side of the band they serve
@@ -307,13 +307,13 @@ def parts(layout, table):
 # the bottom up; a part named with ":flip" is mirrored about its horizontal axis, ":mirror" about its vertical
 
 BANDS = [
-    [["cmfb_p"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"], ["clamp_n:flip"],
-     ["MCFTS_MCFTR", "MSVB_MSVV"], ["MSLD_MSLO"]],
-    [["RCFD"], ["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
+    [["MSVB_MSVV", "MSLD_MSLO"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"],
+     ["clamp_n:flip"], ["MCFTS_MCFTR"]],
+    [["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
     [["RZP_RZN"], ["tail"], ["MTAIL_MTREF"], ["sink"]],
     [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
-    [["RSP_RSN:flip"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"]],
-    [["cmfb_n"], ["bias_n"]],
+    [["RCFD"], ["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"]],
+    [["cmfb_n", "cmfb_p"], ["bias_n"]],
     [["MCFPS_MCFPR"]],
 ]
 # the column holding one of these parts is centred on the axis
