@@ -267,17 +267,25 @@ class Router:
             net = lane.stub.net
             target = min(max(targets[net], lane.low), lane.high)
             choices = range(lane.low, lane.high + 1, GRID_NM) if lane.high > lane.low else [lane.low]
-            # a pin walled in on its own side turns to the channel on the other side of its band
-            for direction in (lane.direction, "down" if lane.direction == "up" else "up"):
+            # a pin walled in on its own side, or one that would stand over another's only lanes, turns to the
+            # channel on the other side of its band
+            best = None
+            for rank, direction in enumerate((lane.direction, "down" if lane.direction == "up" else "up")):
                 lane.direction = direction
                 lane.channel = lane.part.band if direction == "up" else lane.part.band + 1
                 crossed = self._crossed(lane, placed)
                 ranked = sorted(choices, key=lambda value: (self._blocks(value, lane.width, crossed),
                                                             abs(value - target), value))
-                if self._first_clear(lane, ranked):
-                    break
-            else:
+                x = self._first_clear(lane, ranked)
+                if x is not None:
+                    score = (self._blocks(x, lane.width, crossed), rank)
+                    if best is None or score < best[0]:
+                        best = (score, direction, x)
+            if best is None:
                 raise RouteFailure(f"{lane.part.name}: no lane for its {net} pin at {lane.anchor}")
+            _, lane.direction, lane.x = best
+            lane.channel = lane.part.band if lane.direction == "up" else lane.part.band + 1
+            self._take(self._stub_shapes(lane, lane.x), net)
             placed.add(id(lane))
 
     def _crossed(self, lane, placed):
@@ -295,12 +303,9 @@ class Router:
 
     def _first_clear(self, lane, choices):
         for x in choices:
-            shapes = self._stub_shapes(lane, x)
-            if self._clear(shapes, lane.stub.net):
-                lane.x = x
-                self._take(shapes, lane.stub.net)
-                return True
-        return False
+            if self._clear(self._stub_shapes(lane, x), lane.stub.net):
+                return x
+        return None
 
     # trunks between channels
 
@@ -445,17 +450,17 @@ class Router:
 
 
 class Cuts:
-    """Via areas drawn so far; an area that overlaps one already drawn gets no cuts of its own.
+    """Via areas drawn so far; an area that overlaps or touches one already drawn gets no cuts of its own.
 
-    Overlapping areas belong to one net, because the occupancy check keeps other nets apart, and cuts of two
-    overlapping arrays would land at odd spaces."""
+    Such areas belong to one net, because the occupancy check keeps other nets apart, and the cuts of two
+    arrays side by side would land at odd spaces."""
 
     def __init__(self):
         self.areas = {}
 
     def __call__(self, cell, lower, rect):
         drawn = self.areas.setdefault(lower, [])
-        if any(rect.overlaps(other) for other in drawn):
+        if any(rect.enlarged(GRID_NM, GRID_NM).overlaps(other) for other in drawn):
             return None
         drawn.append(rect)
         return cuts(cell, lower, rect)

@@ -240,9 +240,8 @@ ROWS = {
     "tail": ("MTLEV", "MTCAS", "MTSS"),
     "sink": ("MSCP", "MNSD", "MNCD", "MSCN"),
     "cmfb_n": ("MCFS", "MCFBS", "MCFBR", "MCFR", "MCLS", "MCLT", "MCLR"),
-    "cmfb_p": ("MFBD", "MCLD", "MCLO"),
-    "bias_p": ("MGI", "MGD", "MGPS", "MTREFS", "MTREFT", "MTLEVS", "MNLS", "MNSS", "MNCS", "MPWD", "MPBD",
-               "MSTT", "MHR", "MCR", "MLRS"),
+    "cmfb_p": ("MFBD", "MCLD", "MCLO", "MSTT", "MHR", "MCR", "MLRS"),
+    "bias_p": ("MGI", "MGD", "MGPS", "MTREFS", "MTREFT", "MTLEVS", "MNLS", "MNSS", "MNCS", "MPWD", "MPBD"),
     "bias_n": ("MNB", "MPBS", "MPWS", "MNLD", "MG1", "MG2", "MGND", "MLR", "MHRS", "MSTB", "MSVT", "MSVF",
                "MSVFS"),
 }
@@ -312,7 +311,7 @@ BANDS = [
     [["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
     [["RZP_RZN"], ["tail"], ["MTAIL_MTREF"], ["sink"]],
     [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
-    [["RCFD"], ["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"]],
+    [["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"], ["RCFD"]],
     [["cmfb_n", "cmfb_p"], ["bias_n"]],
     [["MCFPS_MCFPR"]],
 ]
