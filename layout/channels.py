@@ -21,6 +21,7 @@ RAIL_SPACE_NM = 800
 RAIL_INSET_NM = 700      # from the channel's edge, so that a rail keeps Mn.f from a MIM plate's Metal5
 STRAP_NM = 3000
 STRAP_SPACE_NM = 2000
+QUIET_SPACE_NM = 1000
 BUCKET_NM = 4000
 GRID_NM = 10
 SUPPLIES = ("VDD", "VSS")
@@ -86,8 +87,10 @@ class Trunk:
 class Occupancy:
     """Shapes by layer and net in x buckets, for the space checks of new shapes."""
 
-    def __init__(self):
+    def __init__(self, quiet=(), quiet_space=0):
         kit = load_kit()
+        self.quiet = set(quiet)
+        self.quiet_space = quiet_space
         self.buckets = {}
         self.space = kit.rule_nm("Mn.b")
         self.wide_space = kit.rule_nm("Mn.e")
@@ -103,7 +106,8 @@ class Occupancy:
         for key in self._keys(layer, rect):
             self.buckets.setdefault(key, []).append(entry)
 
-    def clear(self, layer, rect, net):
+    def clear(self, layer, rect, net, quiet=False):
+        """True when a new shape keeps its space; with quiet a trunk also keeps the quiet nets' wider space."""
         wide = min(rect.width(), rect.height()) > self.wide
         for key in self._keys(layer, rect):
             for other, other_net in self.buckets.get(key, ()):
@@ -116,6 +120,9 @@ class Occupancy:
                 else:
                     run = min(rect.right, other.right) - max(rect.left, other.left)
                 space = self.wide_space if run > self.run or wide else self.space
+                if quiet and run > self.run and other_net is not None \
+                        and (net in self.quiet) != (other_net in self.quiet):
+                    space = max(space, self.quiet_space)
                 if gap >= space:
                     continue
                 if other_net is None or other_net != net:
@@ -158,13 +165,13 @@ def direction_of(part, stub):
 class Router:
     """Routes the placed parts' stubs into the channels between their bands."""
 
-    def __init__(self, parts, channels, span, wide_nets=(), lone_nets=()):
+    def __init__(self, parts, channels, span, wide_nets=(), lone_nets=(), quiet_nets=()):
         self.parts = parts
         self.channels = channels          # [(bottom, top)], top channel first
         self.span = span                  # (left, right) of the routed area
         self.wide_nets = set(wide_nets)
         self.lone_nets = tuple(lone_nets)
-        self.occupancy = Occupancy()
+        self.occupancy = Occupancy(quiet_nets, QUIET_SPACE_NM)
         self.lanes = []
         self.trunks = []
         self.rows = {}
@@ -335,7 +342,7 @@ class Router:
                         if not low <= x <= high:
                             continue
                         shape = db.Box(x - width // 2, bottom, x + width // 2, top)
-                        if self.occupancy.clear("Metal4", shape, net):
+                        if self.occupancy.clear("Metal4", shape, net, quiet=True):
                             found = x
                             self.occupancy.add("Metal4", shape, net)
                             break

@@ -43,6 +43,8 @@ RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as unit
 WIDE_NETS = set(SUPPLIES) | {"OS"}
 # the emitters' node moves with the input common mode, so its track keeps three spaces from its neighbours
 LONE_NETS = ("E",)
+# nets whose stubs and trunks keep a wider space from other nets' where they run side by side
+QUIET_NETS = ("FP", "FN", "E", "INP", "INN", "O1P", "O1N")
 # the pair's buses leave the array on the side of the band they serve
 PAIR_SIDES = {"FP": "up", "FN": "up", "INP": "up", "INN": "up", "E": "down", "VSS": "down"}
 
@@ -394,7 +396,7 @@ def place(made, bands, heights):
 def route(layout, made, bands, heights):
     placed = list(made.values())
     ranges, span = place(made, bands, heights)
-    router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS)
+    router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS, QUIET_NETS)
     router.register_parts(layout)
     router.lanes_for()
     router.place_stubs()
