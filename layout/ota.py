@@ -2,12 +2,6 @@
 """Draw the OTA from the library's primitives: build/gds/ota.gds from sizing/ota.json.
 
     python3 layout/ota.py [--sizes sizing/ota.json] [--out build/gds/ota.gds] [--sizes-only]
-
-The devices come from cells/netlist.py's records on the same sizes file, so that layout and schematic are one
-list. The parts stand in horizontal bands, symmetric about x = 0: the PMOS folding band over the npn pair, the
-tail under it, the sinks and second stage below, with their loads and the bias rows further down and the
-passives at the sides. MOS rows of one band and tie type share one guard ring. Each net reaches a Metal3 track
-in the channel next to its band by a Metal4 stub; nets in several channels are joined by Metal4 trunks.
 """
 
 import argparse
@@ -266,13 +260,14 @@ def parts(layout, table):
 
     block, nets, members = _pair(layout, table)
     pair = Part("pair", block.cell, members, _stubs(block, nets, PAIR_SIDES))
-    # nothing else may run over the array between its buses
+    # no other net runs over the array between its buses
     buses = [made_pin.box for pins in block.pins.values() for made_pin in pins if made_pin.layer == "Metal4"]
-    inner = db.Box(max(bus.right for bus in buses if bus.center().x < block.cell.bbox().center().x),
-                   block.ring.inner.bottom,
-                   min(bus.left for bus in buses if bus.center().x > block.cell.bbox().center().x),
-                   block.ring.inner.top)
-    pair.keepout.append(("Metal4", inner.enlarged(-400, -1000)))
+    middle = block.cell.bbox().center().x
+    inner = db.Box(max(bus.right for bus in buses if bus.center().x < middle),
+                   min(bus.bottom for bus in buses),
+                   min(bus.left for bus in buses if bus.center().x > middle),
+                   max(bus.top for bus in buses))
+    pair.keepout.append(("Metal4", inner.enlarged(-400, 0)))
     add(pair)
 
     for row in MATCHED:
