@@ -11,9 +11,7 @@ STUB_NM = 380
 WIDE_STUB_NM = 1000
 TRACK_NM = 300
 WIDE_TRACK_NM = 1000
-SUPPLY_TRACK_NM = 1000
 TRACK_SPACE_NM = 400
-PAD_NM = 460
 CHANNEL_MARGIN_NM = 500
 TRACK_END_NM = 300
 RAIL_NM = 1300
@@ -22,6 +20,7 @@ RAIL_INSET_NM = 700      # from the channel's edge, so that a rail keeps Mn.f fr
 STRAP_NM = 3000
 STRAP_SPACE_NM = 2000
 QUIET_SPACE_NM = 1000
+NARROW_PIN_NM = 20000   # a pin with less room than this is kept clear of other stubs
 BUCKET_NM = 4000
 GRID_NM = 10
 SUPPLIES = ("VDD", "VSS")
@@ -72,7 +71,6 @@ class Lane:
     low: int
     high: int
     x: int = None
-    wide: bool = False
 
 
 @dataclass
@@ -119,7 +117,8 @@ class Occupancy:
                     run = min(rect.top, other.top) - max(rect.bottom, other.bottom)
                 else:
                     run = min(rect.right, other.right) - max(rect.left, other.left)
-                space = self.wide_space if run > self.run or wide else self.space
+                wide_pair = wide or min(other.width(), other.height()) > self.wide
+                space = self.wide_space if run > self.run or wide_pair else self.space
                 if quiet and run > self.run and other_net is not None \
                         and (net in self.quiet) != (other_net in self.quiet):
                     space = max(space, self.quiet_space)
@@ -306,7 +305,8 @@ class Router:
     def _blocks(x, width, crossed):
         """How many narrow pins a stub at x would stand over; a pin's own lanes are its whole width."""
         return sum(1 for other in crossed
-                   if other.anchor.left - width < x < other.anchor.right + width and other.high - other.low < 20000)
+                   if other.anchor.left - width < x < other.anchor.right + width
+                   and other.high - other.low < NARROW_PIN_NM)
 
     def _first_clear(self, lane, choices):
         for x in choices:
@@ -366,8 +366,6 @@ class Router:
         return found
 
     def track_width(self, net):
-        if net in SUPPLIES:
-            return SUPPLY_TRACK_NM
         return WIDE_TRACK_NM if net in self.wide_nets else TRACK_NM
 
     def pack(self):

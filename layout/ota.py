@@ -415,7 +415,8 @@ def strap_places(made, ranges, span):
 
     def clear(x):
         strap = db.Box(x - half - space, bottom, x + half + space, top)
-        return not any(strap.overlaps(plate) for plate in plates)
+        inside = span[0] <= x - half and x + half <= span[1]
+        return inside and not any(strap.overlaps(plate) for plate in plates)
 
     for step in range(0, span[1] - span[0], 1000):
         for centre in (step, -step):
