@@ -304,13 +304,13 @@ def parts(layout, table):
 
 BANDS = [
     [["MSVB_MSVV", "MSLD_MSLO"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"],
-     ["clamp_n:flip"], ["MCFTS_MCFTR"]],
+     ["clamp_n:flip"]],
     [["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
     [["RZP_RZN"], ["tail"], ["MTAIL_MTREF"], ["sink"]],
     [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
-    [["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"], ["RCFD"]],
+    [["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"], ["RCFD:flip"]],
     [["cmfb_n", "cmfb_p"], ["bias_n"]],
-    [["MCFPS_MCFPR"]],
+    [["MCFTS_MCFTR"], ["MCFPS_MCFPR"]],
 ]
 # the column holding one of these parts is centred on the axis
 AXIS = ("pair", "MFSP_MFSN", "MTAIL_MTREF", "MSFP_MSFN", "MOLP_MOLN")
