@@ -307,7 +307,7 @@ BANDS = [
      ["clamp_n:flip"]],
     [["RM", "RL"], ["RTS", "CTS:mirror"], ["pair"], ["RU", "RG"], ["CSV", "CCL"]],
     [["RZP_RZN"], ["tail"], ["MTAIL_MTREF"], ["sink"]],
-    [["CCP"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN:mirror"]],
+    [["CCP:mirror"], ["MOSP_MOSN:flip", "MSFP_MSFN"], ["CCN"]],
     [["RSP_RSN:both"], ["bias_p:flip", "MOLP_MOLN"], ["ROS:flip"], ["RCFD:flip"]],
     [["cmfb_n", "cmfb_p"], ["bias_n"]],
     [["MCFTS_MCFTR"], ["MCFPS_MCFPR"]],
