@@ -9,6 +9,7 @@ from jointcells.route import box, cuts, pin, shape_layer
 
 STUB_NM = 380
 WIDE_STUB_NM = 1000
+WIDE_PIN_NM = 900        # a shorter pin of a wide net is left to the narrow stub, so that its neighbours keep lanes
 TRACK_NM = 300
 WIDE_TRACK_NM = 1000
 TRACK_SPACE_NM = 400
@@ -207,10 +208,10 @@ class Router:
     # stubs
 
     def _stub_width(self, net, anchor):
-        width = WIDE_STUB_NM if net in self.wide_nets and anchor.width() >= WIDE_STUB_NM else STUB_NM
-        if anchor.width() < width:
-            width = _even(anchor.width())
-        return width
+        """A wide net's stub takes up to WIDE_STUB_NM of a pin at least WIDE_PIN_NM long, every other STUB_NM."""
+        if net in self.wide_nets and anchor.width() >= WIDE_PIN_NM:
+            return min(WIDE_STUB_NM, _even(anchor.width()))
+        return min(STUB_NM, _even(anchor.width()))
 
     def lanes_for(self):
         for part in self.parts:

@@ -501,3 +501,13 @@ def test_the_supply_straps_are_refused_where_mim_lies_everywhere():
     cap.trans = db.Trans(-100000, 0)
     with pytest.raises(ota.LayoutError, match="no place for the supply straps"):
         ota.strap_places({"cap": cap}, [(20000, 22000), (-2000, 0)], (-100000, 100000))
+
+
+def test_a_wide_net_widens_its_stub_only_on_a_pin_long_enough():
+    router = channels.Router([], [], (0, 0), wide_nets=("OS",))
+    least = channels.WIDE_PIN_NM
+    assert router._stub_width("OS", db.Box(0, 0, least, 300)) == least
+    assert router._stub_width("OS", db.Box(0, 0, least - 20, 300)) == channels.STUB_NM
+    assert router._stub_width("OS", db.Box(0, 0, 30000, 300)) == channels.WIDE_STUB_NM
+    assert router._stub_width("A", db.Box(0, 0, 30000, 300)) == channels.STUB_NM
+    assert router._stub_width("A", db.Box(0, 0, 310, 300)) == 300
