@@ -8,7 +8,7 @@ from jointcells.pdk import load_kit
 from jointcells.route import box, cuts, pin, shape_layer
 
 STUB_NM = 380
-WIDE_STUB_NM = 1000
+WIDE_STUB_NM = 2000
 WIDE_PIN_NM = 900        # a shorter pin of a wide net is left to the narrow stub, so that its neighbours keep lanes
 TRACK_NM = 300
 WIDE_TRACK_NM = 1000
@@ -165,11 +165,12 @@ def direction_of(part, stub):
 class Router:
     """Routes the placed parts' stubs into the channels between their bands."""
 
-    def __init__(self, parts, channels, span, wide_nets=(), lone_nets=(), quiet_nets=()):
+    def __init__(self, parts, channels, span, wide_nets=(), lone_nets=(), quiet_nets=(), wide_tracks=()):
         self.parts = parts
         self.channels = channels          # [(bottom, top)], top channel first
         self.span = span                  # (left, right) of the routed area
         self.wide_nets = set(wide_nets)
+        self.wide_tracks = set(wide_tracks)
         self.lone_nets = tuple(lone_nets)
         self.occupancy = Occupancy(quiet_nets, QUIET_SPACE_NM)
         self.lanes = []
@@ -208,7 +209,9 @@ class Router:
     # stubs
 
     def _stub_width(self, net, anchor):
-        """A wide net's stub takes up to WIDE_STUB_NM of a pin at least WIDE_PIN_NM long, every other STUB_NM."""
+        """A wide net's stub takes up to WIDE_STUB_NM of a pin at least WIDE_PIN_NM long, every other STUB_NM.
+
+        The wide stubs carry the second stage's and the supplies' currents on more than one cut a via."""
         if net in self.wide_nets and anchor.width() >= WIDE_PIN_NM:
             return min(WIDE_STUB_NM, _even(anchor.width()))
         return min(STUB_NM, _even(anchor.width()))
@@ -330,7 +333,7 @@ class Router:
                 xs = used[net][upper] + used[net][lower]
                 target = sum(xs) // len(xs)
                 target -= target % GRID_NM
-                width = WIDE_STUB_NM if net in self.wide_nets else STUB_NM
+                width = WIDE_TRACK_NM if net in self.wide_tracks else STUB_NM
                 trunk = Trunk(net, upper, lower, width)
                 low = left + width
                 high = right - width
@@ -367,7 +370,7 @@ class Router:
         return found
 
     def track_width(self, net):
-        return WIDE_TRACK_NM if net in self.wide_nets else TRACK_NM
+        return WIDE_TRACK_NM if net in self.wide_tracks else TRACK_NM
 
     def pack(self):
         """Rows of tracks in every channel: [(width, [(net, left, right)])], top row first.

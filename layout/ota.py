@@ -34,7 +34,9 @@ SUPPLIES = channels.SUPPLIES
 BLOCK_GAP_NM = 2000      # between parts of a band
 WELL_GAP_NM = 3000       # beside an n-well
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
-WIDE_NETS = set(SUPPLIES) | {"OS"}
+# nets whose stubs carry hundreds of microamperes, and of those the one whose track does too
+WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
+WIDE_TRACKS = ("OS",)
 # the emitters' node moves with the input common mode, so its track keeps three spaces from its neighbours
 LONE_NETS = ("E",)
 # nets whose stubs and trunks keep a wider space from other nets' where they run side by side
@@ -391,7 +393,7 @@ def place(made, bands, heights):
 def route(layout, made, bands, heights):
     placed = list(made.values())
     ranges, span = place(made, bands, heights)
-    router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS, QUIET_NETS)
+    router = Router(placed, ranges, span, WIDE_NETS, LONE_NETS, QUIET_NETS, WIDE_TRACKS)
     router.register_parts(layout)
     router.lanes_for()
     router.place_stubs()
