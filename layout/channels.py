@@ -1,4 +1,4 @@
-"""Channel routing between bands of parts: Metal4 stubs and trunks, Metal3 tracks, and the supply straps."""
+"""Channel routing between bands of parts: Metal4 stubs and trunks, Metal3 tracks and Metal5 supply rails."""
 
 from dataclasses import dataclass, field
 

@@ -303,6 +303,7 @@ def parts(layout, table):
 
 # floorplan: bands from the top down, each a list of columns left to right, each column a list of parts from
 # the bottom up; a part named with ":flip" is mirrored about its horizontal axis, ":mirror" about its vertical
+# and ":both" about both
 
 BANDS = [
     [["MSVB_MSVV", "MSLD_MSLO"], ["clamp_p:flip"], ["fold_p:flip"], ["MFSP_MFSN:flip"], ["fold_n:flip"],
@@ -429,23 +430,22 @@ def strap_places(made, ranges, span):
 
 
 def draw_supplies(cell, router, places, cuts=cuts):
-    """Rails, straps and the vias between them; returns each supply's first rail for its pin."""
+    """Rails, straps and the vias between them; each supply's pin is its topmost rail."""
     rails = router.rail_centres()
     half = channels.RAIL_NM // 2
     strap_half = channels.STRAP_NM // 2
     left, right = router.span
-    first = {}
+    pinned = set()
     for (channel, net), y in sorted(rails.items()):
         rect = db.Box(left, y - half, right, y + half)
-        channels.label(cell, net, "Metal5", rect, port=net not in first)
-        first.setdefault(net, rect)
+        channels.label(cell, net, "Metal5", rect, port=net not in pinned)
+        pinned.add(net)
         x = places[net]
         cuts(cell, "Metal5", db.Box(x - strap_half, y - half, x + strap_half, y + half))
     for net, x in places.items():
         ys = [y for (_, rail_net), y in rails.items() if rail_net == net]
         if ys:
             box(cell, "TopMetal1", db.Box(x - strap_half, min(ys) - half, x + strap_half, max(ys) + half))
-    return first
 
 
 def draw(sizes, bands=BANDS):
