@@ -511,3 +511,20 @@ def test_a_wide_net_widens_its_stub_only_on_a_pin_long_enough():
     assert router._stub_width("OS", db.Box(0, 0, 30000, 300)) == channels.WIDE_STUB_NM
     assert router._stub_width("A", db.Box(0, 0, 30000, 300)) == channels.STUB_NM
     assert router._stub_width("A", db.Box(0, 0, 310, 300)) == 300
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_stub_keeps_off_a_narrow_pin_it_would_cross_in_both_orders(side):
+    # A is placed first, being narrower; its stub up passes the row of B, whose pin it leaves free where it can
+    def span(low, high):
+        return (low, high) if side == 1 else (16000 - high, 16000 - low)
+
+    crossing = channels.Stub("A", "Metal2", db.Box(span(0, 6000)[0], 1000, span(0, 6000)[1], 1300), "up")
+    crossed = channels.Stub("B", "Metal2", db.Box(span(2000, 9000)[0], 3000, span(2000, 9000)[1], 3300), "down")
+    part = _part(f"cross_{side}", [crossing, crossed], size=(16000, 4000))
+    router = _router([part])
+    router.lanes_for()
+    router.place_stubs()
+    lane = next(lane for lane in router.lanes if lane.stub is crossing)
+    edge = 2000 - 380 if side == 1 else 16000 - 2000 + 380
+    assert lane.x * side <= edge * side
