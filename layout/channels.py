@@ -9,7 +9,7 @@ from jointcells.route import box, cuts, pin, shape_layer
 
 STUB_NM = 380
 WIDE_STUB_NM = 2000
-WIDE_PIN_NM = 900        # a shorter pin of a wide net is left to the narrow stub, so that its neighbours keep lanes
+WIDE_PIN_NM = 2000       # a shorter pin of a wide net is left to the narrow stub, so that its neighbours keep lanes
 TRACK_NM = 300
 WIDE_TRACK_NM = 1000
 TRACK_SPACE_NM = 400

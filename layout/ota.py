@@ -31,8 +31,7 @@ import netlist  # noqa: E402
 PORTS = netlist.PINS.split()
 SUPPLIES = channels.SUPPLIES
 
-BLOCK_GAP_NM = 2000      # between parts of a band
-WELL_GAP_NM = 3000       # beside an n-well
+BLOCK_GAP_NM = 1500      # between the parts of a band and of a column
 RESISTOR_UNIT_UM = 25    # longest rppd unit; longer resistors are drawn as units in series
 # nets whose stubs carry hundreds of microamperes, and of those the one whose track does too
 WIDE_NETS = set(SUPPLIES) | {"OUTP", "OUTN", "OS"}
@@ -359,10 +358,7 @@ def place(made, bands, heights):
             columns.append((entries, width + width % 20, height))
         band_height = max(height for _, _, height in columns)
         band_height += band_height % 20
-        gaps = []
-        for left, right in zip(columns, columns[1:]):
-            polar = {made[name].polarity for name, _ in left[0] + right[0]}
-            gaps.append(WELL_GAP_NM if "p" in polar else BLOCK_GAP_NM)
+        gaps = [BLOCK_GAP_NM] * (len(columns) - 1)
         total = sum(width for _, width, _ in columns) + sum(gaps)
         x = -total // 2
         lefts = [sum(width for _, width, _ in columns[:number]) + sum(gaps[:number])
