@@ -275,7 +275,12 @@ class Router:
         placed = set()
         for lane in order:
             net = lane.stub.net
-            target = min(max(targets[net], lane.low), lane.high)
+            target = targets[net]
+            if lane.width > STUB_NM and (net in SUPPLIES or net in self.wide_tracks):
+                # the supplies and the second stage's source tap their rows' tracks in the middle, so that no
+                # part of a 0.3 um track carries a whole row's current
+                target = lane.anchor.center().x
+            target = min(max(target, lane.low), lane.high)
             choices = range(lane.low, lane.high + 1, GRID_NM) if lane.high > lane.low else [lane.low]
             # a pin walled in on its own side, or one that would stand over another's only lanes, turns to the
             # channel on the other side of its band

@@ -528,3 +528,18 @@ def test_a_stub_keeps_off_a_narrow_pin_it_would_cross_in_both_orders(side):
     lane = next(lane for lane in router.lanes if lane.stub is crossing)
     edge = 2000 - 380 if side == 1 else 16000 - 2000 + 380
     assert lane.x * side <= edge * side
+
+
+@pytest.mark.parametrize("net, centred", [("VDD", True), ("OS", True), ("OUTP", False)])
+def test_a_supply_or_a_wide_track_taps_its_row_in_the_middle(net, centred):
+    row = channels.Stub(net, "Metal2", db.Box(0, 3600, 30000, 3900))
+    far = channels.Stub(net, "Metal4", db.Box(1800, 0, 2200, 3000), "up")
+    part = _part(f"tap_{net}", [row, far], size=(30000, 4000))
+    part.band = 0
+    router = channels.Router([part], [(4000, 10000), (-6000, 0)], (0, 30000), wide_nets=(net,),
+                             wide_tracks=("OS",))
+    router.lanes_for()
+    router.place_stubs()
+    lane = next(lane for lane in router.lanes if lane.stub is row)
+    assert lane.width == channels.WIDE_STUB_NM
+    assert lane.x == (15000 if centred else (15000 + 2000) // 2)
