@@ -98,6 +98,13 @@ echo "second_stage_ua = $&second_stage_ua"
 echo "cmfb_ua = $&cmfb_ua"
 echo "bias_ua = $&bias_ua"
 echo "generator_ua = $&generator_ua"
+* currents of the signal nets, for the current density of doc/ota.rst
+let tail_ua = abs(@n.xdut.xmtail.nsg13_lv_nmos[ids]) * 1e6
+let sink_ua = abs(@n.xdut.xmsfp.nsg13_lv_nmos[ids]) * 1e6
+let load_ua = abs(@n.xdut.xmolp.nsg13_lv_pmos[ids]) * 1e6
+echo "tail_ua = $&tail_ua"
+echo "sink_ua = $&sink_ua"
+echo "load_ua = $&load_ua"
 .endc
 
 .end
