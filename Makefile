@@ -24,7 +24,7 @@ check-rings:
 	$(PYTHON) -m jointcells.checks.guard_rings build/gds/ota.gds
 
 # the layout's wiring and dummy targets on the netlist that signoff extracts; a miss is printed, not failed
-wiring: gds
+wiring:
 	signoff extract signoff/integrator.toml ota
 	$(PYTHON) -m jointcells.checks.wiring build/extracted/ota.spice
 

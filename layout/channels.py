@@ -84,7 +84,7 @@ class Trunk:
 
 
 class Occupancy:
-    """Shapes by layer and net in x buckets, for the space checks of new shapes."""
+    """Shapes by layer and net in square buckets, for the space checks of new shapes."""
 
     def __init__(self, quiet=(), quiet_space=0):
         kit = load_kit()
@@ -96,9 +96,11 @@ class Occupancy:
         self.wide = kit.rule_nm("Mn_e_w")
         self.run = kit.rule_nm("Mn_e_cr")
 
-    def _keys(self, layer, rect):
-        for index in range(rect.left // BUCKET_NM - 1, rect.right // BUCKET_NM + 2):
-            yield layer, index
+    def _keys(self, layer, rect, margin=0):
+        # a bucket is wider than every space checked, so the buckets next to a shape hold all it can violate
+        for column in range(rect.left // BUCKET_NM - margin, rect.right // BUCKET_NM + margin + 1):
+            for row in range(rect.bottom // BUCKET_NM - margin, rect.top // BUCKET_NM + margin + 1):
+                yield layer, column, row
 
     def add(self, layer, rect, net):
         entry = (rect, net)
@@ -108,8 +110,13 @@ class Occupancy:
     def clear(self, layer, rect, net, quiet=False):
         """True when a new shape keeps its space; with quiet a trunk also keeps the quiet nets' wider space."""
         wide = min(rect.width(), rect.height()) > self.wide
-        for key in self._keys(layer, rect):
-            for other, other_net in self.buckets.get(key, ()):
+        seen = set()
+        for key in self._keys(layer, rect, margin=1):
+            for entry in self.buckets.get(key, ()):
+                if id(entry) in seen:
+                    continue
+                seen.add(id(entry))
+                other, other_net = entry
                 gap_x = max(other.left - rect.right, rect.left - other.right)
                 gap_y = max(other.bottom - rect.top, rect.bottom - other.top)
                 gap = max(gap_x, gap_y)
