@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the OTA and the first integrator was reviewed three times before any block was built, and a fourth time after the hand design, when the plan gave the tail a temperature shape. The first review worked each case by hand from the kit's model cards and the process specification, and the plan was fixed after it. The second review read the fixed plan and the specification, and neither of these two ran a simulation. The third review read the changed OTA sections and simulated single devices. Each finding below names the case that fails, the fix taken into the design, and the test or sign-off run that will show the fix holds. A run marked *planned* has not landed yet, and the finding stays open in ``signoff/pending`` through the row it names.
+The plan of the OTA and the first integrator was reviewed three times before any block was built, a fourth time after the hand design, when the plan gave the tail a temperature shape, and a fifth time after the first layout, when the plan made the Miller capacitors follow the trim code and set the second layout's targets and the sign-off's cost. The first review worked each case by hand from the kit's model cards and the process specification, and the plan was fixed after it. The second review read the fixed plan and the specification, and neither of these two ran a simulation. The third review read the changed OTA sections and simulated single devices. Each finding below names the case that fails, the fix taken into the design, and the test or sign-off run that will show the fix holds. A run marked *planned* has not landed yet, and the finding stays open in ``signoff/pending`` through the row it names.
 
 First review
 ------------
@@ -181,3 +181,35 @@ another run is named.
      - The ``IBIAS``-fed form, with no zero-current state and no start-up circuit, K = 30 on the chosen point.
      - The tail at -40 C, 27 C and 125 C at tt against the hand formula (``doc/ota.rst``, ``benches/ota_generator.sp`` at commit ``4ac54e9``): with n the mean of the two devices' slope factors the generator's current lies 2.5 % to 3.9 % above the simulated one and the tail 0.8 % to 4.9 %; with the n of the wide device alone 6.8 % to 7.4 % below. ``ota_startup`` with the transistor-level generator at the seven corners, as for case 20.
 
+
+Fifth review
+------------
+
+The fifth review read the plan after the first layout (commit ``59fff6c``), which made the Miller
+capacitors follow the integrator's trim code, set the second layout's targets and planned the
+sign-off's cost, and simulated on copies of that layout's extracted netlist and the sign-off's
+decks. It found five faults, all taken into the plan. Cases 24 and 26 are covered by the second
+layout and the cheaper sign-off, and cases 23, 25 and 27 come with the Miller banks and the fifth trim
+bit (issue 25). The runs named below are ``signoff run signoff/integrator.toml`` at commit
+``41a7797`` on 8 cores and ``.ci/run`` on a clean clone of commit ``41a5a09`` on two cores
+(``doc/ota.rst``, Layout and Sign-off cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 24
+     - CI stays over 60 minutes unless KLU is adopted, and the extracted device target cannot be met. ``.ci/run`` took 47.7 minutes with the integrator's rows on its schematic, and those rows on an extracted netlist add about 34, about 82 in all. Cutting 80 of the 120 dummies saves at most a sixth. The schematic's fingers alone extract to 564 devices, against a target of 600 less 40 dummies. KLU failed one operating point in 84, so a CI of about 475 simulations would fail about five. ``integ_ac`` ran one AC sweep for each of 16 codes.
+     - high
+     - The sign-off is planned to 60 minutes without KLU. ``integ_ac`` chooses the code in the deck and runs one sweep, ``ota_ac`` and ``ota_noise`` drop their separate operating point, ``ota_offset`` has node sets at the extracted operating point, and the own rows at 1.5 V share the binding rows' runs. The dummies are at most 40, every one on its ring's rail. The device target is dropped for the dummy count. KLU is taken only once its failing point converges and every bench agrees.
+     - Per-bench core-seconds on the second layout's extraction (``benches/run_times.py``): 4,366 in the spec group on 8 cores, ``integ_ac`` 730 to 110 on the first layout. ``.ci/run`` on two cores: 46.9 minutes, spec about 1,410 s and faults 1,092 s; with the integrator extracted about 55 minutes are planned. Missed: the 35 minutes planned before the integrator's rows, because the offset runs at 125 C still go through gmin stepping (the npn13G2's self-heating runs away in the first Newton iterations). KLU, evaluated on the first layout's extraction: the failing point still fails, 17 of 285 runs fail (every ``ota_noise`` run among them), and ``ota_op`` at ss -40 C and 1.65 V finds another operating point, so it is not adopted. The second layout has 38 dummies and 672 extracted devices.
+   * - 26
+     - Three wiring targets of the second layout lie at or below what the pair array carries by itself. The pair's test cell ``tc_npn_pair_rows`` (the OTA's 8 x 12 array) extracts 45.1 fF on each base against a 30 fF target for ``INP``, about 94 fF on the joined emitters against 60 fF for ``E``, and 43.4 fF on each collector, which left 7 fF of the 50 fF target for ``FP`` outside the array.
+     - medium
+     - Targets from the array's floor (``FP`` and ``FN`` 60 fF, ``E`` 110 fF, ``INP`` and ``INN`` 50 fF). The pair's tracks are 0.2 um wide and move up, collectors to Metal3, bases to Metal5 and emitters to Metal4, and the test cell is extracted again.
+     - ``tc_npn_pair_rows`` in the primitives' sign-off (``doc/primitives.rst``): bases 45.1 to 42.0 fF, collectors 43.4 to 40.3 fF, joined emitters 94.1 to 91.8 fF. The units' own metal is most of each emitter's 49.8 fF. The second layout (``make wiring`` on the sign-off's extraction): ``INP`` 45.6 fF and ``INN`` 46.7 fF, met; ``FP`` 89.8 fF, ``FN`` 90.8 fF and ``E`` 139.8 fF, missed, because the folding rows add about 38 fF to ``FP`` and the tail row 28 fF to ``E`` before any routing.

@@ -31,15 +31,15 @@ Elements
 
 Values read at tt with a probe deck at commit ``12fad0a``.
 
-============================== =========================================== ==================
-element                        geometry                                    value at tt
-============================== =========================================== ==================
-input resistor, each side      4 rppd units in series, 2 x 29.95 um each   15.62 kOhm
-fixed capacitor, each side     cmim, 22.9 um square                        0.790 pF
-trim unit                      cmim, 4.57 um square                        32.06 fF
+============================== ============================================================ ==================
+element                        geometry                                                     value at tt
+============================== ============================================================ ==================
+input resistor, each side      4 rppd units in series, 2 x 29.95 um each                    15.62 kOhm
+fixed capacitor, each side     cmim, 22.9 um square                                         0.790 pF
+trim unit                      cmim, 4.57 um square                                         32.06 fF
 trim bit k (k = 0 to 3)        2^k trim units and a PMOS switch 2^k um wide, L = 0.13 um
-capacitance range              code 0 to 15                                0.790 to 1.271 pF
-============================== =========================================== ==================
+capacitance range              code 0 to 15                                                 0.790 to 1.271 pF
+============================== ============================================================ ==================
 
 At mid code (7) the capacitance is 1.01 pF and the unity-gain frequency 1 / (2 pi R C) is
 10.0 MHz, against 10.19 MHz with the nominal 15.625 kOhm and 1 pF. With fs = 128 MHz this is
@@ -50,15 +50,17 @@ trim covers 0.790 pF to 1.271 pF in steps of 32 fF (3.2 % at 1 pF). ``integ_ac``
 as the modulator's RC calibration would: it measures a replica rppd unit and a replica trim unit
 at the corner, takes R as four units and C as 24.65 units plus the code (24.65 is the ratio of the fixed
 capacitor to a trim unit at tt, and 24.60 to 24.69 over the corners), and applies the code whose R C lies
-nearest to 15.625 ns. A target more than half a step outside the range fails the run. The OTA's
-own gain error is not calibrated.
+nearest to 15.625 ns. The deck chooses the code itself and sweeps that code alone, and
+``post_integ.py`` makes the same choice from the replica figures and refuses a run whose code
+differs. A target more than half a step outside the range fails the run. The OTA's own gain error
+is not calibrated.
 
 Error budget
 ------------
 
 With the OTA's gain A(s) = A0 / (1 + s A0 / wt), the response is the ideal one divided by 1 + e,
 where e = 1/A0 + s/wt + 1/(s R C A0) + 1/(wt R C) plus the R C error left by the trim. The row's
-figure is the largest |e / (1 + e)| from 100 kHz to 2 MHz. The check of ``post_integ.py`` against
+figure is the largest ``|e / (1 + e)|`` from 100 kHz to 2 MHz. The check of ``post_integ.py`` against
 this formula (A0 = 562, UGF = 165 MHz, 17.75 % at 100 kHz) is one of its tests.
 
 ========================================== ============================ ===========================

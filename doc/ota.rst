@@ -8,27 +8,27 @@ nulling resistor in series. The netlist ``cells/ota.spice`` is written by ``pyth
 cells/netlist.py`` from ``sizing/ota.json``, which holds the point that the second sizing round's
 attempt 3 chose (``doc/sizing.rst``), with every MOS drawn as the layout draws it (Drawn sizes,
 below). The layout ``build/gds/ota.gds`` is written by ``python3 layout/ota.py`` from the same
-file (Layout, below). After extraction the OTA misses four rows: the unity-gain frequency at
-ss 125 C by 0.3 MHz, the phase margin at three corners, and the common-mode overshoot and
-start-up at the ff corners, where the output common mode rings or oscillates (Specification after
-extraction). Sections that describe the earlier hand design name its commit.
+file (Layout, below), in bands about a vertical axis with the folding devices over the pair.
+After extraction the OTA misses two rows: the phase margin at both ff corners and the
+common-mode overshoot at both hot corners. The drawn schematic misses both already (Specification
+after extraction). Sections that describe the earlier hand design name its commit.
 
 Pins
 ----
 
-=============== ========= ==========================================================================
-pin             direction description
-=============== ========= ==========================================================================
-``VDD``         supply    1.5 V
-``VSS``         supply    ground and substrate
-``INP``, ``INN`` input    common mode equal to ``VCM``
-``OUTP``        output    rises with ``INP``; common mode held at ``VCM``
-``OUTN``        output    rises with ``INN``
-``VCM``         input     common-mode reference, 1.0 V; only MOS gates load it
-``VDD_CLAMP``   supply    drains of the low clamps; tie to ``VDD``
-``VSS_CLAMP``   supply    drains of the high clamps; tie to ``VSS``
-``IBIAS``       input     10 uA into the pin, the gate and drain of the bias diode (about 0.45 V)
-=============== ========= ==========================================================================
+================ ========= ==========================================================================
+pin              direction description
+================ ========= ==========================================================================
+``VDD``          supply    1.5 V
+``VSS``          supply    ground and substrate
+``INP``, ``INN`` input     common mode equal to ``VCM``
+``OUTP``         output    rises with ``INP``; common mode held at ``VCM``
+``OUTN``         output    rises with ``INN``
+``VCM``          input     common-mode reference, 1.0 V; only MOS gates load it
+``VDD_CLAMP``    supply    drains of the low clamps; tie to ``VDD``
+``VSS_CLAMP``    supply    drains of the high clamps; tie to ``VSS``
+``IBIAS``        input     10 uA into the pin, the gate and drain of the bias diode (about 0.45 V)
+================ ========= ==========================================================================
 
 Operating conditions
 --------------------
@@ -306,24 +306,22 @@ Known misses and weaknesses of the committed point
 
 The items below describe the sized point as the study left it (commit ``dba522c``). Drawn sizes
 and extraction then cost the rows listed in ``signoff/pending`` and in the sections that follow:
-the unity-gain frequency at ss 125 C, the phase margin at both ff corners and sf, the common-mode
-overshoot at ss 125 C and ff 125 C, and start-up at both ff corners. A third sizing round is
-needed that runs on the drawn sizes with the extracted wiring, and a common-mode design whose
-input-to-output common-mode gain stays well under one. Further weaknesses of the layout:
+the phase margin at both ff corners and the common-mode overshoot at both hot corners. A third
+sizing round is needed that runs on the drawn sizes with the extracted wiring, and a common-mode
+design whose input-to-output common-mode gain stays well under one. Further weaknesses of the
+layout:
 
-* The layout is 104,343 um2, twice the plan's figure; the small MOS each have their own ring and
-  dummies, and the columns leave space unused.
-* Every end dummy sits on its row's source, so the dummies of the cascode, clamp, level-diode and
-  second-stage rows add diffusion to ``FP``, ``FN``, ``E`` and ``OS``.
-* The placement is not the plan's bands (all PMOS above the pair in one n-well, all NMOS below).
-  PMOS and NMOS rows stand on both sides of the channel, each PMOS row in its own n-well with its
-  own ntap ring, so LU.a holds row by row.
-* The supplies run on 2 um Metal3 tracks in the channel and 1 um Metal4 stubs; the plan's Metal5
-  and TopMetal1 straps are not drawn. Current density in the rows' 0.3 um Metal2 tracks (up to
-  about 0.4 mA in the load rows) was not checked against the kit's limits.
-* The extracted netlist holds 754 devices against the schematic's 181 (every finger and dummy
-  apart), and each run takes about 2.5 times as long: the spec group took 685 s on 8 cores
-  against 261 s on the schematic.
+* Three of the layout's wiring targets are missed: the folding nodes (89.8 and 90.8 fF against
+  60 fF), the emitter node (139.8 fF against 110 fF) and the outputs (95.0 and 108.3 fF against
+  60 fF). The parts alone carry most of it (Layout, Targets).
+* The folding band is three ntap rings side by side, the folding-source row's and one for each
+  side's cascode and clamp row, not the plan's one ring, because every row of the library draws
+  its own ring.
+* Inside ``mirror_array`` rows the source track runs between the two drain tracks, so the
+  supply couples to the drains: 21 fF of each folding node's wiring and 38 to 42 fF of each
+  output's is to ``VDD``.
+* The output loads' and the second stage's rows carry up to 370 uA on 0.3 um Metal2 tracks, 62 %
+  of the kit's limit for 11 years at 105 C. The kit gives no limit at 125 C (Current density).
 
 Of the sized point:
 
@@ -401,85 +399,177 @@ runs on drawn sizes, as ``sizing/ota.py`` now does through ``cells/netlist.py``.
 Layout
 ------
 
-``layout/ota.py`` takes the device list from ``cells/netlist.py``'s ``build`` on the sizes file
-and draws each device once, with the library's primitives only (a test compares the names with
-the netlist's):
+``layout/ota.py`` takes the device records of ``cells/netlist.py`` (``netlist.devices``: name,
+model, nets, width, length, fingers and emitter count, the same records that write
+``cells/ota.spice``) and draws each device once, with the library's primitives only. A test
+compares the records with the netlist line by line.
 
-* the input pair by ``npn_pair``: 8 rows of 12 units, rows of one device in the order A B B A B A
-  A B, each row drawing only its own device's tracks (``doc/primitives.rst``);
-* each MOS row by ``mirror_array``: the eight pairs of ``ROWS_OF_TWO`` as ``DABBAD`` rows, the tail
-  and its reference as one row at 14:1 (``D`` + 7 ``A`` + ``B`` + 7 ``A`` + ``D``), and every other
-  MOS as a ``DAD`` row of its own, each with its own ptap or ntap ring and, for a PMOS, its own
-  n-well on ``VDD``;
-* the sense pair and the nulling pair by ``resistor_array`` as ``ABBA`` rows, every other resistor
-  alone, in units of at most 25 um in series;
-* each capacitor by ``capacitor_array`` as one unit without dummies.
+* The input pair is drawn by ``npn_pair``: 8 rows of 12 units, rows of one device in the order A B
+  B A B A A B, collectors on Metal3, bases on Metal5 (the two middle rows on Metal3) and emitters
+  on Metal4, each track 0.2 um wide (``doc/primitives.rst``).
+* The nine matched rows (the tail with its reference at 14:1, and the eight pairs of
+  ``ROWS_OF_TWO``) are ``mirror_array`` rows with ``dummies="rail"``.
+* Every other MOS stands in one of ten ``mos_row`` rows, each device on its own diffusion with one
+  dummy at each end of the row.
+* The sense pair and the nulling pair are ``ABBA`` rows of ``resistor_array``, and every other
+  resistor is a chain of units of at most 25 um.
+* Each capacitor is one ``capacitor_array`` unit.
 
-The blocks stand in columns above and below one horizontal routing channel. The pair's column is
-centred above the channel on the cell's axis, and the column of the folding sources, the second
-stage, the nulling pair, the sinks, the loads and the sense pair is centred below it. The folding
-cascodes and clamps of each side stand next to the pair, the Miller capacitors next to them, and
-the bias, loop and reference blocks further out. Every net is one Metal3 track in the channel,
-packed left edge first, with ``VDD`` and ``VSS`` on 2 um tracks at its edges and the emitter node
-``E`` alone next to ``VSS``. A pin is reached by a via stack to Metal4 and a Metal4 stub, which from
-below turns to Metal2 under the tracks; the stubs of one column keep their own lanes, so Metal4
-passes over the blocks nearer the channel, which use Metal1 and Metal2 only. The pair and the
-capacitors use Metal4 and stand outermost in their columns. Every net carries its name as a text
-on its track, and the ten ports a pin shape as well; the blocks' own labels are cleared, so that
-the extracted netlist keeps the schematic's names (``xdut.fp`` and the rest of the benches' nodes).
+Every dummy has its gate, source and drain on its ring's rail (``VSS`` in a ptap ring, ``VDD`` in
+an ntap ring), so no dummy adds diffusion to a signal net. The cell is placed in seven bands from
+the top down, each band a list of columns, symmetric about the vertical axis through the pair.
+The pair, the folding sources, the tail, the sinks and the output loads are centred on the axis,
+and every row that serves one side has its mirror on the other.
 
-``signoff run signoff/integrator.toml`` on the tree of commit ``8c2131b``: drc, lvs and pex pass
-for ``ota``, and the guard-ring check passes on ``build/gds/ota.gds`` (``make check-rings``; 156
-devices in 61 rings, the check's own count). The cell is 483.7 x 215.7 um, 104,343 um2 (``ota.area_um2``),
-more than twice the plan's 40,000 to 50,000 um2, because every small MOS has its own ring and
-dummies and the columns are not packed. The extracted wiring is 2,996 fF (``ota.wiring_fF``).
-The nets that matter most carry, in the extracted netlist:
+==== ==========================================================================================
+band parts, left to right
+==== ==========================================================================================
+0    servo pair and load; low clamp ``MLCP``; high clamp and folding cascode ``MHCP``, ``MFCP``;
+     folding sources ``MFSP``, ``MFSN``; ``MFCN``, ``MHCN``; ``MLCN``
+1    string resistors ``RM``, ``RL``; tail shift ``RTS``, ``CTS``; input pair; ``RU``, ``RG``;
+     ``CSV``, ``CCL``
+2    nulling pair ``RZP``, ``RZN``; tail level, cascode and shift sink; tail ``MTAIL``, ``MTREF``;
+     sink cascodes and sink bias
+3    Miller capacitor ``CCP``; second stage ``MOSP``, ``MOSN`` under the sinks ``MSFP``, ``MSFN``;
+     ``CCN``
+4    sense pair ``RSP``, ``RSN``; PMOS bias row under the loads ``MOLP``, ``MOLN``; ``ROS``; ``RCFD``
+5    common-mode loops' NMOS row under their PMOS row; NMOS bias row
+6    the first-stage loop's tails ``MCFTS``, ``MCFTR`` and ``MCFPS``, ``MCFPR``
+==== ==========================================================================================
+
+The folding-cascode and clamp rows are flipped so that their drains and sources face the pair,
+and each collector meets its folding node in the one channel between band 0 and the pair, on a
+Metal3 track 27 um long. The tail stands under the pair, so the emitters reach its drain in the
+channel below. Each pin has a Metal4 stub to a Metal3 track in the channel above or below its
+band, and a net used in several channels is joined by Metal4 trunks between them. Spacing is
+held to Mn.b, and to Mn.e wherever two lines run side by side for more than Mn.e's run length.
+Trunks keep 1 um from ``FP``, ``FN``, ``E``, ``INP``, ``INN``, ``O1P`` and ``O1N``. The outputs'
+and supplies' stubs are up to 2 um wide, so that their current crosses each via level on several
+cuts, and the supplies and ``OS`` tap their rows' tracks in the middle.
+
+The supplies run on Metal5 rails 1.3 um wide along every channel, ``VDD`` at its top and ``VSS``
+at its foot, 0.7 um in from the channel's edge so that they keep Mn.f from a MIM plate. Two
+TopMetal1 straps 3 um wide, ``VDD`` at x = -2.5 um and ``VSS`` at x = 2.5 um, join the rails of
+each supply with three TopVia1 cuts at every crossing. No Metal5 or TopMetal1 lies over a MIM
+capacitor, which a test checks. Every net carries its name as a text on its track, and the ten
+ports a pin shape on their topmost rail or track, so that the extracted netlist keeps the
+schematic's names (``xdut.fp`` and the rest of the benches' nodes).
+
+``signoff run signoff/integrator.toml`` at commit ``41a7797`` (8 cores): drc, lvs and pex pass for
+``ota``, and ``make check-rings`` passes (194 devices in 20 rings). The cell is 188.5 x 227.0 um,
+42,786 um2 (``ota.area_um2``). The extracted netlist holds 672 devices against 754 for the first
+layout, and 2,714 fF of wiring against 2,996 fF.
+
+Targets
+~~~~~~~
+
+The targets are read from the netlist that signoff extracts, with ``make wiring``
+(``jointcells/checks/wiring.py``, which sums every wiring capacitor on a net and counts each MOS
+whose drain, gate and source share one net). Its total for the first layout, 2,996 fF, equals
+signoff's ``ota.wiring_fF``.
+
+=============================== ============== ============== ============ =========
+quantity                        first layout   second layout  target       met
+                                (``59fff6c``)  (``41a7797``)
+=============================== ============== ============== ============ =========
+area (um2)                      104,343        42,786         45,000       yes
+``FP``, ``FN`` (fF)             110.9, 108.2   89.8, 90.8     60 each      no
+``E`` (fF)                      159.8          139.8          110          no
+``OUTP``, ``OUTN`` (fF)         108.6, 126.9   95.0, 108.3    60 each      no
+``INP``, ``INN`` (fF)           54.0, 52.0     45.6, 46.7     50 each      yes
+dummies shorted to a rail       74             38             40           yes
+dummies on a signal net         46             0              0            yes
+=============================== ============== ============== ============ =========
+
+The three missed targets lie below what the parts carry by themselves. Each part was extracted
+alone in a scratch configuration during the layout's work, with the part's own tracks and no
+routing: ``FP`` gets about 78 fF before any routing (the pair's collector 40.3 fF, the folding
+sources' row 23.9 fF, the cascode and high-clamp row 11.8 fF, the low clamp 2.1 fF), ``E`` about
+120 fF (the pair's emitters 91.8 fF, the tail's row 28.0 fF) and ``OUTP`` about 64 fF (the load row
+44.7 fF, the second-stage row 19.0 fF). The routing adds about 12 fF on ``FP``, 20 fF on ``E`` and
+31 to 44 fF on the outputs. ``OUTN`` is higher than ``OUTP`` because the sense pair stands left of
+the axis, so the ``OUTN`` track is 94 um long against 34 um. In the ``mirror_array`` rows the
+source track runs between the two drains, which puts ``VDD`` beside the folding nodes (21 fF each)
+and the outputs (38 to 42 fF). The largest shares of the nets that matter:
 
 ============== ============ ==========================================================================
 net            wiring (fF)  largest shares
 ============== ============ ==========================================================================
-``FP``         110.9        VSS 24.5, VDD 24.3, VDD_CLAMP 12.5, E 12.2, INP 11.6
-``FN``         108.2        VDD 25.5, VSS 25.3, E 12.1, INN 10.0, VDD_CLAMP 9.9
-``E``          159.8        VSS 70.1, INP 19.8, INN 19.1, FP 12.2, FN 12.1, GT 9.3
-``O1P``        54.6         O1N 8.7, VSS 8.5, VCN 6.8
-``ZP``         29.1         VSS 10.9
-``OUTP``       108.6        VDD 37.6, VSS 23.3, OS 16.7
-``OUTN``       126.9        VDD 40.1, VSS 33.0, OS 17.9, CMS 11.4
-``INP``        54.0         E 19.8, VSS 17.0, FP 11.6
-``CMS``        67.0         VSS 18.0, GD 13.7, OUTN 11.4
+``FP``         89.8         VSS 24.1, VDD 20.8, E 10.7, INP 6.7, O1P 6.7
+``FN``         90.8         VSS 23.9, VDD 22.4, E 10.7, INN 7.3, O1N 6.9
+``E``          139.8        VSS 67.6, INN 15.1, INP 15.0, FN 10.7, FP 10.7
+``OUTP``       95.0         VDD 38.3, VSS 16.3, OS 16.3, PW 8.3, OUTN 5.3
+``OUTN``       108.3        VDD 42.0, VSS 25.2, OS 21.4, PW 7.0, OUTP 5.3
+``INP``        45.6         VSS 18.5, E 15.0, FP 6.7, INN 2.7, FN 1.1
 ============== ============ ==========================================================================
 
-Two changes of the library came from these figures. In the checkerboard pair every row carried
-both devices' six tracks, and the extraction gave each collector 111.5 fF with 48.7 fF between
-the two collectors; the pair in rows gives 43.4 fF and none between them, which took ``FP`` from
-190 fF to 122 fF and the phase margin at ff 125 C from 43.0 to 46.1 deg (extractions of the
-working tree during the issue, read with ``sizing/ota.py``'s ``simulate`` on ``ota_ac``). In the
-``DABBAD`` rows the two drains ran side by side; with the source track between them the folding
-nodes' coupling across the folding-source row fell from 14.4 fF to none and the sinks' from 18.8
-fF to 0.3 fF.
+Current density
+~~~~~~~~~~~~~~~
+
+The kit's limits are those of the process specification, section 2.15, for 11 years at 105 C:
+0.6 mA for a line of Metal2 to Metal5 0.2 um to 0.3 um wide and 2 mA/um above 0.3 um, 15 mA/um of
+TopMetal1, and 0.4 mA for each Via1 to Via4 cut and 1.4 mA for each TopVia1 cut. The kit gives no
+limit at 125 C, the hottest corner, so each ratio below is against the 105 C figure. The currents
+are the largest of the seven corners at 1.5 V and 1.65 V, read from ``benches/ota_margins.sp``
+(``tail_ua``, ``fold_ua``, ``load_ua``, ``second_stage_ua``, ``total_ua``) with ``sizing/ota.py``'s
+``simulate`` on the schematic at commit ``41a7797``: 1.219 mA in all and 192 uA in the tail at ff 125 C
+and 1.65 V, 135 uA in each folding source there, and 370.5 uA in each load and 741 uA in both at
+ff -40 C and 1.65 V. The ``total_ua`` at ff 125 C and 1.5 V, 1187.3 uA, equals ``ota_op``'s
+1.1873 mA of the sign-off run on the schematic.
+
+=================== ========= ======================================= =========== =======
+net                 current   narrowest metal on the path             limit       ratio
+=================== ========= ======================================= =========== =======
+``VDD``, ``VSS``    1.219 mA  Metal5 rail 1.3 um                      2.6 mA      47 %
+                              TopMetal1 strap 3 um                    45 mA       3 %
+``OS``              741 uA    Metal3 track 1 um                       2 mA        37 %
+                    371 uA    each half of the rows' Metal2 track,    0.6 mA      62 %
+                              0.3 um, tapped in the middle
+``OUTP``, ``OUTN``  370.5 uA  Metal3 track 0.3 um                     0.6 mA      62 %
+                              the loads' Metal2 drain track 0.3 um    0.6 mA      62 %
+                              Via2 and Via3, four cuts                1.6 mA      23 %
+load rows' ``VDD``  371 uA    each half of the Metal2 source track,   0.6 mA      62 %
+                              0.3 um, tapped in the middle
+``E``               192 uA    Metal3 track 0.3 um                     0.6 mA      32 %
+                              the tail's Metal2 drain track 0.3 um    0.6 mA      32 %
+                              Via2 and Via3, one cut                  0.4 mA      48 %
+                    96 uA     each emitter bus, Metal4 0.3 um         0.6 mA      16 %
+``FP``, ``FN``      135 uA    Metal3 track 0.3 um, one Via cut        0.4 mA      34 %
+common-mode loops   118 uA    Metal3 tracks 0.3 um                    0.6 mA      20 %
+=================== ========= ======================================= =========== =======
+
+The high clamp carries about 95 uA of folding-source current into ``VSS_CLAMP`` during an
+overload at ff 125 C (the folding source less its sink), on the same 0.3 um tracks, 16 % of the
+limit. Every other net carries less than 50 uA.
+
+The first layout (commit ``59fff6c``) drew every device in its own column about one routing
+channel, every small MOS with its own ring and dummies. Its figures are in the first column of
+the table above and in Loss after extraction of the first layout, below.
 
 Specification after extraction
 ------------------------------
 
-Every OTA row on the extracted netlist at the seven corners, from ``signoff run
-signoff/integrator.toml`` on the tree of commit ``8c2131b`` (spec group 685 s on 8 cores; the
-figures per corner from ``build/signoff/integrator/spec/values.csv`` and the runs' logs), beside
-the drawn schematic of the same tree (the same run with no layout, spec group 261 s):
+Every OTA row on the second layout's extracted netlist at the seven corners, from ``signoff run
+signoff/integrator.toml`` at commit ``41a7797`` (8 cores, spec group 557 s, figures per corner
+from ``build/signoff/integrator/spec/values.csv`` and the runs' logs), beside the drawn
+schematic (the same configuration with no layout and no faults, ``signoff/wip_schematic.toml``,
+on the same benches at commit ``a5693aa``, spec group 430 s on 4 cores). The circuit and sizes
+are those of commit ``59fff6c``.
 
 ====================================== ======= ======= ======= ======= ======= ======= =======
 row, extracted                         tt      ss 125  ss -40  ff 125  ff -40  sf      fs
 ====================================== ======= ======= ======= ======= ======= ======= =======
 DC gain (dB), min 50                   89.8    84.6    93.2    85.7    93.7    90.0    89.7
-UGF (MHz), min 150                     222.0   149.7   264.3   189.2   310.5   222.8   221.7
-phase margin (deg), min 55             55.1    59.4    57.9    45.7    47.3    54.97   55.3
+UGF (MHz), min 150                     247.9   164.0   304.5   204.6   348.5   248.3   248.2
+phase margin (deg), min 55             57.1    63.0    56.7    49.1    47.6    56.9    57.4
 noise at 1 MHz (nV/sqrt(Hz)), max 6    4.09    5.36    3.64    4.73    3.18    4.09    4.10
 supply current (mA), max 1.2           1.078   1.079   0.994   1.185   1.099   1.073   1.082
-CM overshoot (%), max 20               0.016   20.7    0.042   none    0.34    0.022   0.011
-start-up error (mV), max 10            1.12    1.01    0.91    73.1    180.3   0.33    2.57
+CM overshoot (%), max 20               0.017   25.8    0.043   39.9    0.0015  0.023   0.012
+start-up error (mV), max 10            1.12    1.01    0.91    1.84    1.94    0.33    2.57
 flicker corner (kHz), stretch max 50   57.7    55.5    61.5    56.0    58.5    56.6    58.8
 output swing (Vpp), stretch min 1.2    1.56    1.50    1.59    1.47    1.59    1.55    1.56
-DC gain at 1.65 V (dB), min 50         90.7    86.0    94.1    86.9    94.6    90.9    90.7
-clamps idle, 1.5 V (uA), max 1         0.281   0.395   0.084   0.734   0.230   0.244   0.324
+DC gain at 1.65 V (dB), min 50         90.7    86.0    94.2    86.9    94.6    90.9    90.7
+clamps idle, 1.5 V (uA), max 1         0.281   0.395   0.084   0.734   0.230   0.245   0.324
 clamps idle, 1.65 V (uA), max 1        0.196   0.299   0.048   0.586   0.145   0.173   0.221
 ====================================== ======= ======= ======= ======= ======= ======= =======
 
@@ -489,32 +579,62 @@ row, drawn schematic                   tt      ss 125  ss -40  ff 125  ff -40  s
 DC gain (dB), min 50                   89.8    84.6    93.2    85.7    93.8    90.1    89.8
 UGF (MHz), min 150                     259.7   170.5   321.1   214.8   367.7   260.1   259.9
 phase margin (deg), min 55             63.1    68.1    63.6    54.0    54.2    63.0    63.4
-noise at 1 MHz (nV/sqrt(Hz)), max 6    4.06    5.34    3.62    4.70    3.15    4.06    4.07
+noise at 1 MHz (nV/sqrt(Hz)), max 6    4.06    5.34    3.62    4.70    3.15    4.06    4.08
 supply current (mA), max 1.2           1.080   1.081   0.995   1.187   1.101   1.075   1.084
 CM overshoot (%), max 20               0.015   16.9    0.040   25.2    0.0012  0.020   0.011
 start-up error (mV), max 10            1.16    0.94    0.86    1.88    1.96    0.28    2.61
+flicker corner (kHz), stretch max 50   57.8    55.7    61.6    56.2    58.6    56.7    59.0
+output swing (Vpp), stretch min 1.2    1.56    1.50    1.59    1.47    1.59    1.55    1.56
+DC gain at 1.65 V (dB), min 50         90.7    86.1    94.2    86.9    94.7    91.0    90.7
+clamps idle, 1.5 V (uA), max 1         0.286   0.400   0.086   0.744   0.236   0.249   0.330
+clamps idle, 1.65 V (uA), max 1        0.200   0.304   0.050   0.595   0.149   0.177   0.226
 ====================================== ======= ======= ======= ======= ======= ======= =======
 
 =================================================== =========================================
 offset row (mean -/+ 3 sigma, 60 samples)           extracted / drawn schematic
 =================================================== =========================================
-tt (row ``offset``, max 3 mV)                       -1.95 to 1.76 mV / -1.49 to 1.75 mV
-ss 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 2.34 mV
-ff 125 C (own row ``offset_hot``)                   -2.62 to 2.38 mV / -1.98 to 2.33 mV
+tt (row ``offset``, max 3 mV)                       -1.72 to 1.42 mV / -1.49 to 1.75 mV
+ss 125 C (own row ``offset_hot``)                   -2.34 to 1.94 mV / -1.98 to 2.34 mV
+ff 125 C (own row ``offset_hot``)                   -2.35 to 1.95 mV / -1.98 to 2.33 mV
 =================================================== =========================================
 
-"none" marks a run that gave no figure: at ff 125 C the common mode after the step still spreads
-over 1.86 mV at 5 us, more than the post script's 2 % of the step, and the output-swing run at
-tt had not finished after 8 minutes. Its DC sweep of two extracted OTAs stopped in transient
-stepping there; ``benches/ota_swing.sp`` now puts 100 GOhm from every node to ground instead of
-1 TOhm, and the sweep converges at all seven corners. The output-swing row of the table is from
-``.ci/run`` at commit ``05c6db5``, whose other figures equal the run above to the last digit. The offset's mean moved by about -0.1 mV,
-the layout's own systematic share. The gain, noise, current, clamp and offset rows hold with
-margin; the unity-gain frequency misses by 0.3 MHz at ss 125 C, the phase margin at both ff
-corners and at sf, and the common-mode rows at the ff corners and ss 125 C.
+The output swing is a DC sweep, which no wiring capacitor moves, so both netlists give it to
+within 0.4 mV. The offset's mean moved by -0.15 mV at tt and -0.20 mV at 125 C, the layout's own systematic
+share, which ``OUTN``'s heavier wiring suggests. The integrator's rows still run on its schematic
+(its layout is issue 27) and are in ``doc/integrator.rst``.
 
-Loss after extraction
----------------------
+Worst corner of every row, with what the layout took and the first layout's figure:
+
+=================================== ============== ============== ============ ==============
+row                                 drawn          second layout  loss         first layout
+                                    schematic      extracted                   extracted
+=================================== ============== ============== ============ ==============
+DC gain, ss 125 C (dB)              84.6           84.6           0.06         84.6
+UGF, ss 125 C (MHz)                 170.5          164.0          6.5          149.7
+phase margin, ff -40 C (deg)        54.2           47.6           6.5          47.3
+phase margin, ff 125 C (deg)        54.0           49.1           4.9          45.7
+noise, ss 125 C (nV/sqrt(Hz))       5.34           5.36           0.03         5.36
+supply current, ff 125 C (mA)       1.187          1.185          -0.002       1.185
+CM overshoot, ff 125 C (%)          25.2           39.9           14.6         no figure
+start-up, fs (mV)                   2.61           2.57           -0.04        180 at ff -40 C
+offset, tt, mean + 3 sigma (mV)     1.75           1.42           -0.33        1.76
+offset, 125 C, widest (mV)          2.34           -2.35          0.01         -2.62
+clamps idle, ff 125 C (uA)          0.744          0.734          -0.010       0.734
+=================================== ============== ============== ============ ==============
+
+The unity-gain frequency and start-up rows, which the first layout missed, are met at every
+corner. The phase margin at both ff corners is missed on the drawn schematic already, and the
+layout takes 4.9 deg and 6.5 deg more, against 8.3 deg and 6.9 deg on the first layout. The
+common-mode overshoot is missed at both hot corners, and on the drawn schematic already at
+ff 125 C, because the common-mode loops share the Miller capacitor, whose gain from the input
+common mode to the output common mode peaks near 1 at the ff corners (Loss after extraction of the
+first layout, below). Its figure is sensitive to the layout's wiring at that peak: two earlier
+states of the second layout during its work gave 34.2 % and 53.1 % at ff 125 C. The Miller banks
+and the common-mode compensation of issue 25 and the third sizing round of issue 26 are the fix
+of both rows.
+
+Loss after extraction of the first layout
+-----------------------------------------
 
 Each loss was traced by taking the wiring capacitors of some nets out of the extracted netlist and
 simulating again (``ota_ac`` with ``sizing/ota.py``'s ``simulate``, and a deck that opens the
@@ -557,18 +677,18 @@ What the compensation alone can do was tried on the same extracted netlist, with
 capacitors' area and the nulling resistors' length scaled in its text (not drawn), ``ota_ac``,
 ``ota_startup`` and ``ota_cmstep`` run with ``sizing/ota.py``'s ``simulate``:
 
-=========================== ========= ========= ========= ========= ========= =================
+=========================== ========= ========= ========== ========== ========= =================
 Miller area, nulling length PM ff 125 PM ff -40 UGF ss 125 UGF ff -40 start-up  CM overshoot
-                            (deg)     (deg)     (MHz)     (MHz)     ff        ff 125 C (%)
-=========================== ========= ========= ========= ========= ========= =================
-1.0, 1.0 (as drawn)         45.7      47.3      149.7     310.5     fails     no figure
-1.1, 1.0                    50.1      50.9      143.5     304.6     passes    24.6
-1.2, 1.0                    54.1      54.2      138.0     299.6     passes    12.1
-1.2, 1.1                    55.0      50.7      149.9     328.0     passes
-1.2, 1.2                    55.1      46.1      163.7     357.1     passes    11.9
-1.3, 1.1                    58.6      53.1      145.5     325.2
-1.4, 1.2                    61.5      49.7      157.2     354.6
-=========================== ========= ========= ========= ========= ========= =================
+                            (deg)     (deg)     (MHz)      (MHz)      ff        ff 125 C (%)
+=========================== ========= ========= ========== ========== ========= =================
+1.0, 1.0 (as drawn)         45.7      47.3      149.7      310.5      fails     no figure
+1.1, 1.0                    50.1      50.9      143.5      304.6      passes    24.6
+1.2, 1.0                    54.1      54.2      138.0      299.6      passes    12.1
+1.2, 1.1                    55.0      50.7      149.9      328.0      passes
+1.2, 1.2                    55.1      46.1      163.7      357.1      passes    11.9
+1.3, 1.1                    58.6      53.1      145.5      325.2
+1.4, 1.2                    61.5      49.7      157.2      354.6
+=========================== ========= ========= ========== ========== ========= =================
 
 A Miller capacitor 1.2 times larger brings the common-mode rows back (start-up 1.8 mV to 1.9 mV at
 both ff corners and ss 125 C, overshoot 12 %), and a longer nulling resistor then buys back the
@@ -581,22 +701,149 @@ Planted faults
 --------------
 
 Four ``[[fault]]`` entries run in ``signoff run``, each a patch in ``tests/faults/`` whose first
-lines say that it is a deliberate test bug:
+lines say that it is a deliberate test bug. The figures are those of the faults group of
+``signoff run signoff/integrator.toml`` at commit ``41a7797`` (696 s on 8 cores), on the second
+layout.
 
 * ``halve_emitter_area_noise`` and ``halve_emitter_area_offset`` (``halve_emitter_area.patch``, 24
   units a side in both views through ``make views``; the halved layout passes lvs): both miss, as
   listed in ``signoff/pending``. The noise at ss 125 C moved from 5.36 to 5.39 nV/sqrt(Hz), the
-  about 1 % of the review table's case 3. The offset at tt moved from 1.76 to 1.95 mV against 3
-  mV.
-* ``halve_emitter_area_offset_hot``, the same patch on the own row at 125 C, also misses: -2.82 mV
-  to 2.60 mV at ss 125 C against -2.62 mV to 2.38 mV with 48 units, inside 3 mV. The drawn
-  schematic with the same patch gives -2.64 mV to 3.33 mV over seeds 1 to 60 (``sizing/ota.py``'s
-  ``offsets``), which the row would catch. The halved pair's expected 3 sigma lies at 3.0 mV to
-  3.3 mV, on the row's edge, where a 60-sample estimate scatters by about 0.3 mV.
+  about 1 % of the review table's case 3. The offset at tt moved from -1.72 to 1.42 mV to -2.03
+  to 2.15 mV against 3 mV.
+* ``halve_emitter_area_offset_hot``, the same patch on the own row at 125 C, also misses: -2.72 mV
+  to 2.87 mV at ss 125 C and at ff 125 C, against -2.34 mV to 1.94 mV and -2.35 mV to 1.95 mV with
+  48 units, inside 3 mV. The drawn schematic with the same patch gave -2.64 mV to 3.33 mV over
+  seeds 1 to 60 (``sizing/ota.py``'s ``offsets``), which the row would catch. The halved pair's
+  expected 3 sigma lies at 3.0 mV to 3.3 mV, on the row's edge, where a 60-sample estimate
+  scatters by about 0.3 mV.
 * ``delete_guard_ring`` (``delete_guard_ring.patch``, ``ring=False`` for the pair in the
   generator): ``make check-rings`` passes on the clean copy and prints "no guard ring encloses
   npn13G2 at ..." on the faulty one. lvs cannot catch it, because the other ptap rings still tie
   the substrate to ``VSS``, so it has no lvs entry.
+
+Sign-off cost
+-------------
+
+``.ci/run`` must finish within 60 minutes on two cores, and the integrator's rows will run on an
+extracted netlist once the integrator is laid out (issue 27). The sign-off is made cheaper
+without cutting a sample, a corner, an ``at`` value or a row:
+
+* Both configurations set ``num_threads=1`` through ``[spice]`` init, because the OpenMP build of
+  ngspice otherwise runs two threads a simulation.
+* ``integ_ac`` chooses the trim code inside the deck from the replica R and C, as
+  ``post_integ.py`` does, and runs one AC sweep at that code at 5 points a decade, instead of one
+  sweep at 20 points for each of the 16 codes. ``post_integ.py`` refuses a run whose code is not
+  its own choice. The bit count is one parameter of the deck (``trim_bits``).
+* ``ota_ac`` and ``ota_noise`` no longer solve an operating point before their sweep, which solves
+  it again anyway.
+* ``ota_offset`` sets all 40 inner nets near the extracted operating point at tt, where the
+  operating point now converges in about 25 iterations without gmin stepping (738 to 852 before),
+  3.1 s a run against 9.5 s. At 125 C it still steps, with the same 849 to 965 iterations, even
+  from a node set taken at that corner or with ``itl1=1000`` (the cause is below).
+* The own rows at 1.5 V (``clamps_idle``, ``vg_cm_overload``) run on the corner's own supply and
+  share the binding rows' run, with their 1.65 V halves as rows of their own, so that ``ota_op``
+  and ``integ_step`` run twice a corner instead of three times.
+* The second layout has 38 dummies and 672 extracted devices, against 120 and 754.
+* The OTA's generator draws in 23 s instead of 80 s (same GDS), which the pytest fixtures, ``make
+  gds`` and every fault build pay.
+
+Each bench change was compared on the drawn schematic and on the first layout's extraction at
+every corner (commits ``277bffb``, ``4a00aa9`` and ``c568bc8``): ``integ_ac``, ``ota_ac`` and
+``ota_noise`` give every figure unchanged to six digits, and the offsets of 60 samples at tt, ss
+125 C and ff 125 C within 2e-5 mV. The resolutions held were 0.1 dB, 0.1 MHz, 0.1 deg, 0.01
+nV/sqrt(Hz), 0.1 kHz, 0.1 %, 0.1 mV, 0.01 V for ``vce_max_v`` and 0.001 V for ``vg_cm_min_v``.
+Four changes moved a figure by more and were not taken, with their predictions from every second
+or fourth point of the existing runs: 20 points a decade in ``ota_ac`` (``ugf_mhz`` by up to 0.24
+MHz), 10 in ``ota_noise`` (the flicker corner by 0.17 kHz), a 10 ns step in ``ota_cmstep``
+(20.73 % to 22.38 % at ss 125 C), and a 3 ns step in ``integ_step`` (``vg_cm_min_v`` by up to
+1.2 mV). A 10 ns step in ``ota_startup`` stopped with "timestep too small" at four corners.
+
+Core-seconds of every bench at every corner on the second layout's extraction, from
+``python3 benches/run_times.py build/signoff/integrator`` after the sign-off run at commit
+``41a7797`` (8 cores). ``run_times.py`` counts each run from the command file that signoff writes
+as it starts ngspice to the last write of its log, and the same for the post script. Each run
+keeps to one thread, so that wall time is the run's core time. With eight runs at once on eight
+cores a run takes longer than with two on two. The same benches took about 1.4 times as long per
+run in the first layout's 8-core run as in its 2-core CI.
+
+================ ===== ======= ======= ======= ======= ======= ======= ======= =======
+bench            runs  tt      ss 125  ss -40  ff 125  ff -40  sf      fs      all
+================ ===== ======= ======= ======= ======= ======= ======= ======= =======
+``ota_ac``       14    18.1    23.2    21.0    27.5    25.5    19.3    21.9    156
+``ota_noise``    7     9.8     12.5    10.8    9.4     11.0    13.5    8.3     75
+``ota_op``       14    15.4    21.1    16.4    17.4    16.4    16.6    15.9    119
+``ota_offset``   180   186.9   761.1           695.9                           1644
+``ota_cmstep``   7     90.3    116.5   95.3    201.1   86.1    91.3    98.8    779
+``ota_startup``  7     29.8    29.3    28.8    31.9    30.0    30.8    29.4    210
+``ota_swing``    7     59.2    62.3    113.3   59.8    104.4   47.8    47.2    494
+``integ_ac``     21    13.5    15.6    12.4    15.8    14.7    18.6    19.8    110
+``integ_step``   14    129.0   126.3   100.8   106.2   94.2    110.5   110.1   777
+all              271                                                           4366
+================ ===== ======= ======= ======= ======= ======= ======= ======= =======
+
+The offset runs at the hot corners are a third of the total, about 12 s each, because their
+operating points still step. Their logs show why: at 125 C the direct Newton iterations end with
+the npn13G2's "temperature limiting function received NaN", the self-heating node running away
+in an early iteration, and dynamic gmin stepping then takes the rest. ``ota_cmstep`` at ff 125 C
+takes twice the other corners, because the output common mode rings to the end of its window.
+
+``.ci/run`` on a clean clone of commit ``41a5a09`` under ``env -i`` with no HOME, on two cores
+(``taskset -c 0,1``), passed in 2,812 s (46.9 minutes). The steps' wall times are read from the
+clone's build files' times, because signoff's own group times overlap where groups run side by side
+(1,505 s for the spec group, whose runs took about 1,410 s after lvs and pex).
+
+============================================ ==========
+step                                         wall (s)
+============================================ ==========
+virtual environment and pytest (967 tests)   121
+every layout built                           30
+primitives: signoff run                      50
+integrator: drc, lvs, pex of ``ota``         about 95
+integrator: spec                             about 1,410
+integrator: faults (four entries)            1,092
+``make wiring`` and the pending list         14
+============================================ ==========
+
+The first layout's CI took 2,864 s, with 1,912 s of spec and 818 s of faults as signoff gives
+them. The spec group gained about 400 s, and the faults group lost 274 s: each of its three
+halved-pair entries rebuilds the views and runs its rows on the halved pair's extraction, and 180
+of their 187 runs are offset samples, 120 of them at 125 C where the operating point steps. The
+target of 35 minutes before the integrator's rows is missed by about 12 minutes.
+
+The integrator's rows on an extracted netlist are planned from the same runs. ``integ_ac`` and
+``integ_step`` take 887 core-seconds in the 8-core run with the schematic integrator, about 610
+core-seconds on two cores. An extracted OTA inside them runs about 2.3 times as long (the first
+layout's figure, 2.5 times, with 754 devices against 672), so they add about 400 s, and the
+integrator's own drc, lvs and pex about 60 s. ``.ci/run`` would then take about 55 minutes,
+under 60 with 5 minutes to spare. The lever left is the hot offset runs: a node set or start that
+keeps the npn13G2's temperature from running away would take those 300 runs of the spec and
+faults groups from about 12 s to about 3 s each, about 12 minutes on two cores.
+
+KLU
+~~~
+
+ngspice 45 here is built with KLU and selects it with ``.options klu``, which a configuration
+passes through ``[spice] options = "klu"``. It was evaluated on the first layout's extraction
+(commit ``11ccbfe``), as the plan allows it: every bench at every corner with and without KLU,
+``signoff run`` with ``--only spec`` on two copies of the configuration without faults, and the
+plan's failing operating point, the nulling resistors 1.25 times long at ss 125 C, run with
+ngspice on the deck that signoff wrote. ``benches/klu_nulling.py``, ``klu_cputime.py`` and
+``klu_compare.py`` make those runs and comparisons. KLU is not adopted, because none of the three
+conditions holds:
+
+* The failing operating point does not converge under KLU with any option tried (node sets on the
+  nulling nodes, ``pivrel``, ``pivtol``, ``gminsteps``, ``srcsteps``, ``noopiter``, ``itl1=1000``).
+  ``gminfactor=3`` makes it converge, but the same netlist then fails at ff 125 C and fs.
+* 17 of 285 runs fail under KLU and none under the default solver: every ``ota_noise`` run
+  ("Noise simulation is not (yet) supported with 'option KLU'"), four ``ota_swing`` runs, two
+  ``ota_op`` runs at ff 125 C, two offset samples at ss 125 C and two ``integ_ac`` runs with
+  ``VCM`` moved.
+* The figures differ. Most differ by less than 0.01 % of their row's limit, but ``ota_op`` at ss
+  -40 C and 1.65 V reaches another operating point (0.952 uA of clamp current against 0.048 uA),
+  and ``ota_swing`` gives 0 Vpp at ss -40 C.
+
+KLU took 5,146 ngspice core-seconds against 6,078, 15 % less, part of it from runs that failed
+early, and ``ota_cmstep`` and ``ota_startup`` were slower under it.
 
 Known misses of the hand design (commit ``3b9a594``)
 -----------------------------------------------------

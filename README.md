@@ -33,10 +33,10 @@ The set-up and `make test` were run with Python 3.11.7 and with Debian's Python 
 | path | contents |
 |---|---|
 | `jointcells/` | the primitives library and the guard-ring check |
-| `layout/` | layout generators; `primitives.py` writes the primitive test cells and `ota.py` the OTA (`build/gds/ota.gds`, from `sizing/ota.json`); `make check-rings` runs the guard-ring check on the OTA |
+| `layout/` | layout generators; `primitives.py` writes the primitive test cells and `ota.py` the OTA in bands (`build/gds/ota.gds`, from `sizing/ota.json`) with the channel router `channels.py`; `make check-rings` runs the guard-ring check on the OTA, and `make wiring` prints the extracted OTA's wiring and dummies against the layout's targets |
 | `cells/` | schematic netlists: hand-written for the test cells, and `ota.spice` and `integrator.spice`, written by `cells/netlist.py` from `sizing/` |
 | `sizing/` | the OTA's sizes (`ota.json`, the point of the second sizing round, `doc/sizing.rst`), the integrator's element values (`integrator.json`), the sizing study (`ota.py`) and its fits (`fit.py`) |
-| `benches/` | ngspice testbenches and their post scripts (`post_*.py` and their reader `wrdata.py`, standard library only); `ota_margins.sp` and `ota_generator.sp` name the schematic's devices and are run by the sizing study and for `doc/ota.rst`, not by sign-off |
+| `benches/` | ngspice testbenches and their post scripts (`post_*.py` and their reader `wrdata.py`, standard library only); `ota_margins.sp` and `ota_generator.sp` name the schematic's devices and are run by the sizing study and for `doc/ota.rst`, not by sign-off; `run_times.py` gives the core-seconds of every bench at every corner of a sign-off report, and `klu_*.py` are the KLU solver study's scripts |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted-fault patches) |
 | `doc/` | the library manual, the design review and the datasheets |
