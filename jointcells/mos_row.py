@@ -10,7 +10,7 @@ from jointcells.guard_ring import guard_ring
 from jointcells.mirror_array import (MODELS, MirrorError, device_kind, finger_size, gate_pad, place_part,
                                      routing, strap_to_ring, tie_dummy)
 from jointcells.pdk import load_kit
-from jointcells.route import Block, box, cuts, grid_box, pin
+from jointcells.route import Block, box, cuts, grid_box, least_length, pin
 
 RAILS = {"n": "VSS", "p": "VDD"}
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -205,7 +205,7 @@ def mos_row(layout, flavour, polarity, devices, name=None, dummy_fingers=1, ring
 
     # a net on both sides climbs on Metal3 at its first rail
     risers = {net: rails[0].center().x for net, rails in above.items() if net in below and net != spec.rail}
-    least = _least_length(kit, sizes.track)
+    least = least_length(sizes.track, kit.grid_nm)
     top_spans = {net: _span([rail.center().x - half for rail in rails] + [rail.center().x + half for rail in rails],
                             least, kit.grid_nm)
                  for net, rails in above.items() if net != spec.rail}
@@ -298,9 +298,3 @@ def mos_row(layout, flavour, polarity, devices, name=None, dummy_fingers=1, ring
     block.rail_dummies = [part.activ for part in ends]
     return block
 
-
-def _least_length(kit, width):
-    """Shortest track of a given width that meets the metal's least area (Mn.d), in nm on the grid."""
-    area_nm2 = kit.rule_um("Mn.d") * 1e6
-    length = int(-(-area_nm2 // width))
-    return length + (-length) % kit.grid_nm

@@ -142,6 +142,13 @@ def levels_between(bottom, top):
     return order[low:high + 1]
 
 
+def least_length(width, step):
+    """Shortest metal of a given width (nm) that meets the least area Mn.d, rounded up to step nm."""
+    area_nm2 = load_kit().rule_um("Mn.d") * 1e6
+    length = int(-(-area_nm2 // width))
+    return length + (-length) % step
+
+
 def via_stack(cell, bottom, top, rectangle):
     """Cuts and metal from one level up to another over a rectangle (nm).
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from jointcells.pdk import load_kit
-from jointcells.route import box, cuts, pin, shape_layer
+from jointcells.route import box, cuts, least_length, pin, shape_layer
 
 STUB_NM = 380
 WIDE_STUB_NM = 2000
@@ -145,11 +145,7 @@ def _even(value):
 
 def pad_width(anchor, width):
     """Width of the pads over a pin: the pin's own height, and long enough for the metal's least area."""
-    area = load_kit().rule_um("Mn.d") * 1e6
-    height = max(anchor.height(), 1)
-    least = int(-(-area // height))
-    least += (-least) % (2 * GRID_NM)
-    return max(width, least)
+    return max(width, least_length(max(anchor.height(), 1), 2 * GRID_NM))
 
 
 def pad_boxes(anchor, x, width):

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 from jointcells import gds, pcell  # noqa: E402
 from jointcells.capacitor_array import capacitor_array  # noqa: E402
 from jointcells.mirror_array import mirror_array  # noqa: E402
-from jointcells.mos_row import RowDevice, mos_row  # noqa: E402
+from jointcells.mos_row import RAILS, RowDevice, mos_row  # noqa: E402
 from jointcells.npn_pair import npn_pair  # noqa: E402
 from jointcells.pdk import load_kit  # noqa: E402
 from jointcells.resistor_array import resistor_array  # noqa: E402
@@ -104,7 +104,7 @@ def _mos_row(layout, name, members, table):
     block = mirror_array(layout, "lv", polarity, w=finger, l=lengths.pop(), fingers=per_letter,
                          pattern=pattern, gates="common" if len(gates) == 1 else "separate", name=f"ota_{name}",
                          dummies="rail")
-    nets = {"S": sources.pop(), "B": "VSS" if polarity == "n" else "VDD"}
+    nets = {"S": sources.pop(), "B": RAILS[polarity]}
     for letter, member in zip("AB", members):
         device = table[member]
         nets["D" + letter] = device.nets[0]
@@ -203,7 +203,7 @@ def _row(layout, name, members, table):
     if len(models) != 1 or not models <= {"sg13_lv_nmos", "sg13_lv_pmos"}:
         raise LayoutError(f"row {name}: one MOS model is needed, not {sorted(models)}")
     polarity = "n" if models.pop() == "sg13_lv_nmos" else "p"
-    rail = "VSS" if polarity == "n" else "VDD"
+    rail = RAILS[polarity]
     row = []
     for member in members:
         device = table[member]

@@ -9,7 +9,7 @@ from jointcells import gds, pcell
 from jointcells.guard_ring import guard_ring
 from jointcells.pattern import PatternError, common_centroid, two_device_grid
 from jointcells.pdk import KitError, load_kit
-from jointcells.route import Block, RouteError, box, pin, via_stack, wire
+from jointcells.route import Block, RouteError, box, least_length, pin, via_stack, wire
 from layouts import off_grid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,3 +206,12 @@ def test_gds_writer_keeps_only_the_cell_and_its_children(tmp_path):
     readback = db.Layout()
     readback.read(str(path))
     assert [cell.name for cell in readback.each_cell()] == ["keep"]
+
+
+def test_least_length_meets_the_least_area_on_its_step():
+    area = round(load_kit().rule_um("Mn.d") * 1e6)
+    for width, step in ((300, 10), (380, 20), (1000, 20), (7, 10)):
+        length = least_length(width, step)
+        assert length % step == 0
+        assert length * width >= area
+        assert (length - step) * width < area
